@@ -1,0 +1,56 @@
+PDK ?= sky130A
+export PDK
+PYTHON := build/venv/bin/python
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+RINGS := ember_ring_main ember_ring_aux
+CELLS := ember_stage_main ember_stage_aux ember_nand_en $(RINGS)
+NETLISTS := $(RINGS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all install netlists layouts signoff test clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+# INSTALL
+install: build/venv/installed
+
+build/venv/installed: pyproject.toml
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# SIZES
+build/sizing.tcl: design/sizing.toml build/venv/installed $(wildcard embers/*.py)
+	$(PYTHON) -m embers tcl $< -o $@
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch build/sizing.tcl $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; source build/sizing.tcl' $<
+	grep -q '^\.subckt $*' $@
+
+# LAYOUTS
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl build/sizing.tcl $(wildcard layout/*.tcl)
+	mkdir -p build/gds build/magic
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.out 2>&1 \
+	  || { tail -20 $*.out; exit 1; }
+	test -s $@
+
+# SIGN-OFF
+signoff: $(NETLISTS) $(LAYOUTS)
+	signoff run signoff/ember_monitor.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# TESTS
+test: build/venv/installed
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,137 @@
+Design review table
+===================
+
+This table follows the findings of the architecture's design review (R1 to R11) and the cases of a second
+review of the plan that held when we worked them (R12 to R14). For each we give the case that fails, how
+badly, what the design does about it and what covers it now. Where nothing covers a finding yet, the last
+column names the part of the design that will carry it, and the matching row of ``signoff/pending`` stays
+open until it does.
+
+Severity follows the review: *blocks* names the specification row that would fail, *degrades* a row that
+keeps some margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - Only the end phase of the window was latched. The ring runs through the settle time before CNT
+       rises, so every code carries an unknown start offset of up to one ring period.
+     - blocks resolution and cal_error
+     - Latch all ring nodes and the counter clock at both CNT edges (PS, WS, PE, WE) and take the code as
+       2N Q plus the end phase minus the start phase. Each reading then carries two truncations.
+     - Not covered yet. Every ring node of ``ember_ring_main`` and ``ember_ring_aux`` is a port so that
+       the latch banks can read it. The counter, latches and ``tdc`` decoding in ``ember_core`` will carry
+       it, with the long form of ``sensor_cal`` holding whole windows to the short form.
+   * - R2
+     - The energy model left out the ring running through the settle time, so it predicted 57 pJ where
+       a 50 uA ring over 5 us costs 0.83 nJ.
+     - blocks energy
+     - Energy per conversion is VIN (I_ring + I_q)(t_s + T_w) plus the counter, latch and short-circuit
+       charges, and the ring current is bounded with 20 uA as the first target.
+     - Not covered yet. The ``ring_freq`` bench measures each ring's current (stretch row
+       ``ring_main_current``). The energy model comes with the ``ring`` module and is compared with
+       ``sensor_energy`` in ngspice.
+   * - R3
+     - The LDO cannot settle within t_s after the EN load step. At no load its output pole sits at tens of
+       kHz and a plain Miller loop takes 17 to 40 us to settle to 1 mV.
+     - blocks energy, degrades cal_error
+     - Adaptive biasing from a copy of the pass current, a small standby bleeder and a compensation
+       capacitor counted in the area.
+     - Not covered yet. ``ember_ldo`` and its ``ldo_step`` bench will carry it, and t_s is then set from
+       the measured settling.
+   * - R4
+     - The trim check A2/T_M2 is badly conditioned. An error e in T_M2 moves T_A1 by about 15.5 e for
+       T0 = 25, T1 = 60 and T2 = 75 °C.
+     - blocks cal_error
+     - Curvature removed from M2 with a characterised coefficient, a long calibration window, a start code
+       predicted from the T0 readings and minimum separations of the calibration temperatures.
+     - Partly. ``tests/test_calibrate.py`` runs the trim search of ``embers.calibrate`` on synthetic rings
+       and holds its error to the first-order factor for a small curvature. R12 shows the listed fixes do
+       not yet close the budget.
+   * - R5
+     - Equation (3) as printed is not the stationary point of equation (1). It has no real root, or one 18
+       to 42 mV high, against a 20 mV check.
+     - blocks the V_BIASN comparison and cal_error
+     - Solve d(I/T)/dT = 0 numerically on a model fitted through moderate inversion and report the printed
+       equation beside it with the discrepancy.
+     - Not covered yet. The ``devices`` and ``bias`` modules will carry it, compared with the ngspice flat
+       point of each starver.
+   * - R6
+     - The low-Vt ring bows 1.96 °C at 80 °C from a 25/60 °C calibration line, and a second-order fit
+       through the three calibration points has no second-order term.
+     - blocks cal_error
+     - The optimiser bounds curvature against the calibration line, and the correction uses the
+       characterised coefficient.
+     - Not covered yet. The ``ring`` model and the optimiser will carry it. R12 tightens the bound.
+   * - R7
+     - With one window shared by both rings, the slow auxiliary ring gives about 200 codes, and one code
+       moves the reading at 80 °C by 2.6 °C.
+     - blocks cal_error
+     - A separate calibration window sized for 4000 codes or more from the slowest auxiliary ring, and K
+       sized from the fastest ring over that window.
+     - Not covered yet. ``ring_freq`` now measures the auxiliary ring's frequency at each corner at 20 and
+       80 °C, the figure the window is sized from. The ``tdc`` module will size T_cal and K, and R12 shows
+       4000 codes are too few.
+   * - R8
+     - A starver drawn ten times too wide is absorbed by the calibration, so the planted fault would not
+       fail cal_error.
+     - blocks the planted-fault requirement
+     - A slip that moves the flat point or the bow beyond the trim, shown by Embers to move T_A1 by more
+       than 1.5 K before the patch is written.
+     - Not covered yet. The ``aux_starver_missized`` fault comes with the ``sensor_cal`` bench.
+   * - R9
+     - The noise line was too small. A loop fast enough to settle in 5 us passes about 310 kHz of noise,
+       0.24 °C at three sigma through equation (7) from the divider alone.
+     - degrades margin
+     - A noise line of 0.25 °C in the budget, a filtered reference, averaged calibration readings and a
+       ``.noise`` run of ``ember_ldo`` with no fully-on nfet_g5v0d10v5 in its path.
+     - Not covered yet. The ``.noise`` run of ``ember_ldo`` will carry it.
+   * - R10
+     - Whole windows at hundreds of MHz on the extracted netlist would take about 91 minutes of CI.
+     - blocks the 60-minute CI limit
+     - Short forms of the benches from saved operating points, and a CI table with measured minutes.
+     - The README's CI table holds the minutes measured for each step on the current tree.
+   * - R11
+     - The baseline ring of minimum standard-Vt inverters draws about 150 uA, three times the LDO's load
+       limit.
+     - blocks the baseline comparison
+     - The comparison bench feeds both rings from a 1.8 V source and says so.
+     - Not covered yet. The baseline bench comes with the optimiser. ``ring_freq`` already feeds the rings
+       from its own 1.8 V source and its rows say why.
+   * - R12
+     - The trim check amplifies errors the budget allows. With T0 = 25, T1 = 60 and T2 = 75 °C, the
+       0.3 °C of residual main-ring curvature allotted at 80 °C moves T_A1 by 3.5 K and the reading at
+       80 °C by 5.8 °C, whatever T2 is. One auxiliary count in 4000 at T2 moves the reading at 80 °C by
+       2.1 °C against 0.15 °C allotted.
+     - blocks cal_error
+     - None yet. The budget must be carried through the whole calibration, curvature, bow and count
+       truncation together, before the main ring is sized. To stay within their own lines of the budget,
+       the residual curvature has to fall about twentyfold and the auxiliary count rise about fourteenfold,
+       or the correction rule must change.
+     - ``test_budget_curvature_fits_its_allocation`` and ``test_budget_auxiliary_counts_fit_their_allocation``
+       in ``tests/test_calibrate.py`` fail and are listed as expected failures. The ``calibrate`` module
+       and the ring search will carry the fix, and ``ember_monitor:spec:cal_error`` stays pending.
+   * - R13
+     - WS and WE cannot tell whether the counter counted an edge. When CNT rises while the ring clock is
+       high, the gated counter clock is a runt, and WS latches 1 whether or not the first flip-flop
+       toggled. A reading can then be a whole period, 2N codes, off.
+     - blocks resolution and cal_error
+     - None yet, found by reasoning on the plan. The counter must count on a copy of CNT retimed on rising
+       ring edges, and WS and WE must record whether a copy retimed on falling edges changed first. The
+       decoder uses them only for phases near the rising edge.
+     - Not covered yet. ``ember_core`` carries it, with a bench that places CNT edges across one ring
+       period through the extracted counter and latches. Pending row ``embers:case:counter_edge``.
+   * - R14
+     - Nothing says when the counter is cleared or how long Q stays valid. Cleared while EN is low, an SoC
+       that drops EN as CNT falls reads zero. Never cleared, the second conversion reads twice the first.
+     - blocks resolution and cal_error
+     - None yet, found by reading the port table. Q is cleared while EN is low, the SoC reads every output
+       before EN falls, and each window has its own EN pulse.
+     - Not covered yet. ``ember_core`` carries it, with a bench of two conversions in succession. Pending
+       row ``embers:case:counter_clear``.

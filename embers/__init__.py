@@ -1,0 +1,1 @@
+"""Sizing of small thermal monitors on SKY130."""

@@ -1,0 +1,5 @@
+import sys
+
+from embers.cli import main
+
+sys.exit(main())

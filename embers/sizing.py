@@ -1,0 +1,99 @@
+import os
+import tomllib
+from pathlib import Path
+
+DEVICES = {
+    "main": ("inverter_n", "inverter_p", "starver_n", "starver_p"),
+    "enable": ("nand_n", "nand_p"),
+    "aux": ("inverter_n", "inverter_p", "starver_n", "starver_p"),
+}
+RINGS = ("main", "aux")
+
+
+class SizingError(Exception):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_models(kit, root=None):
+    folder = (root or pdk_root()) / kit / "libs.ref" / "sky130_fd_pr" / "spice"
+    if not folder.is_dir():
+        raise SizingError(f"kit {kit} has no device models under {folder.parent.parent.parent}")
+    names = set()
+    for path in folder.glob("sky130_fd_pr__*.spice"):
+        stem = path.name.removeprefix("sky130_fd_pr__").split(".")[0]
+        names.add(stem.split("__")[0])
+    return names
+
+
+def _device(section, key, entry, models):
+    where = f"[{section}] {key}"
+    if entry is None:
+        raise SizingError(f"{where} is missing")
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where} is not a table")
+    unknown = set(entry) - {"model", "w", "l", "nf"}
+    if unknown:
+        raise SizingError(f"{where} has unknown keys {sorted(unknown)}")
+    model = entry.get("model")
+    if not isinstance(model, str):
+        raise SizingError(f"{where} has no model")
+    if model not in models:
+        raise SizingError(f"{where}: the kit has no device {model}")
+    device = {"model": model, "nf": entry.get("nf", 1)}
+    for size in ("w", "l"):
+        value = entry.get(size)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise SizingError(f"{where} needs a positive {size} in um")
+        device[size] = float(value)
+    if isinstance(device["nf"], bool) or not isinstance(device["nf"], int) or device["nf"] < 1:
+        raise SizingError(f"{where} needs a whole number of fingers")
+    return device
+
+
+def read(path, root=None):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} is not valid TOML: {error}") from None
+
+    kit = data.get("kit")
+    if not isinstance(kit, str):
+        raise SizingError(f"{path} names no kit")
+    models = kit_models(kit, root)
+
+    sizing = {"kit": kit}
+    for section, keys in DEVICES.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise SizingError(f"{path} has no [{section}] table")
+        sizing[section] = {key: _device(section, key, table.get(key), models) for key in keys}
+    for ring in RINGS:
+        stages = data[ring].get("stages")
+        if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
+            raise SizingError(f"[{ring}] stages must be an odd whole number of 3 or more")
+        sizing[ring]["stages"] = stages
+    return sizing
+
+
+def tcl(sizing):
+    lines = []
+    for section in DEVICES:
+        for key, value in sizing[section].items():
+            if key == "stages":
+                lines.append(f"set ember({section},stages) {value}")
+                continue
+            for field in ("model", "w", "l", "nf"):
+                lines.append(f"set ember({section},{key},{field}) {value[field]}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,9 @@
+if {[catch {
+    source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
+    draw::discard ember_ring_aux
+    draw::write [draw::ring aux]
+} problem]} {
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,19 @@
+kit = "sky130A"
+
+[main]
+stages = 14
+inverter_n = { model = "nfet_01v8_lvt", w = 0.42, l = 0.35 }
+inverter_p = { model = "pfet_01v8_lvt", w = 0.84, l = 0.35 }
+starver_n = { model = "nfet_01v8_lvt", w = 0.42, l = 0.35 }
+starver_p = { model = "pfet_01v8_lvt", w = 0.84, l = 0.35 }
+
+[enable]
+nand_n = { model = "nfet_01v8_lvt", w = 0.84, l = 0.35 }
+nand_p = { model = "pfet_01v8_lvt", w = 0.84, l = 0.35 }
+
+[aux]
+stages = 14
+inverter_n = { model = "nfet_01v8_lvt", w = 0.42, l = 0.35 }
+inverter_p = { model = "pfet_01v8_lvt", w = 0.84, l = 0.35 }
+starver_n = { model = "nfet_01v8", w = 8.0, l = 1.0, nf = 2 }
+starver_p = { model = "pfet_01v8_lvt", w = 1.0, l = 2.0 }

@@ -1,0 +1,4 @@
+kit = "sky130A"
+
+[main
+stages = 15

@@ -1,0 +1,63 @@
+# Embers
+
+Embers sizes small on-chip thermal monitors on SKY130 from device equations and proves them in ngspice, in
+Magic layout and after extraction. Its first block is `ember_monitor`, one hard macro that holds two
+circuits.
+
+- A ring-oscillator temperature sensor after "A 0.02 nJ Self-calibrated 65nm CMOS Delay Line Temperature
+  Sensor" (Xie and Ng). A CTAT main ring and a PTAT auxiliary ring, starved by near-threshold devices, are
+  counted over a window and calibrated at three temperatures as in its section II.C.
+- A capless LDO that takes the 3.0 to 3.6 V rail and gives the sensor 1.8 V on VREG.
+
+Every circuit is our own, drawn on sky130A devices, and the signed-off netlist holds no ideal element.
+
+## Status
+
+The two ring oscillators are drawn, laid out and extracted. The LDO, the counter and latches, the bias DAC
+and the macro itself are not built yet, and every binding row of the specification is still open.
+`signoff/pending` lists each open item with its reason, and CI prints it.
+
+| cell | schematic | layout | drc | lvs | pex |
+|---|---|---|---|---|---|
+| `ember_ring_main` | xschem | Magic Tcl | pass | pass | pass |
+| `ember_ring_aux` | xschem | Magic Tcl | pass | pass | pass |
+
+The rings' frequency, current and kHz/°C at each corner, extracted beside schematic, are in
+`doc/ring_first_look.md`. The design review's findings and what covers each are in `doc/design_review.rst`.
+
+## Set-up
+
+We need the machine's `signoff` command. It judges what we build, and only a run that ends in SIGNOFF PASS
+is signed off. Besides it we use xschem 3.4, Magic 8.3, netgen, ngspice and KLayout as installed, and the
+sky130A kit under `$PDK_ROOT`. Each command below installs the Python packages it needs into `build/venv`.
+
+```
+make        # netlists, layouts and a whole signoff run
+make test   # the tests
+```
+
+`.ci/run` calls the same two commands and fails when either fails.
+
+## Layout of the tree
+
+| folder | holds |
+|---|---|
+| `design/sizing.toml` | the one source of sizes for every view |
+| `embers/` | the Python package |
+| `xschem/` | schematics and symbols, one cell each |
+| `layout/` | Magic Tcl generators, one cell each |
+| `benches/` | one folder a bench, with its deck and a Makefile of corner targets |
+| `signoff/` | the locked limits, our configuration and the pending list |
+| `doc/` | engineering notes |
+| `tests/` | pytest tests, their inputs in `tests/cases/` |
+
+Netlists, GDS and all simulation output go to `build/`, which is never committed.
+
+## CI time
+
+The architecture's CI budget is 50 minutes on a 2-core machine. We measure each step of `.ci/run` as it
+stands.
+
+| step | budget, minutes | measured, minutes |
+|---|---|---|
+CI_TABLE
