@@ -39,6 +39,7 @@ layouts: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.tcl build/sizing.tcl $(wildcard layout/*.tcl)
 	mkdir -p build/gds build/magic
+	rm -f $@
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.out 2>&1 \
 	  || { tail -20 $*.out; exit 1; }
 	test -s $@

@@ -646,9 +646,15 @@ proc draw::write {cell} {
     gds write [file join $folder $cell.gds]
 }
 
-# Remove the old GDS first, because make keeps a target that a failed run
-# left untouched.
-proc draw::discard {cell} {
-    variable root
-    file delete [file join $root build gds $cell.gds]
+# Magic exits 0 after a Tcl error, so the body runs under catch and a failure
+# exits 1. The Makefile removes the old GDS before the run.
+proc draw::generate {cell body} {
+    if {[catch {
+        uplevel #0 $body
+        write $cell
+    }]} {
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
 }

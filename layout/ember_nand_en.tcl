@@ -1,7 +1,6 @@
-if {[catch {
-    source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
-    draw::discard ember_nand_en
+source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
 
+draw::generate ember_nand_en {
     set frame [draw::frame [list [draw::needs_stage_main] [draw::needs_nand]]]
     set gate [draw::nand $frame]
 
@@ -13,10 +12,4 @@ if {[catch {
     draw::pin Y li [expr {$width - 0.05}] $signal
     draw::pin VREG m1 [expr {$width / 2.0}] [dict get $frame height]
     draw::pin VSS m1 [expr {$width / 2.0}] 0
-
-    draw::write ember_nand_en
-} problem]} {
-    puts stderr $::errorInfo
-    exit 1
 }
-quit -noprompt

@@ -1,9 +1,5 @@
-if {[catch {
-    source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
-    draw::discard ember_ring_aux
-    draw::write [draw::ring aux]
-} problem]} {
-    puts stderr $::errorInfo
-    exit 1
+source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
+
+draw::generate ember_ring_aux {
+    draw::ring aux
 }
-quit -noprompt

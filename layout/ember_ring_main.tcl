@@ -1,9 +1,5 @@
-if {[catch {
-    source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
-    draw::discard ember_ring_main
-    draw::write [draw::ring main]
-} problem]} {
-    puts stderr $::errorInfo
-    exit 1
+source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
+
+draw::generate ember_ring_main {
+    draw::ring main
 }
-quit -noprompt

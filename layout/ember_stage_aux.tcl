@@ -1,7 +1,6 @@
-if {[catch {
-    source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
-    draw::discard ember_stage_aux
+source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
 
+draw::generate ember_stage_aux {
     set frame [draw::frame [list [draw::needs_stage_aux]]]
     set stage [draw::stage_aux $frame]
 
@@ -14,10 +13,4 @@ if {[catch {
     draw::pin VBN m1 [expr {$width / 2.0}] [dict get $stage vbn]
     draw::pin VREG m1 [expr {$width / 2.0}] [dict get $frame height]
     draw::pin VSS m1 [expr {$width / 2.0}] 0
-
-    draw::write ember_stage_aux
-} problem]} {
-    puts stderr $::errorInfo
-    exit 1
 }
-quit -noprompt

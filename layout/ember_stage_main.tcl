@@ -1,7 +1,6 @@
-if {[catch {
-    source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
-    draw::discard ember_stage_main
+source [file join [file dirname [file normalize [info script]]] ember_cells.tcl]
 
+draw::generate ember_stage_main {
     set frame [draw::frame [list [draw::needs_stage_main]]]
     set stage [draw::stage_main $frame]
 
@@ -12,10 +11,4 @@ if {[catch {
     draw::pin Y li [expr {$width - 0.05}] $signal
     draw::pin VREG m1 [expr {$width / 2.0}] [dict get $frame height]
     draw::pin VSS m1 [expr {$width / 2.0}] 0
-
-    draw::write ember_stage_main
-} problem]} {
-    puts stderr $::errorInfo
-    exit 1
 }
-quit -noprompt

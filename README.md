@@ -9,7 +9,8 @@ circuits.
   counted over a window and calibrated at three temperatures as in its section II.C.
 - A capless LDO that takes the 3.0 to 3.6 V rail and gives the sensor 1.8 V on VREG.
 
-Every circuit is our own, drawn on sky130A devices, and the signed-off netlist holds no ideal element.
+Every circuit is our own, drawn on sky130A devices. The cells' netlists hold no ideal element. Only the
+benches' sources are ideal.
 
 ## Status
 
@@ -23,7 +24,18 @@ and the macro itself are not built yet, and every binding row of the specificati
 | `ember_ring_aux` | xschem | Magic Tcl | pass | pass | pass |
 
 The rings' frequency, current and kHz/°C at each corner, extracted beside schematic, are in
-`doc/ring_first_look.md`. The design review's findings and what covers each are in `doc/design_review.rst`.
+`doc/ring_first_look.md`.
+
+| row | limit | measured |
+|---|---|---|
+| cal_error | 2.0 °C | not yet, no `sensor_cal` bench |
+| resolution | 0.5 °C | not yet, no `sensor_cal` bench |
+| energy | 1.0 nJ | not yet, no `sensor_energy` bench |
+| ldo_vout | 1.746 to 1.854 V | not yet, no LDO |
+| ldo_iq | 2.0 uA | not yet, no LDO |
+| area | 20000 um² | not yet, no macro layout. The rings take 155 and 448 um² |
+
+The design review's findings and what covers each are in `doc/design_review.rst`.
 
 ## Set-up
 
@@ -36,7 +48,13 @@ make        # netlists, layouts and a whole signoff run
 make test   # the tests
 ```
 
-`.ci/run` calls the same two commands and fails when either fails.
+`.ci/run` calls the same two commands and fails when either fails. `PDK_ROOT` must name the kit's folder
+(`/opt/pdk` on our machines), and `PDK` defaults to sky130A.
+
+Two tests are expected failures that we keep as listed misses, and pytest prints them. They show that the
+trim check of the self-calibration turns the error budget's allowance for residual main-ring curvature and
+for auxiliary count truncation into errors of 5.8 and 2.1 °C at 80 °C (finding R12 of
+`doc/design_review.rst`).
 
 ## Layout of the tree
 
@@ -60,4 +78,16 @@ stands.
 
 | step | budget, minutes | measured, minutes |
 |---|---|---|
-CI_TABLE
+| installs | 2 | 0.4 |
+| netlists, layouts, LEF | 4 | 0.1, no LEF yet |
+| tests, including short ngspice runs on schematic netlists | 5 | under 0.1, no ngspice run yet |
+| drc, lvs, pex | 6 | 0.1 |
+| `ring_freq`, 3 corners at 20 and 80 °C, 6 runs of about 57 s two at a time | none | 2.9 |
+| LDO benches | 3 | not built |
+| `sensor_energy` at three corners | 8 | not built |
+| `sensor_cal` at three corners and three samples | 12 | not built |
+| two faults | 10 | not built |
+| whole `.ci/run` | 50 | 3.3 |
+
+These minutes come from `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with taskset, on
+2026-12-24. The signoff steps are the seconds that signoff's `report.json` gives for each check.
