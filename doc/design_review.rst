@@ -2,7 +2,7 @@ Design review table
 ===================
 
 This table follows the findings of the architecture's design review (R1 to R11) and the cases of a second
-review of the plan that held when we worked them (R12 to R14). For each we give the case that fails, how
+review of the architecture that held when we worked them (R12 to R14). For each we give the case that fails, how
 badly, what the design does about it and what covers it now. Where nothing covers a finding yet, the last
 column names the part of the design that will carry it, and the matching row of ``signoff/pending`` stays
 open until it does.
@@ -122,7 +122,7 @@ keeps some margin.
        high, the gated counter clock is a runt, and WS latches 1 whether or not the first flip-flop
        toggled. A reading can then be a whole period, 2N codes, off.
      - blocks resolution and cal_error
-     - None yet, found by reasoning on the plan. The counter must count on a copy of CNT retimed on rising
+     - None yet, found by reasoning on the architecture. The counter must count on a copy of CNT retimed on rising
        ring edges, and WS and WE must record whether a copy retimed on falling edges changed first. The
        decoder uses them only for phases near the rising edge.
      - Not covered yet. ``ember_core`` carries it, with a bench that places CNT edges across one ring
