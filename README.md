@@ -48,7 +48,8 @@ make        # netlists, layouts and a whole signoff run
 make test   # the tests
 ```
 
-`.ci/run` calls the same two commands and fails when either fails. `PDK_ROOT` must name the kit's folder
+`.ci/run` runs `make install` and `make test`, then the steps of `make` one at a time so that it can time
+each, and fails when any of them fails. `PDK_ROOT` must name the kit's folder
 (`/opt/pdk` on our machines), and `PDK` defaults to sky130A.
 
 Two tests are expected failures that we keep as listed misses, and pytest prints them. They show that the
