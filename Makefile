@@ -8,7 +8,7 @@ CELLS := ember_stage_main ember_stage_aux ember_nand_en $(RINGS)
 NETLISTS := $(RINGS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install netlists layouts signoff test clean
+.PHONY: all install netlists layouts signoff test characterise sizes clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -48,6 +48,23 @@ build/gds/%.gds: layout/%.tcl build/sizing.tcl $(wildcard layout/*.tcl)
 signoff: $(NETLISTS) $(LAYOUTS)
 	signoff run signoff/ember_monitor.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# CHARACTERISATION
+# These runs take tens of minutes on eight cores and stay out of CI. Their results are
+# committed under design/ and checked by the tests.
+EXTRACTED := build/signoff/ember_monitor/netlists/ember_ring_aux.spice
+
+sizes: build/venv/installed
+	$(PYTHON) -m embers characterise devices
+	$(PYTHON) -m embers size
+
+characterise: build/venv/installed $(NETLISTS) $(LAYOUTS)
+	signoff run signoff/ember_monitor.toml --only lvs,pex
+	$(PYTHON) -m embers characterise split
+	$(PYTHON) -m embers characterise ring --view schematic
+	$(PYTHON) -m embers characterise ring --view extracted --netlist $(EXTRACTED)
+	$(PYTHON) -m embers characterise slips
+	$(PYTHON) -m embers compare > build/compare.md
 
 # TESTS
 test: build/venv/installed

@@ -60,8 +60,13 @@ keeps some margin.
      - blocks the V_BIASN comparison and cal_error
      - Solve d(I/T)/dT = 0 numerically on a model fitted through moderate inversion and report the printed
        equation beside it with the discrepancy.
-     - Not covered yet. The ``devices`` and ``bias`` modules will carry it, compared with the ngspice flat
-       point of each starver.
+     - ``test_r5_printed_equation_3_sits_above_the_stationary_point`` in ``tests/test_bias.py`` holds the
+       printed root (e read as the charge) 0.5 n kT/q above the stationary point of equation (1) for
+       alpha_mu 1.5, and finds no real root with e read as Euler's number.
+       ``test_predicted_biases_within_20_mv_of_ngspice`` holds the stationary points of the fitted model
+       within 20 mV of a fresh ngspice flat point for both drawn starvers at tt. ``embers compare`` prints
+       both solutions beside ngspice's for every starver and corner, and ``doc/aux_bias.md`` gives the
+       figures.
    * - R6
      - The low-Vt ring bows 1.96 °C at 80 °C from a 25/60 °C calibration line, and a second-order fit
        through the three calibration points has no second-order term.
@@ -84,7 +89,10 @@ keeps some margin.
      - blocks the planted-fault requirement
      - A slip that moves the flat point or the bow beyond the trim, shown by Embers to move T_A1 by more
        than 1.5 K before the patch is written.
-     - Not covered yet. The ``aux_starver_missized`` fault comes with the ``sensor_cal`` bench.
+     - Partly. ``embers characterise slips`` runs the drawn auxiliary ring beside a PMOS starver at its
+       shortest length and a NMOS starver a tenth and ten times as wide, and ``doc/aux_bias.md`` records
+       which move T_A1 by more than 1.5 K. The ``aux_starver_missized`` fault itself comes with the
+       ``sensor_cal`` bench.
    * - R9
      - The noise line was too small. A loop fast enough to settle in 5 us passes about 310 kHz of noise,
        0.24 °C at three sigma through equation (7) from the divider alone.

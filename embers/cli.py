@@ -2,13 +2,52 @@ import argparse
 import sys
 from pathlib import Path
 
-from embers import sizing
+from embers import auxiliary, bias, devices, report, sizing, spice, study
 
 
 def write_tcl(args):
     text = sizing.tcl(sizing.read(args.sizing))
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
+
+
+def characterise(args):
+    spice.reuse = args.reuse
+    if args.what == "devices":
+        data = devices.characterise(Path(args.work) / "devices", threads=args.jobs)
+        for flavour, table in data.items():
+            devices.write(devices.sweep_path(args.devices, flavour), table)
+        print(report.fits(bias.solve_all(study.tables(args.devices))))
+    elif args.what == "ring":
+        netlist = args.netlist or f"build/netlist/ember_ring_aux.spice"
+        records = study.ring(args.sizing, args.devices, netlist, Path(args.work) / f"ring_{args.view}", args.jobs)
+        auxiliary.write_records(Path(args.rings) / f"{args.view}.csv", records,
+                                f"embers characterise ring --view {args.view} from {netlist}")
+        print(report.ring(records, args.view))
+    elif args.what == "split":
+        records = study.split(args.sizing, args.devices, Path(args.work) / "split", args.jobs)
+        auxiliary.write_records(Path(args.rings) / "split.csv", records, "embers characterise split")
+        print(report.ring(records, "split"))
+    elif args.what == "slips":
+        records = study.slips(args.sizing, args.devices, Path(args.work) / "slips", args.jobs)
+        auxiliary.write_records(Path(args.rings) / "slips.csv", records, "embers characterise slips")
+        print(report.slips(records, args.sizing, args.devices))
+
+
+def compare(args):
+    print(report.compare(args.sizing, args.devices, args.rings))
+
+
+def size(args):
+    text = study.size(args.sizing, args.devices)
+    if args.check:
+        if Path(args.sizing).read_text() != text:
+            print(f"embers: {args.sizing} differs from a fresh embers size", file=sys.stderr)
+            return 1
+        print(f"{args.sizing} matches a fresh embers size")
+        return 0
+    Path(args.sizing).write_text(text)
+    return 0
 
 
 def main(argv=None):
@@ -20,10 +59,31 @@ def main(argv=None):
     tcl.add_argument("-o", "--output", default="build/sizing.tcl")
     tcl.set_defaults(run=write_tcl)
 
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--sizing", default="design/sizing.toml")
+    common.add_argument("--devices", default="design/devices", help="folder of the committed device sweeps")
+    common.add_argument("--rings", default="design/aux_ring", help="folder of the committed ring records")
+
+    run = commands.add_parser("characterise", parents=[common], help="ngspice sweeps of the starvers or the auxiliary ring")
+    run.add_argument("what", choices=["devices", "ring", "split", "slips"])
+    run.add_argument("--view", default="schematic", help="name of the ring's netlist view")
+    run.add_argument("--netlist", help="ember_ring_aux netlist, by default the schematic's")
+    run.add_argument("--work", default="build/characterise", help="run folders")
+    run.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side, one thread each")
+    run.add_argument("--reuse", action="store_true", help="read again the runs of an earlier call whose decks are unchanged")
+    run.set_defaults(run=characterise)
+
+    table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
+    table.set_defaults(run=compare)
+
+    sizes = commands.add_parser("size", parents=[common], help="write the auxiliary ring's sizes and biases")
+    sizes.add_argument("--check", action="store_true", help="fail when the committed file differs from a fresh run")
+    sizes.set_defaults(run=size)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except sizing.SizingError as error:
+        return args.run(args) or 0
+    except (sizing.SizingError, devices.DeviceError, bias.BiasError, auxiliary.RingError,
+            spice.SpiceError, study.StudyError) as error:
         print(f"embers: {error}", file=sys.stderr)
         return 1
-    return 0

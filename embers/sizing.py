@@ -8,6 +8,7 @@ DEVICES = {
     "aux": ("inverter_n", "inverter_p", "starver_n", "starver_p"),
 }
 RINGS = ("main", "aux")
+VREG = 1.8
 
 
 class SizingError(Exception):
@@ -84,7 +85,20 @@ def read(path, root=None):
         if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
             raise SizingError(f"[{ring}] stages must be an odd whole number of 3 or more")
         sizing[ring]["stages"] = stages
+    sizing["aux"]["bias"] = _bias(data["aux"].get("bias"), path)
     return sizing
+
+
+def _bias(table, path):
+    if not isinstance(table, dict):
+        raise SizingError(f"{path} has no [aux.bias] table")
+    bias = {}
+    for key in ("vbiasn", "vbiasp"):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < VREG:
+            raise SizingError(f"[aux.bias] {key} must be a voltage between 0 and {VREG} V")
+        bias[key] = float(value)
+    return bias
 
 
 def tcl(sizing):
@@ -93,6 +107,9 @@ def tcl(sizing):
         for key, value in sizing[section].items():
             if key == "stages":
                 lines.append(f"set ember({section},stages) {value}")
+                continue
+            if key == "bias":
+                lines += [f"set ember({section},bias,{name}) {volts}" for name, volts in value.items()]
                 continue
             for field in ("model", "w", "l", "nf"):
                 lines.append(f"set ember({section},{key},{field}) {value[field]}")

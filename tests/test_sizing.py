@@ -17,7 +17,8 @@ def test_committed_sizes_read():
     sizes = sizing.read(SIZING)
     assert sizes["kit"] == "sky130A"
     assert sizes["main"]["stages"] == 15
-    assert sizes["aux"]["starver_p"] == {"model": "pfet_01v8_lvt", "nf": 1, "w": 1.0, "l": 2.0}
+    assert sizes["aux"]["starver_p"]["model"] == "pfet_01v8_lvt"
+    assert 0 < sizes["aux"]["bias"]["vbiasn"] < sizes["aux"]["bias"]["vbiasp"] < 1.8
 
 
 def test_missing_file_fails():
@@ -45,9 +46,11 @@ def test_cli_fails_on_bad_file(tmp_path, capsys):
 
 
 def test_tcl_carries_every_size():
-    text = sizing.tcl(sizing.read(SIZING))
-    assert "set ember(aux,starver_n,w) 8.0" in text
-    assert "set ember(aux,starver_n,nf) 2" in text
+    sizes = sizing.read(SIZING)
+    text = sizing.tcl(sizes)
+    assert f"set ember(aux,starver_n,w) {sizes['aux']['starver_n']['w']}" in text
+    assert f"set ember(aux,starver_n,nf) {sizes['aux']['starver_n']['nf']}" in text
+    assert f"set ember(aux,bias,vbiasn) {sizes['aux']['bias']['vbiasn']}" in text
     assert "set ember(main,stages) 15" in text
 
 
@@ -63,5 +66,31 @@ def test_netlist_has_numeric_sizes(tmp_path):
         check=True, env=env, capture_output=True)
     devices = re.findall(r"^(XM\d) .* sky130_fd_pr__(\S+) L=(\S+) W=(\S+) nf=(\S+)",
                          (tmp_path / "stage.spice").read_text(), re.M)
-    assert ("XM1", "pfet_01v8_lvt", "2.0", "1.0", "1") in devices
-    assert ("XM4", "nfet_01v8", "1.0", "8.0", "2") in devices
+    aux = sizing.read(SIZING)["aux"]
+    for name, key in (("XM1", "starver_p"), ("XM4", "starver_n")):
+        d = aux[key]
+        assert (name, d["model"], str(d["l"]), str(d["w"]), str(d["nf"])) in devices
+
+
+def test_missing_bias_fails(tmp_path):
+    edited = tmp_path / "sizing.toml"
+    edited.write_text(SIZING.read_text().split("\n[aux.bias]")[0])
+    with pytest.raises(sizing.SizingError, match=r"no \[aux.bias\]"):
+        sizing.read(edited)
+
+
+@pytest.mark.parametrize("value", ["1.8", "0", "-0.2", '"0.7"'])
+def test_bias_out_of_range_fails(tmp_path, value):
+    edited = tmp_path / "sizing.toml"
+    text = SIZING.read_text()
+    head, tail = text.split("vbiasn = ")
+    edited.write_text(head + "vbiasn = " + value + "\n" + tail.split("\n", 1)[1])
+    with pytest.raises(sizing.SizingError, match="vbiasn must be a voltage"):
+        sizing.read(edited)
+
+
+def test_ring_bench_biases_follow_the_sizes():
+    bias = sizing.read(SIZING)["aux"]["bias"]
+    deck = (ROOT / "benches" / "ring_freq" / "ring_freq.sp").read_text()
+    assert re.search(rf"^vbp vbp 0 {bias['vbiasp']:.3f}$", deck, re.M)
+    assert re.search(rf"^vbn vbn 0 {bias['vbiasn']:.3f}$", deck, re.M)

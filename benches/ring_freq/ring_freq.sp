@@ -4,8 +4,8 @@ ring_freq: main and auxiliary rings from a 1.8 V source
 * The rings run from an ideal 1.8 V here because the LDO is not built yet.
 vmain vreg_main 0 1.8
 vaux vreg_aux 0 1.8
-vbp vbp 0 0.82
-vbn vbn 0 0.79
+vbp vbp 0 0.822
+vbn vbn 0 0.776
 venm en_main 0 pulse(0 1.8 1n 100p 100p 1 2)
 vena en_aux 0 pulse(0 0 1n 100p 100p 1 2)
 
@@ -29,11 +29,11 @@ print main_mhz main_ua
 * AUXILIARY RING
 alter @venm[pulse] = [ 0 0 1n 100p 100p 1 2 ]
 alter @vena[pulse] = [ 0 1.8 1n 100p 100p 1 2 ]
-tran 50p 1.2u
-meas tran aux_start when v(a14)=0.9 rise=5
-meas tran aux_stop when v(a14)=0.9 rise=25
+tran 50p 2u
+meas tran aux_start when v(a14)=0.9 rise=3
+meas tran aux_stop when v(a14)=0.9 rise=13
 meas tran aux_i avg i(vaux) from=aux_start to=aux_stop
-let aux_mhz = 20 / (aux_stop - aux_start) / 1e6
+let aux_mhz = 10 / (aux_stop - aux_start) / 1e6
 let aux_ua = -aux_i * 1e6
 print aux_mhz aux_ua
 .endc

@@ -14,8 +14,10 @@ benches' sources are ideal.
 
 ## Status
 
-The two ring oscillators are drawn, laid out and extracted. The LDO, the counter and latches, the bias DAC
-and the macro itself are not built yet, and every binding row of the specification is still open.
+The two ring oscillators are drawn, laid out and extracted. Embers has characterised the candidate
+starvers, solved for the flat bias of equation (3) and sized the auxiliary ring's starvers and biases. The
+main ring still has the architecture's provisional sizes. The LDO, the counter and latches, the bias DAC and
+the macro itself are not built yet, and every binding row of the specification is still open.
 `signoff/pending` lists each open item with its reason, and CI prints it.
 
 | cell | schematic | layout | drc | lvs | pex |
@@ -24,7 +26,8 @@ and the macro itself are not built yet, and every binding row of the specificati
 | `ember_ring_aux` | xschem | Magic Tcl | pass | pass | pass |
 
 The rings' frequency, current and kHz/°C at each corner, extracted beside schematic, are in
-`doc/ring_first_look.md`.
+`doc/ring_first_look.md`. The starver study, the flat biases and the sized auxiliary ring are in
+`doc/aux_bias.md`.
 
 | row | limit | measured |
 |---|---|---|
@@ -33,7 +36,7 @@ The rings' frequency, current and kHz/°C at each corner, extracted beside schem
 | energy | 1.0 nJ | not yet, no `sensor_energy` bench |
 | ldo_vout | 1.746 to 1.854 V | not yet, no LDO |
 | ldo_iq | 2.0 uA | not yet, no LDO |
-| area | 20000 um² | not yet, no macro layout. The rings take 155 and 448 um² |
+| area | 20000 um² | not yet, no macro layout. The rings take 155 and 578 um² |
 
 The design review's findings and what covers each are in `doc/design_review.rst`.
 
@@ -49,7 +52,15 @@ make test   # the tests
 ```
 
 `.ci/run` runs `make install` and `make test`, then the steps of `make` one at a time so that it can time
-each, and fails when any of them fails. `PDK_ROOT` must name the kit's folder
+each, and fails when any of them fails.
+
+Two longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
+tree to them.
+
+```
+make sizes          # starver sweeps into design/devices, then embers size
+make characterise   # the auxiliary ring's split, schematic, extracted and slip runs into design/aux_ring
+``` `PDK_ROOT` must name the kit's folder
 (`/opt/pdk` on our machines), and `PDK` defaults to sky130A.
 
 Two tests are expected failures that we keep as listed misses, and pytest prints them. They show that the
@@ -61,7 +72,9 @@ for auxiliary count truncation into errors of 5.8 and 2.1 °C at 80 °C (finding
 
 | folder | holds |
 |---|---|
-| `design/sizing.toml` | the one source of sizes for every view |
+| `design/sizing.toml` | the one source of sizes for every view, written by `embers size` |
+| `design/devices/` | ngspice sweeps of the candidate starvers, written by `embers characterise devices` |
+| `design/aux_ring/` | ngspice runs of the auxiliary ring, written by `embers characterise` |
 | `embers/` | the Python package |
 | `xschem/` | schematics and symbols, one cell each |
 | `layout/` | Magic Tcl generators, one cell each |

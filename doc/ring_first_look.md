@@ -3,7 +3,9 @@
 We built `ember_ring_main` and `ember_ring_aux` from the provisional sizes in `design/sizing.toml`, the
 architecture's starting point, and measured them with the `ring_freq` bench. These figures describe that
 starting point. The main ring's sizes come from the ring search and the auxiliary ring's from the bias
-solution, so none of them is a design result yet.
+solution, so none of them is a design result yet. Embers has since sized the auxiliary starvers and their
+biases, and `doc/aux_bias.md` reports the sized ring. The auxiliary figures below are for the provisional
+starvers and biases in the table.
 
 ## The rings
 

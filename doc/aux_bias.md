@@ -1,0 +1,189 @@
+# Auxiliary ring bias and sizes
+
+The auxiliary ring of `ember_monitor` counts a frequency proportional to absolute temperature. Each of its
+14 starved stages holds a PMOS starver gated at V_BIASP and a NMOS starver gated at V_BIASN, and equation (3)
+of "A 0.02 nJ Self-calibrated 65nm CMOS Delay Line Temperature Sensor" (section II.A) gives the bias at which
+a starver's I_ds/T stays flat over 20 to 80 °C. This note records how Embers characterises the candidate
+starvers, solves for that bias, chooses the starvers and their split, and what the ring does at the solved
+biases.
+
+Every figure below comes from the committed generated files under `design/devices` and `design/aux_ring`,
+printed by `embers compare`. The runs that wrote them are named in each section. All were made on
+2026-12-24 with ngspice 45 and the sky130A models under `$PDK_ROOT`, one ngspice thread a run.
+
+## Device sweeps and the fitted model
+
+`embers characterise devices` sweeps each candidate starver alone at W 1 um and |V_DS| 0.9 V, over |V_GS|
+from 0.2 to 1.4 V in 10 mV steps and 20 to 80 °C, at tt, ss, ff, sf and fs.
+
+| flavour | lengths swept, um |
+|---|---|
+| nfet_01v8, nfet_01v8_lvt, pfet_01v8 | 0.15, 0.5, 1, 2, 4 |
+| pfet_01v8_lvt | 0.35, 0.5, 1, 2, 4 |
+
+The shortest length of each flavour is swept for the slip of a short starver. pfet_01v8_lvt has no model
+below 0.35 um.
+
+The model is equation (1) carried into moderate inversion by the EKV interpolation,
+
+    I = I0 (T/T0)^(2 - alpha_mu) ln^2(1 + exp(x/2)),   x = (V_GS - V_TH(T)) / (n kT/q),
+
+with V_TH(T) = V_TH(T0) - alpha_v (T - T0) and T0 = 25 °C. In weak inversion it falls back to equation (1).
+The flat points lie between weak and strong inversion, about 0.3 V above threshold for every flavour, so
+the five constants cannot follow a device over decades of current and still place its flat point. Trial
+fits over 1 nA to 20 uA, which we did not keep, left residuals of several percent in ln I and moved the
+predicted flat point by up to 35 mV as the window changed. Embers therefore fits in two passes. The first
+runs over 1 nA to 20 uA. The second keeps the gate voltages within 0.1 V of the model's own stationary
+point and repeats until that point settles. The window follows the model, never the ngspice flat point.
+
+The local fit leaves an rms residual in ln I of 0.01 to 0.74 % over all solved starvers. Its constants are
+local ones. For pfet_01v8_lvt n comes out near 3, which is the slope factor of the EKV curve at the flat
+point and not the subthreshold slope. A test fits a synthetic sweep made from known constants and recovers
+each to 1e-4.
+
+## Flat points: equation (3) as printed, the stationary point and ngspice
+
+For each starver and corner Embers gives two solutions from the fitted model.
+
+- The stationary point, d(I/T)/dT = 0 at 50 °C, solved numerically.
+- Equation (3) as printed, a (V - V_TH)^2 + b (V - V_TH) + c = 0 with a = k/q, b = -alpha_v V_T and
+  c = (alpha_mu - 1) e n^2 V_T^3. The printed e is read both as Euler's number and as the electron charge.
+
+The ngspice flat point is where I/T at 80 °C equals I/T at 20 °C in the sweep itself. For the drawn
+starvers `embers compare` gives the following, |V_GS| in volts and differences from ngspice in mV.
+
+| starver | corner | ngspice | stationary | diff | printed, e = q | diff | printed, e = 2.718 |
+|---|---|---|---|---|---|---|---|
+| pfet_01v8_lvt L 2 | tt | 0.978 | 0.978 | -0.0 | 0.954 | -23.6 | 1.626 |
+| | ss | 1.055 | 1.055 | -0.1 | 1.052 | -3.3 | 1.172 |
+| | ff | 0.904 | 0.904 | +0.1 | 0.851 | -52.5 | 2.090 |
+| | sf | 1.110 | 1.109 | -0.1 | 1.113 | +3.5 | 0.935 |
+| | fs | 0.853 | 0.853 | +0.2 | 0.777 | -76.3 | 2.447 |
+| nfet_01v8 L 2 | tt | 0.779 | 0.776 | -3.3 | 0.792 | +12.3 | no real root |
+| | ss | 0.796 | 0.793 | -3.1 | 0.804 | +8.3 | no real root |
+| | ff | 0.763 | 0.760 | -3.2 | 0.774 | +11.4 | no real root |
+| | sf | 0.748 | 0.745 | -3.1 | 0.756 | +7.4 | no real root |
+| | fs | 0.811 | 0.808 | -3.2 | 0.823 | +12.0 | no real root |
+
+- The stationary point lies within 3.8 mV of ngspice for every solved starver, length and corner, against
+  the 20 mV the architecture asks for.
+- Over the same 75 solved cases the printed equation misses ngspice by -85 to +51 mV when e is the charge.
+  Read with Euler's number it has no real root in 31 cases and misses by -174 mV to +1.77 V in the rest. For the pure exponential of equation (1), the charge
+  reading sits (alpha_mu - 1) n kT/q above the stationary point, which is finding R5 of the design review.
+  Fitted through moderate inversion, alpha_mu comes out near 1 and the sign of that gap follows it.
+- pfet_01v8 has no flat point between 0.3 and 1.3 V at any length but 0.15 um, so it is no candidate.
+
+## Choice of starvers
+
+`embers compare` evaluates each starver on its ngspice sweep at the stationary point of each corner. The
+bow is I/T at 50 °C against the mean of its ends. The ratio sensitivity is the change of the 80/20 ratio
+of I/T per mV of bias. T_A1 is equation (5) for T0 = 25 °C and T1 = 60 °C with A proportional to I.
+
+| starver | L um | flat at tt, V | over the corners, V | worst bow % | worst ratio %/mV | worst T_A1 K |
+|---|---|---|---|---|---|---|
+| pfet_01v8_lvt | 0.35 | 0.815 | 0.660 to 0.977 | +0.102 | -0.064 | +0.19 |
+| pfet_01v8_lvt | 0.5 | 0.867 | 0.724 to 1.017 | +0.178 | -0.073 | +0.36 |
+| pfet_01v8_lvt | 1 | 0.960 | 0.831 to 1.095 | +0.047 | -0.069 | +0.17 |
+| pfet_01v8_lvt | 2 | 0.978 | 0.853 to 1.109 | +0.016 | -0.070 | +0.07 |
+| pfet_01v8_lvt | 4 | 0.977 | 0.858 to 1.102 | -0.041 | -0.071 | -0.08 |
+| nfet_01v8 | 1 | 0.785 | 0.749 to 0.820 | +0.561 | -0.184 | +2.02 |
+| nfet_01v8 | 2 | 0.776 | 0.745 to 0.808 | +0.350 | -0.173 | +1.61 |
+| nfet_01v8 | 4 | 0.742 | 0.709 to 0.774 | +0.502 | -0.176 | +1.67 |
+| nfet_01v8_lvt | 2 | 0.645 | 0.614 to 0.676 | +0.530 | -0.185 | +1.91 |
+
+Embers takes the least worst T_A1 of each polarity, pfet_01v8_lvt at L 2 um and nfet_01v8 at L 2 um. The
+whole table, every length included, is in `embers compare`. As a device, the PMOS starver is twenty times
+straighter than the best NMOS one and 2.5 times less sensitive to its bias.
+
+## The auxiliary ring at the solved biases
+
+`embers characterise ring` runs the built `ember_ring_aux` from an ideal 1.8 V source at each corner, first
+at that corner's solved biases and then at the ring's own flat point along the code line. Each run counts
+20 periods after the fifth. The schematic view is the xschem netlist. The extracted view is the netlist
+that `signoff run` extracts with Magic, with parasitic capacitance and no wire resistance. The records are
+in `design/aux_ring/schematic.csv` and `design/aux_ring/extracted.csv`.
+
+| corner | V_BIASP, V_BIASN solved | A/T ratio there, % | T_A1 there, K | ring's flat point along the code, mV | bow there, % | T_A1 there, K | MHz, uA at 20 °C there |
+|---|---|---|---|---|---|---|---|
+| tt | 0.822, 0.776 | -9.43 / -8.15 | -18.9 / -16.3 | -81 / -70 | +0.75 / +0.63 | +1.09 / +0.97 | 15.1, 5.9 |
+| ss | 0.745, 0.793 | -10.43 / -8.79 | -20.8 / -17.5 | -86 / -74 | +0.75 / +0.66 | +1.18 / +1.05 | 14.8, 4.7 |
+| ff | 0.896, 0.760 | -8.32 / -7.46 | -16.6 / -14.9 | -77 / -68 | +0.68 / +0.57 | +0.97 / +0.87 | 15.2, 7.6 |
+| sf | 0.691, 0.745 | -9.59 / -8.21 | -18.8 / -16.1 | -70 / -63 | +0.82 / +0.67 | +1.42 / +1.16 | 19.1, 5.8 |
+| fs | 0.947, 0.808 | -7.75 / -6.82 | -15.5 / -13.6 | -85 / -72 | +0.49 / +0.46 | +0.72 / +0.70 | 12.2, 6.5 |
+
+Each pair is schematic / extracted, and the last column is the extracted ring.
+
+- At the biases that make each starver flat on its own, the ring falls 7 to 10 % short of proportional
+  over 20 to 80 °C and T_A1 reads 14 to 21 K low. The device's flat point is not the ring's.
+- The ring's own flat point lies 63 to 86 mV further along the code, towards less current, at every corner.
+  The bias DAC must reach it. Over the five corners the extracted ring's flat V_BIASP spans 0.754 to
+  1.019 V, 265 mV before mismatch.
+- At its own flat point the ring still bows +0.46 to +0.82 % and reads T_A1 0.70 to 1.42 K high, where the
+  PMOS starver alone reads 0.00 to 0.07 K. The error budget allows 0.5 °C at 80 °C for the PTAT quantity's
+  departure, so the ring misses that line as it stands.
+- Extraction slows the ring by about a fifth and moves its flat point 7 to 13 mV back towards the device's.
+
+We have not yet separated the causes. Exploratory waveforms of the provisional ring at tt, not kept in the
+tree, showed each rising output first jump to about 0.5 V as it shares charge with the starver's drain
+node, and the next stage trip near 0.95 V. Only that part of each edge is starved, and both ends of it
+move with temperature. The calibration study takes A(T, code) from these rings, not from the device
+sweeps.
+
+## The split between the starvers
+
+`embers characterise split` netlists five variants of the `ember_ring_aux` schematic through xschem and runs
+them at tt, 20 to 80 °C. All keep the drawn PMOS starver. Four widen or narrow the NMOS starver so that it
+carries 8, 4, 2 or 1 times the PMOS current at their flat biases, and the fifth widens the PMOS starver
+fourfold and narrows the NMOS one so that the NMOS starver carries a quarter of the PMOS current. Each runs
+at the tt solved biases and again at its own flat point along the code line, where A/T at 80 °C equals A/T
+at 20 °C. The results are in `design/aux_ring/split.csv`.
+
+| ring | NMOS current over PMOS | A/T ratio at the solved biases, % | T_A1 there, K | ring's flat point along the code, mV | MHz at 20 °C there | uA | bow % | T_A1 K |
+|---|---|---|---|---|---|---|---|---|
+| pmos_led_8 | 8 | -9.71 | -19.5 | -116 | 17.50 | 5.63 | +0.48 | +0.87 |
+| pmos_led_4 | 4 | -9.75 | -19.6 | -87 | 17.80 | 5.67 | +0.67 | +0.97 |
+| pmos_led_2 | 2 | -8.14 | -16.0 | -59 | 14.42 | 4.49 | +0.49 | +0.85 |
+| balanced | 1 | -9.18 | -18.0 | -90 | 7.69 | 2.88 | +0.69 | +1.30 |
+| nmos_led_4 | 1/4 | -12.85 | -24.0 | -85 | 16.93 | 5.34 | +2.22 | +4.04 |
+
+A negative offset along the code raises V_BIASP and lowers V_BIASN by that many mV, so both starvers
+conduct less.
+
+- We confirm the architecture's direction. The NMOS-led ring bows three times as much at its flat point and
+  reads T_A1 four times as far off as the PMOS-led ones.
+- The three PMOS-led splits lie within 0.12 K of each other, which one corner cannot rank. The balanced ring
+  is 0.4 K worse. We keep 4, which is further from the balanced case than 2 and needs half the NMOS width
+  of 8.
+- The split candidates draw the NMOS starver with one finger up to 4 um, where the drawn ring has two.
+
+## Sizes written by Embers
+
+`embers size` writes the auxiliary starvers and their tt biases into `design/sizing.toml` from the committed
+sweeps alone, and a test holds the committed file to a fresh run.
+
+- The PMOS starver carries 2 uA at its flat bias, tt and 50 °C, at |V_DS| 0.9 V. That puts the ring at 5
+  to 9 uA over the corners.
+- The NMOS starver carries four times the PMOS current at its own flat bias, from the split above, and is
+  drawn with an even number of fingers so that VSS lies on both cell edges.
+- V_BIASP is 1.8 V less the PMOS stationary point at tt, and V_BIASN the NMOS one.
+
+| device | model | W um | L um | fingers |
+|---|---|---|---|---|
+| starver_p | pfet_01v8_lvt | 0.51 | 2 | 1 |
+| starver_n | nfet_01v8 | 2.88 | 2 | 2 |
+
+| bias | V |
+|---|---|
+| V_BIASP | 0.822 |
+| V_BIASN | 0.776 |
+
+The inverters of the auxiliary stage and the main ring keep the architecture's provisional sizes. The
+rebuilt `ember_ring_aux` takes 578 um² and is clean in DRC, LVS and extraction in `signoff run`.
+
+## Slips for the planted starver fault
+
+SLIP_SECTION
+
+## What stays open
+
+OPEN_SECTION
