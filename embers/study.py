@@ -7,8 +7,8 @@ from embers import auxiliary, bias, devices, sizing
 VREG = auxiliary.VREG
 RING_TEMPS = (20, 25, 50, 60, 80)
 
-# PMOS starver current at its flat bias, tt and 50 C, at |V_DS| 0.9 V. It puts the
-# auxiliary ring at 5 to 9 uA over the corners.
+# PMOS starver current at its flat bias, tt and 50 C, at |V_DS| 0.9 V. It keeps the
+# auxiliary ring within its 20 uA target.
 STARVER_CURRENT = 2e-6
 
 # NMOS over PMOS starver current at their flat biases. The split study in the

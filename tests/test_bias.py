@@ -1,5 +1,4 @@
 import math
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -187,7 +186,6 @@ def ngspice_flat(flavour, length, centre, folder):
     return gate[k] + gap[k] / (gap[k] - gap[k + 1]) * (gate[k + 1] - gate[k])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_predicted_biases_within_20_mv_of_ngspice(tmp_path):
     sizes = sizing.read(SIZING)
     p, n = sizes["aux"]["starver_p"], sizes["aux"]["starver_n"]

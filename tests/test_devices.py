@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -81,7 +80,6 @@ def test_fit_refuses_a_sweep_outside_its_window():
 
 
 # NGSPICE
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_sweep_netlist_runs_and_matches_the_committed_file(tmp_path):
     raw = spice.run(devices.sweep_netlist("pfet_01v8_lvt", 2.0, "tt"), tmp_path)
     fresh = devices._currents(raw, devices.TEMPS)
@@ -105,7 +103,6 @@ def test_unknown_kit_fails(monkeypatch):
         spice.models("nokit", "tt")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_reuse_runs_again_over_an_unreadable_raw_file(tmp_path, monkeypatch):
     netlist = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.end\n"
     tmp_path.joinpath("run.sp").write_text(netlist)

@@ -29,8 +29,9 @@ The model is equation (1) carried into moderate inversion by the EKV interpolati
     I = I0 (T/T0)^(2 - alpha_mu) ln^2(1 + exp(x/2)),   x = (V_GS - V_TH(T)) / (n kT/q),
 
 with V_TH(T) = V_TH(T0) - alpha_v (T - T0) and T0 = 25 °C. In weak inversion it falls back to equation (1).
-The flat points lie between weak and strong inversion, about 0.3 V above threshold for every flavour, so
-the five constants cannot follow a device over decades of current and still place its flat point. Trial
+The flat points lie in moderate inversion, where neither the exponential of equation (1) nor the square
+law holds, and the five constants cannot follow a device over decades of current and still place its flat
+point. Trial
 fits over 1 nA to 20 uA, which we did not keep, left residuals of several percent in ln I and moved the
 predicted flat point by up to 35 mV as the window changed. Embers therefore fits in two passes. The first
 runs over 1 nA to 20 uA. The second keeps the gate voltages within 0.1 V of the model's own stationary
@@ -68,9 +69,10 @@ starvers `embers compare` gives the following, |V_GS| in volts and differences f
 - The stationary point lies within 3.8 mV of ngspice for every solved starver, length and corner, against
   the 20 mV the architecture asks for.
 - Over the same 75 solved cases the printed equation misses ngspice by -85 to +51 mV when e is the charge.
-  Read with Euler's number it has no real root in 31 cases and misses by -174 mV to +1.77 V in the rest. For the pure exponential of equation (1), the charge
-  reading sits (alpha_mu - 1) n kT/q above the stationary point, which is finding R5 of the design review.
-  Fitted through moderate inversion, alpha_mu comes out near 1 and the sign of that gap follows it.
+  Read with Euler's number it has no real root in 31 cases and misses by -174 mV to +1.77 V in the rest.
+- For the pure exponential of equation (1), the charge reading sits (alpha_mu - 1) n kT/q above the
+  stationary point, which is finding R5 of the design review. Fitted through moderate inversion, alpha_mu
+  comes out near 1, and the sign of that gap follows it.
 - pfet_01v8 has no flat point between 0.3 and 1.3 V at any length but 0.15 um, so it is no candidate.
 
 ## Choice of starvers
@@ -125,8 +127,8 @@ Each pair is schematic / extracted, and the last column is the extracted ring.
 
 We have not yet separated the causes. Exploratory waveforms of the provisional ring at tt, not kept in the
 tree, showed each rising output first jump to about 0.5 V as it shares charge with the starver's drain
-node, and the next stage trip near 0.95 V. Only that part of each edge is starved, and both ends of it
-move with temperature. The calibration study takes A(T, code) from these rings, not from the device
+node, and the next stage trip near 0.95 V. Only that part of each edge is starved, and where it starts and
+ends can move with temperature. The calibration study takes A(T, code) from these rings, not from the device
 sweeps.
 
 ## The split between the starvers
@@ -149,8 +151,8 @@ at 20 °C. The results are in `design/aux_ring/split.csv`.
 A negative offset along the code raises V_BIASP and lowers V_BIASN by that many mV, so both starvers
 conduct less.
 
-- We confirm the architecture's direction. The NMOS-led ring bows three times as much at its flat point and
-  reads T_A1 four times as far off as the PMOS-led ones.
+- We confirm the architecture's direction. At its flat point the NMOS-led ring bows more than three times
+  as much as the PMOS-led ones and reads T_A1 more than four times as far off.
 - The three PMOS-led splits lie within 0.12 K of each other, which one corner cannot rank. The balanced ring
   is 0.4 K worse. We keep 4, which is further from the balanced case than 2 and needs half the NMOS width
   of 8.
@@ -161,8 +163,9 @@ conduct less.
 `embers size` writes the auxiliary starvers and their tt biases into `design/sizing.toml` from the committed
 sweeps alone, and a test holds the committed file to a fresh run.
 
-- The PMOS starver carries 2 uA at its flat bias, tt and 50 °C, at |V_DS| 0.9 V. That puts the ring at 5
-  to 9 uA over the corners.
+- The PMOS starver carries 2 uA at its flat bias, tt and 50 °C, at |V_DS| 0.9 V. In the `ring_freq` bench
+  (`signoff sim`, extracted, the tt biases at every corner) the ring then draws 4.9 to 13.6 uA at 16 to
+  30 MHz over its three corners at 20 and 80 °C, within the 20 uA target.
 - The NMOS starver carries four times the PMOS current at its own flat bias, from the split above, and is
   drawn with an even number of fingers so that VSS lies on both cell edges.
 - V_BIASP is 1.8 V less the PMOS stationary point at tt, and V_BIASN the NMOS one.
@@ -182,8 +185,45 @@ rebuilt `ember_ring_aux` takes 578 um² and is clean in DRC, LVS and extraction 
 
 ## Slips for the planted starver fault
 
-SLIP_SECTION
+Finding R8 of the design review asks for a starver slip that the calibration cannot absorb, shown first to
+move T_A1 by more than 1.5 K. `embers characterise slips` runs the drawn ring and three slips of it at tt,
+at the drawn biases and at each ring's own flat point. The records are in `design/aux_ring/slips.csv`, and
+the same command prints the model's figures.
+
+- pmos_short draws the PMOS starver at 0.35 um, the shortest pfet_01v8_lvt the kit models. The 0.15 um
+  of the review does not exist for this flavour.
+- nmos_tenth draws the NMOS starver at a tenth of its width, 0.29 um, which Embers raises to its least
+  drawn width, 0.42 um, in one finger.
+- nmos_tenfold draws it ten times as wide.
+
+| slip | device flat V_BIASP, V | T_A1 move at the drawn biases, model, K | the same by ngspice, K | T_A1 move at the ring's own flat point by ngspice, K |
+|---|---|---|---|---|
+| drawn | 0.822 | 0 (T_A1 -0.07) | 0 (T_A1 -18.95) | 0 (T_A1 +1.09) |
+| pmos_short | 0.985 | -4.80 | -11.74 | +0.68 |
+| nmos_tenth | 0.822 | +0.13 | -5.03 | +3.35 |
+| nmos_tenfold | 0.822 | -0.05 | -0.46 | -0.23 |
+
+- At the drawn biases the short PMOS starver and the narrow NMOS starver both move T_A1 by more than
+  1.5 K in ngspice. The model sees only the first, because it cannot see the NMOS starver's bow nor the
+  unstarved part of each edge.
+- Where a trim finds the ring's own flat point again, only the narrow NMOS starver still moves T_A1 by more
+  than 1.5 K. The short PMOS starver moves the device's flat point by 163 mV but the ring's by 4 mV, and the
+  trim absorbs it.
+- Ten times the width is absorbed either way, as R8 expects.
+
+The planted fault should therefore be the NMOS starver at a tenth of its width. It comes with the
+calibration bench, which searches the full code range.
 
 ## What stays open
 
-OPEN_SECTION
+- At its own flat point the sized ring reads T_A1 0.70 to 1.42 K high over the five corners, against the
+  0.5 °C the error budget allows at 80 °C for the PTAT quantity. `cal_error` stays pending with this
+  figure, and the calibration study works from these rings.
+- The fitted model places the flat point and its sensitivity but not the bow. For nfet_01v8 at L 2 um it
+  gives a bow of +0.04 to +0.06 % where the sweeps show +0.27 to +0.35 %, and T_A1 0.08 to 0.13 K where
+  they show 1.50 to 1.61 K (`embers compare`, the table of the drawn starvers). Every bow and T_A1 in this
+  note therefore comes from ngspice.
+- The split was run at tt only, and no mismatch sample has been run.
+- The extracted ring carries no wire resistance.
+- The inverters of the auxiliary stage still have the architecture's provisional sizes, and the NAND2
+  enable stage is not starved. Both add to the unstarved part of each edge.
