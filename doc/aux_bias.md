@@ -196,12 +196,12 @@ the same command prints the model's figures.
   drawn width, 0.42 um, in one finger.
 - nmos_tenfold draws it ten times as wide.
 
-| slip | device flat V_BIASP, V | T_A1 move at the drawn biases, model, K | the same by ngspice, K | T_A1 move at the ring's own flat point by ngspice, K |
-|---|---|---|---|---|
-| drawn | 0.822 | 0 (T_A1 -0.07) | 0 (T_A1 -18.95) | 0 (T_A1 +1.09) |
-| pmos_short | 0.985 | -4.80 | -11.74 | +0.68 |
-| nmos_tenth | 0.822 | +0.13 | -5.03 | +3.35 |
-| nmos_tenfold | 0.822 | -0.05 | -0.46 | -0.23 |
+| slip | device flat V_BIASP, V | ring's flat V_BIASP, V | T_A1 move at the drawn biases, model, K | the same by ngspice, K | T_A1 move at the ring's own flat point by ngspice, K |
+|---|---|---|---|---|---|
+| drawn | 0.822 | 0.903 | 0 (T_A1 -0.07) | 0 (T_A1 -18.95) | 0 (T_A1 +1.09) |
+| pmos_short | 0.985 | 0.907 | -4.80 | -11.74 | +0.68 |
+| nmos_tenth | 0.822 | 0.958 | +0.13 | -5.03 | +3.35 |
+| nmos_tenfold | 0.822 | 0.947 | -0.05 | -0.46 | -0.23 |
 
 - At the drawn biases the short PMOS starver and the narrow NMOS starver both move T_A1 by more than
   1.5 K in ngspice. The model sees only the first, because it cannot see the NMOS starver's bow nor the
