@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-This table follows the findings of the architecture's design review (R1 to R11) and the cases of a second
-review of the architecture that held when we worked them (R12 to R14). For each we give the case that fails, how
+This table follows the findings of the architecture's design review (R1 to R11), the cases of a second
+review of the architecture that held when we worked them (R12 to R14), and the findings of the later
+reviews of the self-calibration (R15 to R22). For each we give the case that fails, how
 badly, what the design does about it and what covers it now. Where nothing covers a finding yet, the last
 column names the part of the design that will carry it, and the matching row of ``signoff/pending`` stays
 open until it does.
@@ -143,3 +144,65 @@ keeps some margin.
        before EN falls, and each window has its own EN pulse.
      - Not covered yet. ``ember_core`` carries it, with a bench of two conversions in succession. Pending
        row ``embers:case:counter_clear``.
+   * - R15
+     - The printed check cannot see the trim's first-order effect. A code step adds a near constant to A,
+       so A against M stays straight and A2 / T_M2 equals A0 / T0 whatever the offset, while T_A1 is
+       wrong by the full offset.
+     - blocks cal_error
+     - The check no longer sets the trim. The engine takes its absolute scale from a quantity that is
+       proportional to T for a reason it can verify.
+     - Partly. ``test_r15_an_offset_in_a_leaves_the_check_blind`` in ``tests/test_calibrate.py`` gives
+       the printed-check engine of ``embers.calibrate`` a synthetic A with an offset at each code. Its
+       residual stays at zero while T_A1 moves by the hand result. Ring data at every corner come with
+       the calibration data sets.
+   * - R16
+     - Bias sensitivities were overstated and the check's reaction was left out.
+     - degrades cal_error, sets the LDO's limits
+     - Every limit on bias, VIN, noise and VREG curvature comes from the full sensitivities of the chosen
+       engine.
+     - Partly. ``embers.calibrate.sensitivities`` differentiates the reading with respect to each
+       calibration reading. ``test_a1_sensitivity_against_a_finite_step_by_hand`` holds it to a hand
+       result. The bias and VREG terms need the calibration data sets.
+   * - R17
+     - The error budget did not close and had lost the conversion-noise line.
+     - blocks cal_error
+     - The budget is restated as targets by source, each to be replaced by the figure computed for the
+       chosen engine.
+     - Not covered yet. ``doc/aux_bias.md`` gives one line of it for the sized auxiliary ring, T_A1 0.70
+       to 1.42 K high at its own flat point against 0.5 °C. The calibration study fills in the rest.
+   * - R18
+     - S T drifts at the flat point, so the two-code ratio's T_A1 is off by -4.1 to +0.1 K over the
+       corners.
+     - blocks cal_error
+     - The ratio is no longer the leading engine. The study searches starver, bias and a correction rule.
+     - Partly. ``test_ratio_is_exact_for_constant_s_t`` and ``test_ratio_error_follows_the_drift_of_s_t``
+       hold the ratio engine to T1 for constant S T and to the drift's predicted error otherwise. The
+       drift on our own rings comes with the calibration data sets.
+   * - R19
+     - No bias band keeps the ratio within ±0.5 °C at every corner.
+     - blocks cal_error
+     - The search includes deep weak inversion and other flavours.
+     - Not covered yet. ``embers characterise devices`` sweeps the four 1.8 V flavours from 0.2 V of gate
+       voltage. The 5 V devices are not swept yet.
+   * - R20
+     - The ring's unstarved share adds error, about 4 % of the period and -0.71 K on T_A1 at tt.
+     - blocks cal_error
+     - A(T, code) comes from ring transients, and the unstarved share has its own budget line.
+     - Partly. ``doc/aux_bias.md`` finds the sized ring 7 to 10 % short of proportional at the device's
+       flat biases and 63 to 86 mV of code away from its own flat point, at every corner, schematic and
+       extracted. The calibration data sets take A from ring transients.
+   * - R21
+     - VREG enters the PTAT quantity through the bias as well as the step.
+     - blocks cal_error, sets an LDO row
+     - The study states the VREG drift limit for the chosen engine and the LDO carries it as a row.
+     - Not covered yet. The sensitivities to VREG's slope and curvature come with the calibration data
+       sets, and the LDO row with ``ember_ldo``.
+   * - R22
+     - The count and noise lines ignored the 1 / ln R gain, so one code of 2.5 mV makes a pair of counts
+       need 1.4e6 codes.
+     - degrades cal_error
+     - A step of 50 mV or more for a ratio engine, interleaved counts and lines recomputed with T1 / ln R.
+     - Partly. The ratio engine accepts only interleaved pairs (code 1, 2, 2, 1), and
+       ``test_counts_out_of_order_fail`` holds it to that.
+       ``test_ratio_sensitivity_carries_the_one_over_ln_r_gain`` holds its sensitivity to A1 to the
+       1 / ln R1 gain.

@@ -1,3 +1,9 @@
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
 from scipy.optimize import brentq
 
 KELVIN = 273.15
@@ -55,3 +61,237 @@ def trim_check(t0_c, t1_c, t2_c, curvature_k=0.0, a2_counts=None, slope_span=0.0
     g = brentq(mismatch, -slope_span, slope_span, xtol=1e-15)
     ta1 = t_a1(a0, aux(t1, g), t0)
     return ta1, lambda t_c: reading(main(t_c + KELVIN), m0, m1, t0, ta1) - KELVIN
+
+
+# READINGS
+# Each calibration reading is a count of one ring over T_cal. Step 0 is taken at the
+# known T0, steps 1 and 2 at the unknown T1 and T2.
+STEPS = (0, 1, 2)
+RINGS = ("main", "aux")
+COLUMNS = ["step", "ring", "code", "count", "temp_c"]
+
+# Least separations the engine accepts between the calibration temperatures, as it
+# estimates them. The calibration study sets the final figures.
+MIN_T1_SEPARATION = 20.0
+MIN_T2_SEPARATION = 10.0
+
+
+@dataclass(frozen=True)
+class Readings:
+    t0: float
+    main: tuple
+    aux: dict
+    sequence: dict
+
+    def counts(self, step, code):
+        try:
+            return self.aux[step][code]
+        except KeyError:
+            raise CalibrationError(f"no auxiliary count at code {code} in step {step}") from None
+
+
+def parse(lines, source="readings"):
+    """Readings from CSV lines; fails on anything missing, garbled or out of order."""
+    rows = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    if not rows or [c.strip() for c in rows[0]] != COLUMNS:
+        raise CalibrationError(f"{source} does not start with the columns {','.join(COLUMNS)}")
+    main, aux, t0 = {}, {step: {} for step in STEPS}, None
+    sequence = {step: [] for step in STEPS}
+    last_step = 0
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(COLUMNS):
+            raise CalibrationError(f"{source} row {number} has {len(row)} fields, expected {len(COLUMNS)}")
+        step_text, ring, code_text, count_text, temp_text = (field.strip() for field in row)
+        try:
+            step, count = int(step_text), float(count_text)
+            code = int(code_text) if code_text else None
+            temp = float(temp_text) if temp_text else None
+        except ValueError:
+            raise CalibrationError(f"{source} row {number} is not numeric where it must be") from None
+        if step not in STEPS or ring not in RINGS:
+            raise CalibrationError(f"{source} row {number} names step {step_text} of ring {ring!r}")
+        if step < last_step:
+            raise CalibrationError(f"{source} row {number} goes back to step {step}")
+        last_step = step
+        if not math.isfinite(count) or count <= 0:
+            raise CalibrationError(f"{source} row {number} holds a count that is not positive")
+        if temp is not None:
+            if step != 0 or (t0 is not None and temp != t0):
+                raise CalibrationError(f"{source} row {number} gives a temperature other than one T0 at step 0")
+            t0 = temp
+        if ring == "main":
+            if code is not None or step in main:
+                raise CalibrationError(f"{source} row {number} is a second or coded main count")
+            main[step] = count
+        else:
+            if code is None:
+                raise CalibrationError(f"{source} row {number} is an auxiliary count without a code")
+            aux[step].setdefault(code, []).append(count)
+            sequence[step].append(code)
+    if t0 is None:
+        raise CalibrationError(f"{source} gives no T0")
+    if set(main) != set(STEPS):
+        raise CalibrationError(f"{source} lacks the main count of step {sorted(set(STEPS) - set(main))}")
+    if any(not aux[step] for step in STEPS):
+        raise CalibrationError(f"{source} lacks auxiliary counts at some step")
+    return Readings(t0 + KELVIN, tuple(main[s] for s in STEPS), aux, sequence)
+
+
+def read_readings(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CalibrationError(f"cannot read {path}: {error.strerror}") from None
+    return parse(text.splitlines(), str(path))
+
+
+# MAIN CODE
+def transform(counts, kind):
+    """The main code handed to equations (6) and (7): the counts, or their reciprocal, proportional to period."""
+    if kind == "counts":
+        return counts
+    if kind == "period":
+        return 1.0 / counts
+    raise CalibrationError(f"no main-code transform {kind!r}")
+
+
+# CALIBRATION
+@dataclass(frozen=True)
+class Calibration:
+    engine: str
+    main_code: str
+    t0: float
+    t_a1: float
+    m0: float
+    m1: float
+    trim: object
+    residual: float
+
+    def temperature(self, counts):
+        """Equation (7) on a main count, in C."""
+        return reading(transform(counts, self.main_code), self.m0, self.m1, self.t0, self.t_a1) - KELVIN
+
+
+def _separations(t0, t_a1, t_m2=None, min_t1=MIN_T1_SEPARATION, min_t2=MIN_T2_SEPARATION):
+    if t_a1 - t0 < min_t1:
+        raise CalibrationError(f"T1 lies {t_a1 - t0:.2f} K above T0, closer than {min_t1:g} K")
+    if t_m2 is not None and t_m2 - t_a1 < min_t2:
+        raise CalibrationError(f"T2 lies {t_m2 - t_a1:.2f} K above T1, closer than {min_t2:g} K")
+
+
+def _main(readings, main_code):
+    m0, m1, m2 = (transform(m, main_code) for m in readings.main)
+    if m1 == m0:
+        raise CalibrationError("M1 equals M0, so T1 lies on T0")
+    return m0, m1, m2
+
+
+class PrintedCheck:
+    """Section II.C as printed: at each code T_A1 from equation (5), T_M2 from equation (6), and the
+    code where A2 / T_M2 comes closest to A0 / T0."""
+
+    name = "printed"
+
+    def residuals(self, readings, main_code="counts"):
+        m0, m1, m2 = _main(readings, main_code)
+        codes = sorted(readings.aux[0])
+        for step in STEPS:
+            if readings.sequence[step] != sorted(set(readings.sequence[step])):
+                raise CalibrationError(f"step {step}: the codes under trial are out of order or repeated")
+            if sorted(readings.aux[step]) != codes:
+                raise CalibrationError("the codes under trial differ between the steps")
+        result = {}
+        for code in codes:
+            a0, a1, a2 = (float(np.mean(readings.counts(s, code))) for s in STEPS)
+            ta1 = t_a1(a0, a1, readings.t0)
+            tm2 = t_m2(m0, m1, m2, readings.t0, ta1)
+            result[code] = (a2 / tm2) / (a0 / readings.t0) - 1
+        return result
+
+    def calibrate(self, readings, main_code="counts", min_t1=MIN_T1_SEPARATION, min_t2=MIN_T2_SEPARATION):
+        residuals = self.residuals(readings, main_code)
+        code = best_code(residuals)
+        m0, m1, m2 = _main(readings, main_code)
+        a0, a1 = (float(np.mean(readings.counts(s, code))) for s in (0, 1))
+        ta1 = t_a1(a0, a1, readings.t0)
+        _separations(readings.t0, ta1, t_m2(m0, m1, m2, readings.t0, ta1), min_t1, min_t2)
+        return Calibration(self.name, main_code, readings.t0, ta1, m0, m1, code, residuals[code])
+
+
+def best_code(residuals):
+    """The code of least |residual|; fails where the least lies at an end of the range without a change of sign."""
+    if not residuals:
+        raise CalibrationError("no code under trial")
+    codes = sorted(residuals)
+    code = min(codes, key=lambda c: abs(residuals[c]))
+    signs = {residuals[c] > 0 for c in codes}
+    if code in (codes[0], codes[-1]) and len(codes) > 1 and len(signs) == 1:
+        raise CalibrationError(f"the search runs off the code range at code {code}")
+    return code
+
+
+class TwoCodeRatio:
+    """T_A1 = T0 ln R0 / ln R1, with R the ratio of the counts at two codes taken in interleaved pairs."""
+
+    name = "ratio"
+
+    def ratios(self, readings):
+        ratios, codes = [], None
+        for step in STEPS:
+            pair = readings.aux[step]
+            if len(pair) != 2:
+                raise CalibrationError(f"step {step} holds {len(pair)} codes where the ratio needs two")
+            low, high = sorted(pair)
+            if codes is not None and (low, high) != codes:
+                raise CalibrationError("the pair of codes changes between the steps")
+            codes = (low, high)
+            order = readings.sequence[step]
+            if len(order) != 4 or not order[0] == order[3] != order[1] == order[2]:
+                raise CalibrationError(f"step {step}: the counts are out of order, not code 1, 2, 2, 1")
+            ratio = float(np.mean(pair[high]) / np.mean(pair[low]))
+            if ratio <= 1:
+                raise CalibrationError(f"step {step}: the higher code counts no more than the lower one")
+            ratios.append(ratio)
+        return ratios, codes
+
+    def calibrate(self, readings, main_code="counts", min_t1=MIN_T1_SEPARATION, min_t2=MIN_T2_SEPARATION):
+        (r0, r1, r2), codes = self.ratios(readings)
+        m0, m1, m2 = _main(readings, main_code)
+        ta1 = readings.t0 * math.log(r0) / math.log(r1)
+        ta2 = readings.t0 * math.log(r0) / math.log(r2)
+        tm2 = t_m2(m0, m1, m2, readings.t0, ta1)
+        _separations(readings.t0, ta1, tm2, min_t1, min_t2)
+        return Calibration(self.name, main_code, readings.t0, ta1, m0, m1, codes, ta2 / tm2 - 1)
+
+
+ENGINES = {engine.name: engine for engine in (PrintedCheck(), TwoCodeRatio())}
+
+
+# SENSITIVITIES
+def sensitivities(engine, readings, main_counts, temps_c, main_code="counts", step=1e-6):
+    """d(reading)/d(ln x) in kelvin for each calibration reading x that the calibration used, at each temperature.
+
+    main_counts maps a temperature in C to the main count there. The auxiliary readings are
+    named A<step>@<code>, for the code the printed check picks or both codes of a ratio.
+    """
+    base = engine.calibrate(readings, main_code)
+    codes = base.trim if isinstance(base.trim, tuple) else (base.trim,)
+    names = [f"M{s}" for s in STEPS] + [f"A{s}@{c}" for s in STEPS for c in codes]
+    result = {}
+    for name in names:
+        calibration = engine.calibrate(_moved(readings, name, 1 + step), main_code)
+        result[name] = [(calibration.temperature(main_counts(t)) - base.temperature(main_counts(t))) / step
+                        for t in temps_c]
+    return result
+
+
+def _moved(readings, name, factor):
+    if name[0] == "M":
+        step = int(name[1:])
+        main = tuple(m * factor if s == step else m for s, m in zip(STEPS, readings.main))
+        return Readings(readings.t0, main, readings.aux, readings.sequence)
+    step, code = (int(part) for part in name[1:].split("@"))
+    aux = {s: {c: [x * factor for x in v] if (s, c) == (step, code) else v for c, v in codes.items()}
+           for s, codes in readings.aux.items()}
+    return Readings(readings.t0, readings.main, aux, readings.sequence)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from embers import auxiliary, bias, devices, report, sizing, spice, study
+from embers import auxiliary, bias, calibrate, devices, report, sizing, spice, study
 
 
 def write_tcl(args):
@@ -32,6 +32,17 @@ def characterise(args):
         records = study.slips(args.sizing, args.devices, Path(args.work) / "slips", args.jobs)
         auxiliary.write_records(Path(args.rings) / "slips.csv", records, "embers characterise slips")
         print(report.slips(records, args.sizing, args.devices))
+
+
+def run_calibration(args):
+    readings = calibrate.read_readings(args.readings)
+    result = calibrate.ENGINES[args.engine].calibrate(readings, args.main_code)
+    trim = " and ".join(str(c) for c in result.trim) if isinstance(result.trim, tuple) else str(result.trim)
+    gain = (result.t_a1 - result.t0) / (result.m1 - result.m0)
+    print(f"engine {result.engine}, main code as {result.main_code}")
+    print(f"T0 {result.t0 - calibrate.KELVIN:.3f} C, T_A1 {result.t_a1 - calibrate.KELVIN:.3f} C")
+    print(f"code {trim}, residual {result.residual:+.3e}")
+    print(f"gain {gain:.6g} K a code unit, offset {result.t0 - gain * result.m0 - calibrate.KELVIN:.6g} C")
 
 
 def compare(args):
@@ -73,6 +84,12 @@ def main(argv=None):
     run.add_argument("--reuse", action="store_true", help="read again the runs of an earlier call whose decks are unchanged")
     run.set_defaults(run=characterise)
 
+    cal = commands.add_parser("calibrate", help="calibrate one die from its readings")
+    cal.add_argument("readings", help="CSV of step,ring,code,count,temp_c")
+    cal.add_argument("--engine", choices=sorted(calibrate.ENGINES), default="printed")
+    cal.add_argument("--main-code", choices=["counts", "period"], default="period")
+    cal.set_defaults(run=run_calibration)
+
     table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
     table.set_defaults(run=compare)
 
@@ -84,6 +101,6 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (sizing.SizingError, devices.DeviceError, bias.BiasError, auxiliary.RingError,
-            spice.SpiceError, study.StudyError) as error:
+            spice.SpiceError, study.StudyError, calibrate.CalibrationError) as error:
         print(f"embers: {error}", file=sys.stderr)
         return 1

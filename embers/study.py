@@ -159,10 +159,12 @@ def split_candidates(sizes):
 
 def split(sizing_path, folder, work, threads=None):
     sizes = sizing.read(sizing_path)
-    vbp, vbn = solved_biases(sizes, folder)["tt"]
+    biases = solved_biases(sizes, folder)
     starts = {}
     for name, starvers in split_candidates(sizes).items():
-        starts[(name, "tt")] = (_variant(sizes, work, name, **starvers), vbp, vbn)
+        path = _variant(sizes, work, name, **starvers)
+        for corner in devices.CORNERS:
+            starts[(name, corner)] = (path, *biases[corner])
     return solved_and_flat(starts, work, threads)
 
 
