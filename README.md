@@ -29,6 +29,10 @@ The rings' frequency, current and kHz/°C at each corner, extracted beside schem
 `doc/ring_first_look.md`. The starver study, the flat biases and the sized auxiliary ring are in
 `doc/aux_bias.md`.
 
+`embers calibrate READINGS.csv` runs the self-calibration on one die's readings with either of two engines,
+the printed check of section II.C or the two-code ratio. Both are tested on synthetic readings only. The
+calibration data sets from our own rings are not made yet.
+
 | row | limit | measured |
 |---|---|---|
 | cal_error | 2.0 °C | not yet, no `sensor_cal` bench |
