@@ -65,12 +65,15 @@ def starver_figures(solutions):
         if s.failure is not None:
             continue
         f, g = s.at_stationary, s.at_printed
+        printed = ["outside the sweep", "", ""] if g is None else [
+            f"{g.bow * 100:+.3f}", f"{g.sensitivity * 100:.3f}", f"{g.t_a1_error:+.2f}"]
         rows.append([flavour, f"{length:g}", corner, f"{f.bow * 100:+.3f}", f"{f.sensitivity * 100:.3f}",
-                     f"{f.t_a1_error:+.2f}", "outside the sweep" if g is None else f"{g.t_a1_error:+.2f}"])
-    return ("ngspice sweeps at the stationary point: bow of I/T at 50 C against its ends (%), change of the 80/20 "
+                     f"{f.t_a1_error:+.2f}"] + printed)
+    return ("ngspice sweeps at each solution: bow of I/T at 50 C against its ends (%), change of the 80/20 "
             "ratio of I/T per mV (%/mV), and the error of T_A1 from equation (5) for T0 25 C and T1 60 C (K), "
-            "beside that error at the printed equation (3) with e = q.\n\n" + _table(
-                ["device", "L um", "corner", "bow %", "ratio %/mV", "T_A1 K", "T_A1 K, printed (3)"], rows))
+            "at the stationary point and at the printed equation (3) with e = q\n\n" + _table(
+                ["device", "L um", "corner", "bow %", "ratio %/mV", "T_A1 K", "bow %, printed (3)",
+                 "ratio %/mV, printed (3)", "T_A1 K, printed (3)"], rows))
 
 
 def choice(solutions):

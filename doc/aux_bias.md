@@ -73,6 +73,9 @@ starvers `embers compare` gives the following, |V_GS| in volts and differences f
 - For the pure exponential of equation (1), the charge reading sits (alpha_mu - 1) n kT/q above the
   stationary point, which is finding R5 of the design review. Fitted through moderate inversion, alpha_mu
   comes out near 1, and the sign of that gap follows it.
+- Biased at the printed root with e read as the charge, the drawn starvers read T_A1 -0.44 to +10.58 K
+  off (PMOS) and -3.51 to -1.93 K off (NMOS) over the corners, against +0.00 to +0.07 K and +1.50 to
+  +1.61 K at the stationary point.
 - pfet_01v8 has no flat point between 0.3 and 1.3 V at any length but 0.15 um, so it is no candidate.
 
 ## Choice of starvers
