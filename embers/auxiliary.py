@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 from dataclasses import dataclass
@@ -96,11 +97,12 @@ def measure(raw):
     return PERIODS / (stop - start) / 1e6, current * 1e6
 
 
-def simulate(runs, folder, threads=None):
+def simulate(runs, folder, threads=None, allow_slow=False):
     """Frequency in MHz and current in uA for each named (netlist, corner, temp, vbp, vbn).
 
     A ring too slow for the first window is run again with a window four times longer,
-    at most LONGER times, before it fails.
+    at most LONGER times. A ring still too slow then fails the call, or with allow_slow
+    comes back as None.
     """
     folder = Path(folder)
     results, stop, waiting = {}, STOP, dict(runs)
@@ -116,6 +118,8 @@ def simulate(runs, folder, threads=None):
         if not slow:
             return results
         waiting, stop = slow, stop * 4
+    if allow_slow:
+        return {**results, **{name: None for name in waiting}}
     raise RingError(f"{len(waiting)} runs gave too few edges even in a {stop / 4 * 1e6:g} us window")
 
 
@@ -170,13 +174,17 @@ def ratios_along_code(cases, offsets, folder, temps=(20, 80), threads=None):
             vbp, vbn = along_code(vbp0, vbn0, offset)
             for temp in temps:
                 runs[f"{name}_{k}_{temp}"] = (path, corner, temp, vbp, vbn)
-    results = simulate(runs, folder, threads)
+    # A bias so low that the ring barely runs gives no ratio, and the search leaves it out.
+    results = simulate(runs, folder, threads, allow_slow=True)
     ratios = {}
     for name in cases:
         ratios[name] = []
         for k in range(len(offsets[name])):
-            low, high = (results[f"{name}_{k}_{t}"][0] for t in temps)
-            ratios[name].append((high / (temps[1] + KELVIN)) / (low / (temps[0] + KELVIN)) - 1)
+            low, high = (results[f"{name}_{k}_{t}"] for t in temps)
+            if low is None or high is None:
+                ratios[name].append(math.nan)
+                continue
+            ratios[name].append((high[0] / (temps[1] + KELVIN)) / (low[0] / (temps[0] + KELVIN)) - 1)
     return ratios
 
 
@@ -203,14 +211,14 @@ def find_flat(cases, folder, coarse=COARSE, tolerance=2e-4, threads=None):
     """
     folder = Path(folder)
     first = ratios_along_code(cases, {name: coarse for name in cases}, folder / "coarse", threads=threads)
-    tried = {name: list(zip(coarse, first[name])) for name in cases}
+    tried = {name: [t for t in zip(coarse, first[name]) if not math.isnan(t[1])] for name in cases}
 
     # Rings far from the device's flat point get a wider grid, only where the first missed.
     wide = {name: case for name, case in cases.items() if len({r > 0 for _, r in tried[name]}) < 2}
     if wide:
         more = ratios_along_code(wide, {name: WIDER for name in wide}, folder / "wider", threads=threads)
         for name in wide:
-            tried[name] += list(zip(WIDER, more[name]))
+            tried[name] += [t for t in zip(WIDER, more[name]) if not math.isnan(t[1])]
 
     brackets = {}
     for name in cases:
@@ -231,6 +239,8 @@ def find_flat(cases, folder, coarse=COARSE, tolerance=2e-4, threads=None):
         ratios = ratios_along_code(open_cases, guesses, folder / f"refine{step}", threads=threads)
         for name in open_cases:
             guess, ratio = guesses[name][0], ratios[name][0]
+            if math.isnan(ratio):
+                raise RingError(f"the ring of {name} stops at its own flat point guess")
             if abs(ratio) < tolerance:
                 found[name] = guess
                 continue

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -157,3 +158,33 @@ def test_find_flat_fails_without_a_crossing(monkeypatch):
     monkeypatch.setattr(auxiliary, "ratios_along_code", ratios)
     with pytest.raises(auxiliary.RingError, match="does not cross"):
         auxiliary.find_flat({"never": None}, "unused")
+
+
+def test_find_flat_leaves_out_a_ring_that_stops(monkeypatch):
+    shape = {"slow": lambda o: math.nan if o < -0.12 else o + 0.07}
+    ratios, _ = fake_ratios(shape)
+    monkeypatch.setattr(auxiliary, "ratios_along_code", ratios)
+    assert auxiliary.find_flat({"slow": None}, "unused")["slow"] == pytest.approx(-0.07, abs=1e-6)
+
+
+def test_a_ring_that_stops_everywhere_fails(monkeypatch):
+    ratios, _ = fake_ratios({"stopped": lambda o: math.nan})
+    monkeypatch.setattr(auxiliary, "ratios_along_code", ratios)
+    with pytest.raises(auxiliary.RingError, match="does not cross"):
+        auxiliary.find_flat({"stopped": None}, "unused")
+
+
+def test_a_ring_too_slow_for_every_window(monkeypatch):
+    windows = []
+
+    def run_all(jobs, folder, threads=None):
+        windows.append(folder)
+        return {name: Raw(0.5, 3) for name in jobs}
+
+    monkeypatch.setattr(auxiliary.spice, "run_all", run_all)
+    monkeypatch.setattr(auxiliary.spice, "models", lambda kit, corner: "* models")
+    runs = {"slow": ("ring.spice", "tt", 20, 0.9, 0.7)}
+    with pytest.raises(auxiliary.RingError, match="too few edges"):
+        auxiliary.simulate(runs, "unused")
+    assert len(windows) == 1 + auxiliary.LONGER
+    assert auxiliary.simulate(runs, "unused", allow_slow=True) == {"slow": None}
