@@ -50,7 +50,7 @@ signoff: $(NETLISTS) $(LAYOUTS)
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # CHARACTERISATION
-# These runs take tens of minutes on eight cores and stay out of CI. Their results are
+# These runs take about two hours on eight cores and stay out of CI. Their results are
 # committed under design/ and checked by the tests.
 EXTRACTED := build/signoff/ember_monitor/netlists/ember_ring_aux.spice
 

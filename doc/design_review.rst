@@ -168,8 +168,8 @@ keeps some margin.
      - blocks cal_error
      - The budget is restated as targets by source, each to be replaced by the figure computed for the
        chosen engine.
-     - Not covered yet. ``doc/aux_bias.md`` gives one line of it for the sized auxiliary ring, T_A1 0.70
-       to 1.42 K high at its own flat point against 0.5 °C. The calibration study fills in the rest.
+     - Not covered yet. ``doc/aux_bias.md`` gives one line of it for the extracted auxiliary ring, T_A1
+       0.75 to 0.87 K high at its own flat point against 0.5 °C. The calibration study fills in the rest.
    * - R18
      - S T drifts at the flat point, so the two-code ratio's T_A1 is off by -4.1 to +0.1 K over the
        corners.
@@ -188,8 +188,8 @@ keeps some margin.
      - The ring's unstarved share adds error, about 4 % of the period and -0.71 K on T_A1 at tt.
      - blocks cal_error
      - A(T, code) comes from ring transients, and the unstarved share has its own budget line.
-     - Partly. ``doc/aux_bias.md`` finds the sized ring 7 to 10 % short of proportional at the device's
-       flat biases and 63 to 86 mV of code away from its own flat point, at every corner, schematic and
+     - Partly. ``doc/aux_bias.md`` finds the sized ring 5 to 8 % short of proportional at the device's
+       flat biases and 31 to 59 mV of code away from its own flat point, at every corner, schematic and
        extracted. The calibration data sets take A from ring transients.
    * - R21
      - VREG enters the PTAT quantity through the bias as well as the step.

@@ -203,11 +203,12 @@ def flat_offset(offsets, ratios):
     raise RingError("the ring's A/T ratio does not cross zero over the offsets tried")
 
 
-def find_flat(cases, folder, coarse=COARSE, tolerance=2e-4, threads=None):
+def find_flat(cases, folder, coarse=COARSE, tolerance=2e-4, threads=None, allow_missing=False):
     """Walk the code line of each case from its start to the ring's own flat point.
 
     Returns {name: offset in volts}. The search brackets the crossing on a coarse grid and
-    closes in by false position, at most REFINE steps.
+    closes in by false position, at most REFINE steps. With allow_missing, a case whose ratio
+    never crosses zero is left out of the result instead of failing the call.
     """
     folder = Path(folder)
     first = ratios_along_code(cases, {name: coarse for name in cases}, folder / "coarse", threads=threads)
@@ -221,10 +222,13 @@ def find_flat(cases, folder, coarse=COARSE, tolerance=2e-4, threads=None):
             tried[name] += [t for t in zip(WIDER, more[name]) if not math.isnan(t[1])]
 
     brackets = {}
-    for name in cases:
+    for name in list(cases):
         below = [t for t in tried[name] if t[1] < 0]
         above = [t for t in tried[name] if t[1] > 0]
         if not below or not above:
+            if allow_missing:
+                cases = {n: c for n, c in cases.items() if n != name}
+                continue
             raise RingError(f"the ring's A/T ratio does not cross zero over the offsets tried for {name}")
         brackets[name] = [max(below, key=lambda t: t[1]), min(above, key=lambda t: t[1]), None]
 

@@ -13,7 +13,7 @@ STARVER_CURRENT = 2e-6
 
 # NMOS over PMOS starver current at their flat biases. The split study in the
 # auxiliary-bias note shows why the PMOS starver carries the period.
-SPLIT = 4.0
+SPLIT = 2.0
 
 MIN_WIDTH = 0.42
 FINGER_WIDTH = 4.0
@@ -110,18 +110,20 @@ def solved_biases(sizes, folder):
     return biases
 
 
-def solved_and_flat(starts, work, threads=None):
+def solved_and_flat(starts, work, threads=None, allow_missing=False):
     """Ring runs over temperature at each start and at the ring's own flat point along the code line.
 
-    starts maps (name, corner) to (netlist, vbp, vbn). Records carry the case "name:solved" or "name:flat".
+    starts maps (name, corner) to (netlist, vbp, vbn). Records carry the case "name:solved" or
+    "name:flat". With allow_missing, a ring with no flat point along the code has no flat records.
     """
     work = Path(work)
     cases = {f"{name}@{corner}": (path, corner, vbp, vbn) for (name, corner), (path, vbp, vbn) in starts.items()}
-    offsets = auxiliary.find_flat(cases, work / "flat", threads=threads)
+    offsets = auxiliary.find_flat(cases, work / "flat", threads=threads, allow_missing=allow_missing)
     runs = {}
     for (name, corner), (path, vbp, vbn) in starts.items():
         runs[(f"{name}:solved", corner)] = (path, vbp, vbn)
-        runs[(f"{name}:flat", corner)] = (path, *auxiliary.along_code(vbp, vbn, offsets[f"{name}@{corner}"]))
+        if f"{name}@{corner}" in offsets:
+            runs[(f"{name}:flat", corner)] = (path, *auxiliary.along_code(vbp, vbn, offsets[f"{name}@{corner}"]))
     return auxiliary.run(runs, RING_TEMPS, work / "temps", threads)
 
 
@@ -165,7 +167,7 @@ def split(sizing_path, folder, work, threads=None):
         path = _variant(sizes, work, name, **starvers)
         for corner in devices.CORNERS:
             starts[(name, corner)] = (path, *biases[corner])
-    return solved_and_flat(starts, work, threads)
+    return solved_and_flat(starts, work, threads, allow_missing=True)
 
 
 def slip_candidates(sizes):

@@ -188,3 +188,10 @@ def test_a_ring_too_slow_for_every_window(monkeypatch):
         auxiliary.simulate(runs, "unused")
     assert len(windows) == 1 + auxiliary.LONGER
     assert auxiliary.simulate(runs, "unused", allow_slow=True) == {"slow": None}
+
+
+def test_find_flat_may_leave_out_a_ring_without_a_flat_point(monkeypatch):
+    ratios, _ = fake_ratios({"never": lambda o: 0.01 + o * 0, "near": lambda o: o + 0.02})
+    monkeypatch.setattr(auxiliary, "ratios_along_code", ratios)
+    assert auxiliary.find_flat({"never": None, "near": None}, "unused", allow_missing=True) == pytest.approx(
+        {"near": -0.02}, abs=1e-6)

@@ -40,7 +40,7 @@ calibration data sets from our own rings are not made yet.
 | energy | 1.0 nJ | not yet, no `sensor_energy` bench |
 | ldo_vout | 1.746 to 1.854 V | not yet, no LDO |
 | ldo_iq | 2.0 uA | not yet, no LDO |
-| area | 20000 um² | not yet, no macro layout. The rings take 155 and 578 um² |
+| area | 20000 um² | not yet, no macro layout. The rings take 155 and 528 um² |
 
 The design review's findings and what covers each are in `doc/design_review.rst`.
 

@@ -110,23 +110,24 @@ in `design/aux_ring/schematic.csv` and `design/aux_ring/extracted.csv`.
 
 | corner | V_BIASP, V_BIASN solved | A/T ratio there, % | T_A1 there, K | ring's flat point along the code, mV | bow there, % | T_A1 there, K | MHz, uA at 20 °C there |
 |---|---|---|---|---|---|---|---|
-| tt | 0.822, 0.776 | -9.43 / -8.15 | -18.9 / -16.3 | -81 / -70 | +0.75 / +0.63 | +1.09 / +0.97 | 15.1, 5.9 |
-| ss | 0.745, 0.793 | -10.43 / -8.79 | -20.8 / -17.5 | -86 / -74 | +0.75 / +0.66 | +1.18 / +1.05 | 14.8, 4.7 |
-| ff | 0.896, 0.760 | -8.32 / -7.46 | -16.6 / -14.9 | -77 / -68 | +0.68 / +0.57 | +0.97 / +0.87 | 15.2, 7.6 |
-| sf | 0.691, 0.745 | -9.59 / -8.21 | -18.8 / -16.1 | -70 / -63 | +0.82 / +0.67 | +1.42 / +1.16 | 19.1, 5.8 |
-| fs | 0.947, 0.808 | -7.75 / -6.82 | -15.5 / -13.6 | -85 / -72 | +0.49 / +0.46 | +0.72 / +0.70 | 12.2, 6.5 |
+| tt | 0.822, 0.776 | -6.21 / -6.68 | -12.5 / -13.0 | -42 / -50 | +0.10 / +0.45 | +0.21 / +0.76 | 11.8, 4.6 |
+| ss | 0.745, 0.793 | -7.38 / -7.50 | -15.0 / -14.7 | -52 / -57 | +0.10 / +0.50 | +0.19 / +0.85 | 11.5, 3.6 |
+| ff | 0.896, 0.760 | -4.96 / -5.91 | -9.8 / -11.4 | -31 / -41 | +0.16 / +0.46 | +0.33 / +0.80 | 12.3, 6.2 |
+| sf | 0.691, 0.745 | -7.01 / -7.80 | -14.1 / -15.3 | -48 / -59 | +0.19 / +0.51 | +0.32 / +0.87 | 13.3, 4.2 |
+| fs | 0.947, 0.808 | -5.13 / -5.15 | -10.2 / -9.9 | -36 / -39 | +0.12 / +0.44 | +0.25 / +0.75 | 10.6, 5.8 |
 
 Each pair is schematic / extracted, and the last column is the extracted ring.
 
-- At the biases that make each starver flat on its own, the ring falls 7 to 10 % short of proportional
-  over 20 to 80 °C and T_A1 reads 14 to 21 K low. The device's flat point is not the ring's.
-- The ring's own flat point lies 63 to 86 mV further along the code, towards less current, at every corner.
-  The bias DAC must reach it. Over the five corners the extracted ring's flat V_BIASP spans 0.754 to
-  1.019 V, 265 mV before mismatch.
-- At its own flat point the ring still bows +0.46 to +0.82 % and reads T_A1 0.70 to 1.42 K high, where the
-  PMOS starver alone reads 0.00 to 0.07 K. The error budget allows 0.5 °C at 80 °C for the PTAT quantity's
-  departure, so the ring misses that line as it stands.
-- Extraction slows the ring by about a fifth and moves its flat point 7 to 13 mV back towards the device's.
+- At the biases that make each starver flat on its own, the ring falls 5 to 8 % short of proportional
+  over 20 to 80 °C and T_A1 reads 10 to 15 K low. The device's flat point is not the ring's.
+- The ring's own flat point lies 31 to 59 mV further along the code, towards less current, at every corner.
+  The bias DAC must reach it. Over the five corners the extracted ring's flat V_BIASP spans 0.750 to
+  0.986 V, 236 mV before mismatch.
+- At its own flat point the schematic ring bows +0.10 to +0.19 % and reads T_A1 0.19 to 0.33 K high. The
+  extracted ring bows +0.44 to +0.51 % and reads 0.75 to 0.87 K high, where the PMOS starver alone reads
+  0.00 to 0.07 K. The error budget allows 0.5 °C at 80 °C for the PTAT quantity's departure, so the
+  extracted ring misses that line as it stands.
+- Extraction slows the ring by 16 to 20 % and moves its flat point 3 to 12 mV further along the code.
 
 We have not yet separated the causes. Exploratory waveforms of the provisional ring at tt, not kept in the
 tree, showed each rising output first jump to about 0.5 V as it shares charge with the starver's drain
@@ -137,28 +138,34 @@ sweeps.
 ## The split between the starvers
 
 `embers characterise split` netlists five variants of the `ember_ring_aux` schematic through xschem and runs
-them at tt, 20 to 80 °C. All keep the drawn PMOS starver. Four widen or narrow the NMOS starver so that it
-carries 8, 4, 2 or 1 times the PMOS current at their flat biases, and the fifth widens the PMOS starver
-fourfold and narrows the NMOS one so that the NMOS starver carries a quarter of the PMOS current. Each runs
-at the tt solved biases and again at its own flat point along the code line, where A/T at 80 °C equals A/T
-at 20 °C. The results are in `design/aux_ring/split.csv`.
+them at all five corners, 20 to 80 °C. Four keep the drawn PMOS starver and widen or narrow the NMOS starver
+so that it carries 8, 4, 2 or 1 times the PMOS current at their flat biases. The fifth widens the PMOS
+starver fourfold and narrows the NMOS one so that the NMOS starver carries a quarter of the PMOS current.
+Each runs at its corner's solved biases and again at its own flat point along the code line, where A/T at
+80 °C equals A/T at 20 °C. The records are in `design/aux_ring/split.csv`, and each range below runs over
+the five corners.
 
-| ring | NMOS current over PMOS | A/T ratio at the solved biases, % | T_A1 there, K | ring's flat point along the code, mV | MHz at 20 °C there | uA | bow % | T_A1 K |
-|---|---|---|---|---|---|---|---|---|
-| pmos_led_8 | 8 | -9.71 | -19.5 | -116 | 17.50 | 5.63 | +0.48 | +0.87 |
-| pmos_led_4 | 4 | -9.75 | -19.6 | -87 | 17.80 | 5.67 | +0.67 | +0.97 |
-| pmos_led_2 | 2 | -8.14 | -16.0 | -59 | 14.42 | 4.49 | +0.49 | +0.85 |
-| balanced | 1 | -9.18 | -18.0 | -90 | 7.69 | 2.88 | +0.69 | +1.30 |
-| nmos_led_4 | 1/4 | -12.85 | -24.0 | -85 | 16.93 | 5.34 | +2.22 | +4.04 |
+| ring | NMOS current over PMOS | T_A1 at the solved biases, K | ring's flat point along the code, mV | bow there, % | T_A1 there, K | no flat point at |
+|---|---|---|---|---|---|---|
+| pmos_led_8 | 8 | -21.2 to -15.7 | -104 to -117 | +0.32 to +0.69 | +0.52 to +1.24 | |
+| pmos_led_4 | 4 | -21.3 to -15.9 | -78 to -93 | +0.43 to +0.78 | +0.65 to +1.31 | |
+| pmos_led_2 | 2 | -17.8 to -13.5 | -49 to -68 | +0.49 to +0.55 | +0.83 to +0.92 | |
+| balanced | 1 | -19.2 to -16.0 | -68 to -90 | +0.69 to +0.71 | +1.24 to +1.25 | ff, fs |
+| nmos_led_4 | 1/4 | -41.5 to -11.8 | -43 to -144 | +0.92 to +4.59 | +1.70 to +8.17 | fs |
 
 A negative offset along the code raises V_BIASP and lowers V_BIASN by that many mV, so both starvers
-conduct less.
+conduct less. Where a ring has no flat point, its A/T ratio did not cross zero between +150 and -300 mV, or
+the ring stopped.
 
-- We confirm the architecture's direction. At its flat point the NMOS-led ring bows more than three times
-  as much as the PMOS-led ones and reads T_A1 more than four times as far off.
-- The three PMOS-led splits lie within 0.12 K of each other, which one corner cannot rank. The balanced ring
-  is 0.4 K worse. We keep 4, which is further from the balanced case than 2 and needs half the NMOS width
-  of 8.
+- We confirm the architecture's direction. The NMOS-led ring reads T_A1 up to 8.2 K off at its flat point
+  and has none at fs. The balanced ring has none at ff and fs.
+- Among the PMOS-led splits, 2 gives the least worst T_A1 at the ring's own flat point, 0.92 K, and the
+  least spread over the corners. It also sits nearest the device's flat point along the code. We draw 2.
+- The drawn ring splits its NMOS starver into two fingers of 0.72 um where the candidate had one of
+  1.44 um, and reads T_A1 0.19 to 0.33 K high at its flat point where the candidate read 0.83 to 0.92 K.
+  The finger count therefore matters as much as the split, and we have not yet studied it.
+- At tt alone the three PMOS-led splits lay within 0.12 K of each other, and an earlier run at tt only had
+  led us to 4. The five corners overturned that choice.
 - The split candidates draw the NMOS starver with one finger up to 4 um, where the drawn ring has two.
 
 ## Sizes written by Embers
@@ -167,16 +174,16 @@ conduct less.
 sweeps alone, and a test holds the committed file to a fresh run.
 
 - The PMOS starver carries 2 uA at its flat bias, tt and 50 °C, at |V_DS| 0.9 V. In the `ring_freq` bench
-  (`signoff sim`, extracted, the tt biases at every corner) the ring then draws 4.9 to 13.6 uA at 16 to
-  30 MHz over its three corners at 20 and 80 °C, within the 20 uA target.
-- The NMOS starver carries four times the PMOS current at its own flat bias, from the split above, and is
-  drawn with an even number of fingers so that VSS lies on both cell edges.
+  (`signoff sim`, extracted, the tt biases at every corner) the ring then draws 4.1 to 11.5 uA at 13 to 23 MHz over its three
+  corners at 20 and 80 °C, within the 20 uA target.
+- The NMOS starver carries twice the PMOS current at its own flat bias, from the split above, and is drawn
+  with an even number of fingers so that VSS lies on both cell edges.
 - V_BIASP is 1.8 V less the PMOS stationary point at tt, and V_BIASN the NMOS one.
 
 | device | model | W um | L um | fingers |
 |---|---|---|---|---|
 | starver_p | pfet_01v8_lvt | 0.51 | 2 | 1 |
-| starver_n | nfet_01v8 | 2.88 | 2 | 2 |
+| starver_n | nfet_01v8 | 1.44 | 2 | 2 |
 
 | bias | V |
 |---|---|
@@ -184,7 +191,7 @@ sweeps alone, and a test holds the committed file to a fresh run.
 | V_BIASN | 0.776 |
 
 The inverters of the auxiliary stage and the main ring keep the architecture's provisional sizes. The
-rebuilt `ember_ring_aux` takes 578 um² and is clean in DRC, LVS and extraction in `signoff run`.
+rebuilt `ember_ring_aux` takes 528 um² and is clean in DRC, LVS and extraction in `signoff run`.
 
 ## Slips for the planted starver fault
 
@@ -195,38 +202,37 @@ the same command prints the model's figures.
 
 - pmos_short draws the PMOS starver at 0.35 um, the shortest pfet_01v8_lvt the kit models. The 0.15 um
   of the review does not exist for this flavour.
-- nmos_tenth draws the NMOS starver at a tenth of its width, 0.29 um, which Embers raises to its least
+- nmos_tenth draws the NMOS starver at a tenth of its width, 0.14 um, which Embers raises to its least
   drawn width, 0.42 um, in one finger.
 - nmos_tenfold draws it ten times as wide.
 
 | slip | device flat V_BIASP, V | ring's flat V_BIASP, V | T_A1 move at the drawn biases, model, K | the same by ngspice, K | T_A1 move at the ring's own flat point by ngspice, K |
 |---|---|---|---|---|---|
-| drawn | 0.822 | 0.903 | 0 (T_A1 -0.07) | 0 (T_A1 -18.95) | 0 (T_A1 +1.09) |
-| pmos_short | 0.985 | 0.907 | -4.80 | -11.74 | +0.68 |
-| nmos_tenth | 0.822 | 0.958 | +0.13 | -5.03 | +3.35 |
-| nmos_tenfold | 0.822 | 0.947 | -0.05 | -0.46 | -0.23 |
+| drawn | 0.822 | 0.864 | 0 (T_A1 -0.03) | 0 (T_A1 -12.48) | 0 (T_A1 +0.21) |
+| pmos_short | 0.985 | 0.886 | -2.79 | -6.16 | +1.21 |
+| nmos_tenth | 0.822 | 0.958 | +0.09 | -11.50 | +4.23 |
+| nmos_tenfold | 0.822 | 0.947 | -0.09 | -7.01 | +0.46 |
 
-- At the drawn biases the short PMOS starver and the narrow NMOS starver both move T_A1 by more than
-  1.5 K in ngspice. The model sees only the first, because it cannot see the NMOS starver's bow nor the
-  unstarved part of each edge.
+- At the drawn biases every slip moves T_A1 by more than 1.5 K in ngspice, ten times the width included,
+  because the NMOS starver carries a third of the period. The model sees only the short PMOS starver,
+  because it cannot see the NMOS starver's bow nor the unstarved part of each edge.
 - Where a trim finds the ring's own flat point again, only the narrow NMOS starver still moves T_A1 by more
-  than 1.5 K. The short PMOS starver moves the device's flat point by 163 mV but the ring's by 4 mV, and the
-  trim absorbs it.
-- Ten times the width is absorbed either way, as R8 expects.
+  than 1.5 K. The short PMOS starver moves the device's flat point by 163 mV but the ring's by 22 mV, and
+  moves T_A1 by 1.2 K. Ten times the width is absorbed, as R8 expects.
 
 The planted fault should therefore be the NMOS starver at a tenth of its width. It comes with the
 calibration bench, which searches the full code range.
 
 ## What stays open
 
-- At its own flat point the sized ring reads T_A1 0.70 to 1.42 K high over the five corners, against the
-  0.5 °C the error budget allows at 80 °C for the PTAT quantity. `cal_error` stays pending with this
+- At its own flat point the extracted ring reads T_A1 0.75 to 0.87 K high over the five corners, against
+  the 0.5 °C the error budget allows at 80 °C for the PTAT quantity. `cal_error` stays pending with this
   figure, and the calibration study works from these rings.
 - The fitted model places the flat point and its sensitivity but not the bow. For nfet_01v8 at L 2 um it
   gives a bow of +0.04 to +0.06 % where the sweeps show +0.27 to +0.35 %, and T_A1 0.08 to 0.13 K where
   they show 1.50 to 1.61 K (`embers compare`, the table of the drawn starvers). Every bow and T_A1 in this
   note therefore comes from ngspice.
-- The split was run at tt only, and no mismatch sample has been run.
+- No mismatch sample has been run, and the NMOS starver's finger count has not been searched.
 - The extracted ring carries no wire resistance.
 - The inverters of the auxiliary stage still have the architecture's provisional sizes, and the NAND2
   enable stage is not starved. Both add to the unstarved part of each edge.
