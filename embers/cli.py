@@ -19,7 +19,7 @@ def characterise(args):
             devices.write(devices.sweep_path(args.devices, flavour), table)
         print(report.fits(bias.solve_all(study.tables(args.devices))))
     elif args.what == "ring":
-        netlist = args.netlist or f"build/netlist/ember_ring_aux.spice"
+        netlist = args.netlist or "build/netlist/ember_ring_aux.spice"
         records = study.ring(args.sizing, args.devices, netlist, Path(args.work) / f"ring_{args.view}", args.jobs)
         auxiliary.write_records(Path(args.rings) / f"{args.view}.csv", records,
                                 f"embers characterise ring --view {args.view} from {netlist}")

@@ -99,14 +99,16 @@ def solved_biases(sizes, folder):
     data = tables(folder, {p["model"], n["model"]})
     biases = {}
     for corner in devices.CORNERS:
-        try:
-            p_currents = data[p["model"]][(corner, p["l"])]
-            n_currents = data[n["model"]][(corner, n["l"])]
-        except KeyError:
-            raise StudyError(f"the sweeps hold no {p['model']} L {p['l']:g} or {n['model']} L {n['l']:g} at {corner}") from None
-        p_fit = devices.fit(devices.gate_grid(), devices.TEMPS, p_currents)
-        n_fit = devices.fit(devices.gate_grid(), devices.TEMPS, n_currents)
-        biases[corner] = (VREG - bias.stationary_point(p_fit.model), bias.stationary_point(n_fit.model))
+        points = []
+        for entry in (p, n):
+            currents = data[entry["model"]].get((corner, entry["l"]))
+            if currents is None:
+                raise StudyError(f"the sweeps hold no {entry['model']} L {entry['l']:g} at {corner}")
+            solution = bias.solve(entry["model"], entry["l"], corner, currents)
+            if solution.failure is not None:
+                raise StudyError(f"{entry['model']} L {entry['l']:g} at {corner}: {solution.failure}")
+            points.append(solution.stationary)
+        biases[corner] = (VREG - points[0], points[1])
     return biases
 
 
