@@ -8,7 +8,7 @@ CELLS := ember_stage_main ember_stage_aux ember_nand_en $(RINGS)
 NETLISTS := $(RINGS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install netlists layouts signoff test characterise sizes clean
+.PHONY: all install netlists layouts signoff test characterise calibration sizes clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -53,6 +53,7 @@ signoff: $(NETLISTS) $(LAYOUTS)
 # These runs take about two hours on eight cores and stay out of CI. Their results are
 # committed under design/ and checked by the tests.
 EXTRACTED := build/signoff/ember_monitor/netlists/ember_ring_aux.spice
+EXTRACTED_MAIN := build/signoff/ember_monitor/netlists/ember_ring_main.spice
 
 sizes: build/venv/installed
 	$(PYTHON) -m embers characterise devices
@@ -65,6 +66,13 @@ characterise: build/venv/installed $(NETLISTS) $(LAYOUTS)
 	$(PYTHON) -m embers characterise ring --view extracted --netlist $(EXTRACTED)
 	$(PYTHON) -m embers characterise slips
 	$(PYTHON) -m embers compare > build/compare.md
+	$(MAKE) calibration
+
+calibration: build/venv/installed $(NETLISTS) $(LAYOUTS)
+	signoff run signoff/ember_monitor.toml --only lvs,pex
+	$(PYTHON) -m embers characterise calibration --extracted-main $(EXTRACTED_MAIN) --extracted-aux $(EXTRACTED)
+	$(PYTHON) -m embers characterise supply
+	$(PYTHON) -m embers calibration-study > build/calibration_study.md
 
 # TESTS
 test: build/venv/installed

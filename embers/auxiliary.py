@@ -37,8 +37,8 @@ class Point:
 
 
 # NETLIST
-def netlist(sizes, folder):
-    """The auxiliary ring netlisted by xschem with the given sizes, in its own folder."""
+def netlist(sizes, folder, cell="ember_ring_aux"):
+    """A ring netlisted by xschem with the given sizes, in its own folder."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.tcl").write_text(sizing.tcl(sizes))
@@ -47,13 +47,13 @@ def netlist(sizes, folder):
     command = [
         "xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
         "--tcl", f"set undo_type memory; set top_is_subckt 1; source {folder / 'sizing.tcl'}; set netlist_dir {folder}",
-        str(ROOT / "xschem" / "ember_ring_aux.sch"),
+        str(ROOT / "xschem" / f"{cell}.sch"),
     ]
     result = subprocess.run(command, env={**os.environ, "HOME": str(home)}, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
-    path = folder / "ember_ring_aux.spice"
-    if result.returncode != 0 or not path.exists() or ".subckt ember_ring_aux" not in path.read_text():
-        raise RingError(f"xschem did not netlist ember_ring_aux in {folder}\n{result.stderr[-800:]}")
+    path = folder / f"{cell}.spice"
+    if result.returncode != 0 or not path.exists() or f".subckt {cell}" not in path.read_text():
+        raise RingError(f"xschem did not netlist {cell} in {folder}\n{result.stderr[-800:]}")
     return path
 
 

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from embers import auxiliary, bias, calibrate, devices, report, sizing, spice, study
+from embers import auxiliary, bias, calibrate, calibration_study, devices, report, ring_data, sizing, spice, study
 
 
 def write_tcl(args):
@@ -32,6 +32,54 @@ def characterise(args):
         records = study.slips(args.sizing, args.devices, Path(args.work) / "slips", args.jobs)
         auxiliary.write_records(Path(args.rings) / "slips.csv", records, "embers characterise slips")
         print(report.slips(records, args.sizing, args.devices))
+    elif args.what == "calibration":
+        return calibration_data(args)
+    elif args.what == "supply":
+        supply_data(args)
+
+
+def supply_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "supply"
+    folder = Path(args.calibration)
+    records = ring_data.read_records(folder / "rings.csv")
+    codes = ring_data.read_codes(folder / "codes.toml")
+    netlists = {}
+    for ring, cell in ring_data.CELLS.items():
+        schematic = auxiliary.netlist(sizes, work / "netlists", cell)
+        netlists[ring] = {corner: schematic for corner in devices.CORNERS}
+    data = ring_data.supply(netlists, records, codes, work, args.jobs)
+    ring_data.write_records(folder / "supply.csv", data,
+                            f"embers characterise supply, VREG and both taps {1 + ring_data.SUPPLY_STEP:g} times nominal")
+    print(f"{len(data)} supply runs written to {folder}")
+
+
+def study_calibration(args):
+    print(calibration_study.report(args.calibration, args.devices), end="")
+
+
+def calibration_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "calibration"
+    netlists = {}
+    for ring, cell in ring_data.CELLS.items():
+        extracted = Path(getattr(args, f"extracted_{ring}"))
+        if not extracted.is_file():
+            raise ring_data.DataError(f"no extracted {cell} at {extracted}")
+        schematic = auxiliary.netlist(sizes, work / "netlists", cell)
+        netlists[ring] = {variant: schematic for variant in ring_data.variants(extracted=False)}
+        netlists[ring]["extracted"] = extracted
+    biases = (sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"])
+    data, checks, codes, stopped = ring_data.characterise(netlists, biases, work, args.jobs)
+    folder = Path(args.calibration)
+    generator = "embers characterise calibration"
+    ring_data.write_records(folder / "rings.csv", data, generator)
+    ring_data.write_records(folder / "convergence.csv", checks, f"{generator}, at half the time step")
+    ring_data.write_codes(folder / "codes.toml", codes, generator)
+    print(f"{len(data)} runs and {len(checks)} convergence runs written to {folder}")
+    for point in stopped:
+        print(f"stopped: {point.ring} {point.variant} {point.temp:g} C code {point.code}")
+    return 1 if stopped else 0
 
 
 def run_calibration(args):
@@ -76,10 +124,14 @@ def main(argv=None):
     common.add_argument("--rings", default="design/aux_ring", help="folder of the committed ring records")
 
     run = commands.add_parser("characterise", parents=[common], help="ngspice sweeps of the starvers or the auxiliary ring")
-    run.add_argument("what", choices=["devices", "ring", "split", "slips"])
+    run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply"])
     run.add_argument("--view", default="schematic", help="name of the ring's netlist view")
     run.add_argument("--netlist", help="ember_ring_aux netlist, by default the schematic's")
     run.add_argument("--work", default="build/characterise", help="run folders")
+    run.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
+    for ring, cell in ring_data.CELLS.items():
+        run.add_argument(f"--extracted-{ring}", default=f"build/signoff/ember_monitor/netlists/{cell}.spice",
+                         help=f"extracted {cell} netlist")
     run.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side, one thread each")
     run.add_argument("--reuse", action="store_true", help="read again the runs of an earlier call whose decks are unchanged")
     run.set_defaults(run=characterise)
@@ -89,6 +141,11 @@ def main(argv=None):
     cal.add_argument("--engine", choices=sorted(calibrate.ENGINES), default="printed")
     cal.add_argument("--main-code", choices=["counts", "period"], default="period")
     cal.set_defaults(run=run_calibration)
+
+    cal_study = commands.add_parser("calibration-study", parents=[common],
+                                    help="both engines and their sensitivities on the calibration data set")
+    cal_study.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
+    cal_study.set_defaults(run=study_calibration)
 
     table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
     table.set_defaults(run=compare)
@@ -101,6 +158,7 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (sizing.SizingError, devices.DeviceError, bias.BiasError, auxiliary.RingError,
-            spice.SpiceError, study.StudyError, calibrate.CalibrationError) as error:
+            spice.SpiceError, study.StudyError, calibrate.CalibrationError, ring_data.DataError,
+            calibration_study.StudyError) as error:
         print(f"embers: {error}", file=sys.stderr)
         return 1

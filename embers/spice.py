@@ -62,6 +62,34 @@ def run(netlist, folder):
     return _read(raw)
 
 
+def session(netlist, folder, count):
+    """Run a deck whose control block writes run0.raw to run<count-1>.raw, and return those raw files."""
+    folder = Path(folder)
+    deck = folder / "run.sp"
+    raws = [folder / f"run{k}.raw" for k in range(count)]
+    if reuse and deck.exists() and deck.read_text() == netlist and all(r.exists() for r in raws):
+        try:
+            return [_read(r) for r in raws]
+        except SpiceError:
+            pass
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck.write_text(netlist)
+    for raw in raws:
+        raw.unlink(missing_ok=True)
+
+    if not NGspiceSimulator.is_available():
+        raise SpiceError("ngspice is not on PATH")
+    status = NGspiceSimulator.run(deck.name, cwd=folder, exe_log=True)
+    log = deck.with_suffix(".log")
+    text = log.read_text(errors="replace") if log.exists() else ""
+    missing = [r.name for r in raws if not r.exists()]
+    if status != 0 or missing or "error" in text.lower():
+        tail = "\n".join(text.splitlines()[-8:])
+        raise SpiceError(f"ngspice failed in {folder} (exit {status}, missing {missing[:3]})\n{tail}")
+    return [_read(r) for r in raws]
+
+
 def _read(raw):
     try:
         data = RawRead(str(raw), verbose=False)
@@ -78,4 +106,16 @@ def run_all(jobs, folder, threads=None):
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=threads or workers()) as pool:
         futures = {name: pool.submit(run, text, folder / name) for name, text in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def run_sessions(jobs, folder, counts, reader, threads=None):
+    """Run named session decks side by side, one folder and one worker a session, and read each raw file as it comes."""
+    folder = Path(folder)
+
+    def work(name):
+        return [reader(raw) for raw in session(jobs[name], folder / name, counts[name])]
+
+    with ThreadPoolExecutor(max_workers=threads or workers()) as pool:
+        futures = {name: pool.submit(work, name) for name in jobs}
         return {name: future.result() for name, future in futures.items()}

@@ -1,0 +1,474 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from embers import auxiliary, spice
+from embers.devices import CORNERS, KELVIN
+
+RINGS = ("main", "aux")
+CELLS = {"main": "ember_ring_main", "aux": "ember_ring_aux"}
+NODES = {"main": "m14", "aux": "a14"}
+VREG = auxiliary.VREG
+TEMPS = tuple(range(20, 85, 5))
+SEEDS = tuple(range(1, 9))
+
+# BIAS CODES
+# The study's DAC line runs through the sized biases at SIZED_CODE, 2.5 mV a code on both
+# taps, and spans 317.5 mV of V_BIASP from code 0 to code 127.
+CODES = 128
+CODE_STEP = 2.5e-3
+SIZED_CODE = 80
+COARSE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+COARSE_TEMPS = (20, 25, 40, 50, 60, 80)
+SAMPLE_TEMPS = (20, 25, 40, 50, 60, 70, 80)
+NEAR_FLAT = (-8, 0, 8)
+SAMPLE_OFFSETS = (-16, -8, 0, 8)
+PAIR_STEP = 20
+
+# TIME STEP
+# The transient takes a fixed step, a fraction of the ring's estimated period, with
+# tight Newton tolerances. At the kit's default reltol the Newton error grows as the
+# step shrinks, and the frequency never settles to parts in a million.
+STEPS_PER_PERIOD = {"main": 6000, "aux": 8000}
+# At sf the auxiliary ring moved by 3.8e-6 when its step was halved from 8000 a period.
+FINER = {("aux", "sf"): 12000}
+TOLERANCES = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
+RUN_PERIODS = 3.15
+LONGER = 2
+ESTIMATE_STOP = {"main": 40e-9, "aux": 4e-6}
+ESTIMATE_STEPS = 400
+
+
+class DataError(Exception):
+    pass
+
+
+def code_biases(code, vbp_sized, vbn_sized):
+    """V_BIASP and V_BIASN at a code: a higher code lowers V_BIASP and raises V_BIASN."""
+    if not 0 <= code < CODES:
+        raise DataError(f"code {code} lies outside 0 to {CODES - 1}")
+    offset = (code - SIZED_CODE) * CODE_STEP
+    return round(vbp_sized - offset, 6), round(vbn_sized + offset, 6)
+
+
+def library(variant):
+    """The model section and mismatch seed of a variant: a corner, a seed of tt_mm, or the extracted view at tt."""
+    if variant in CORNERS:
+        return variant, None
+    if variant == "extracted":
+        return "tt", None
+    if variant.startswith("seed") and variant[4:].isdigit():
+        return "tt_mm", int(variant[4:])
+    raise DataError(f"no variant {variant!r}")
+
+
+# SESSIONS
+@dataclass(frozen=True)
+class Point:
+    ring: str
+    variant: str
+    temp: float
+    code: int | None
+    vbp: float
+    vbn: float
+
+
+def session(ring, netlist, variant, temp, runs, precise=True, kit="sky130A", vreg=VREG):
+    """One ngspice session of a ring at one temperature: a transient for each (vbp, vbn, step, stop)."""
+    section, seed = library(variant)
+    nodes = " ".join(f"{NODES[ring][0]}{k}" for k in range(14, -1, -1))
+    ports = f"en vbp vbn {nodes}" if ring == "aux" else f"en {nodes}"
+    lines = [
+        f"{CELLS[ring]} {variant} at {temp} C",
+        spice.models(kit, section),
+        f".include {Path(netlist).resolve()}",
+        f".temp {temp}",
+        f"vreg vreg 0 {vreg}",
+        f"vbp vbp 0 {runs[0][0]}",
+        f"vbn vbn 0 {runs[0][1]}",
+        f"ven en 0 pulse(0 {vreg} 1n 100p 100p 1 2)",
+        f"x{ring} {ports} vreg 0 {CELLS[ring]}",
+        f".save v({NODES[ring]}) i(vreg)",
+    ]
+    if seed is not None:
+        lines.append(f".options seed={seed}")
+    if precise:
+        lines.append(TOLERANCES)
+    lines.append(".control")
+    for k, (vbp, vbn, step, stop) in enumerate(runs):
+        lines += [f"alter vbp dc={vbp}", f"alter vbn dc={vbn}"]
+        lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}" if step else f"tran {stop / 4000:.4e} {stop:.4e}")
+        lines.append(f"write run{k}.raw v({NODES[ring]}) i(vreg)")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(raw, node):
+    """Frequency in MHz and supply current in uA over the second period after EN rises."""
+    time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
+    wave = np.asarray(raw.get_trace(f"v({node})").get_wave(), dtype=float)
+    supply = np.asarray(raw.get_trace("i(vreg)").get_wave(), dtype=float)
+    edges = auxiliary.rising(time, wave)
+    if edges.size < 3:
+        raise auxiliary.TooFewEdges(f"the ring gave {edges.size} rising edges, fewer than 3")
+    start, stop = edges[1], edges[2]
+    window = (time >= start) & (time <= stop)
+    current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    return 1e-6 / (stop - start), current * 1e6
+
+
+def _printed(seconds):
+    """A time as the deck prints it, so that a run's end can be held to it."""
+    return float(f"{seconds:.4e}")
+
+
+def _measured(raw, node):
+    """(mhz, ua) or None for a ring with too few edges, with the time the run reached."""
+    end = float(abs(raw.get_trace("time").get_wave()[-1]))
+    try:
+        return measure(raw, node), end
+    except auxiliary.TooFewEdges:
+        return None, end
+
+
+def run_points(ring, netlists, points, periods, folder, threads=None, precise=True, halve=False, vreg=VREG,
+               allow_stopped=False, steps=None):
+    """Measure each point, grouped into one session a variant and temperature.
+
+    periods maps a point to its estimated period in seconds, or None for an estimate run.
+    A point with too few edges is run again with a longer window, at most LONGER times.
+    A ring still without edges then fails the call, or with allow_stopped is left out.
+    """
+    folder = Path(folder)
+    results, waiting = {}, list(points)
+    for attempt in range(LONGER + 1):
+        groups = {}
+        for point in waiting:
+            groups.setdefault((point.variant, point.temp), []).append(point)
+        jobs, plans = {}, {}
+        for (variant, temp), group in groups.items():
+            runs = []
+            for point in group:
+                period = periods.get(point) if periods else None
+                if period is None:
+                    runs.append((point.vbp, point.vbn, None, _printed(ESTIMATE_STOP[ring] * 4 ** attempt)))
+                    continue
+                # ngspice at times gives up at the EN edge with "timestep too small". The
+                # retry moves the step by a few percent, which leaves the frequency alone.
+                share = steps or FINER.get((ring, variant), STEPS_PER_PERIOD[ring])
+                step = period / share / (2 if halve else 1) * 0.97 ** attempt
+                runs.append((point.vbp, point.vbn, _printed(step), _printed((RUN_PERIODS * period + 1e-9) * 1.5 ** attempt)))
+            name = f"{ring}_{variant}_{temp:g}"
+            jobs[name] = session(ring, netlists[variant], variant, temp, runs, precise, vreg=vreg)
+            plans[name] = list(zip(group, runs))
+        outputs = spice.run_sessions(jobs, folder / f"window{attempt}", {n: len(p) for n, p in plans.items()},
+                                     lambda raw: _measured(raw, NODES[ring]), threads)
+        again, aborted = [], []
+        for name, plan in plans.items():
+            for (point, run), (measured, end) in zip(plan, outputs[name]):
+                if end < run[3] * (1 - 1e-6):
+                    aborted.append(point)
+                elif measured is None:
+                    again.append(point)
+                else:
+                    results[point] = (*measured, run[2])
+        again += aborted
+        if not again:
+            return results
+        waiting = again
+    if allow_stopped and not aborted:
+        return results
+    if aborted:
+        raise DataError(f"ngspice gave up on {len(aborted)} {ring} runs, the first {aborted[0]}")
+    raise DataError(f"{len(waiting)} {ring} runs gave too few edges, the first {waiting[0]}")
+
+
+# RECORDS
+COLUMNS = ["ring", "variant", "temp_c", "code", "vbp_v", "vbn_v", "step_ps", "mhz", "ua"]
+
+
+@dataclass(frozen=True)
+class Record:
+    ring: str
+    variant: str
+    temp: float
+    code: int | None
+    vbp: float
+    vbn: float
+    step_ps: float
+    mhz: float
+    ua: float
+
+
+def write_records(path, records, generator):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# Generated by {generator}. Do not edit.", ",".join(COLUMNS)]
+    for r in sorted(records, key=lambda r: (r.ring, r.variant, r.temp, -1 if r.code is None else r.code)):
+        code = "" if r.code is None else str(r.code)
+        lines.append(f"{r.ring},{r.variant},{r.temp:g},{code},{r.vbp:.4f},{r.vbn:.4f},{r.step_ps:.4f},"
+                     f"{r.mhz:.9f},{r.ua:.5f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_records(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3 or not lines[0].startswith("# Generated by") or lines[1] != ",".join(COLUMNS):
+        raise DataError(f"{path} is not a calibration data file")
+    records = []
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",")
+        if len(fields) != len(COLUMNS):
+            raise DataError(f"{path} line {number} has {len(fields)} fields, expected {len(COLUMNS)}")
+        ring, variant, temp, code, *values = fields
+        if ring not in RINGS:
+            raise DataError(f"{path} line {number} names no ring of ours: {ring!r}")
+        try:
+            library(variant)
+            numbers = [float(v) for v in values]
+            record = Record(ring, variant, float(temp), int(code) if code else None, *numbers)
+        except (ValueError, DataError):
+            raise DataError(f"{path} line {number} is garbled") from None
+        if not (math.isfinite(record.mhz) and record.mhz > 0) or (ring == "aux") != (record.code is not None):
+            raise DataError(f"{path} line {number} holds no usable frequency or code")
+        records.append(record)
+    return records
+
+
+# TABLES
+class Table:
+    """Ring frequencies of one variant, by temperature and code, with a cubic spline in code of ln f."""
+
+    def __init__(self, records, ring, variant):
+        self.ring, self.variant = ring, variant
+        self.points = {}
+        for r in records:
+            if r.ring == ring and r.variant == variant:
+                if (r.temp, r.code) in self.points:
+                    raise DataError(f"{ring} {variant} holds two runs at {r.temp:g} C, code {r.code}")
+                self.points[(r.temp, r.code)] = r.mhz
+        if not self.points:
+            raise DataError(f"no {ring} runs of {variant}")
+        self.temps = sorted({t for t, _ in self.points})
+        self.splines = {}
+
+    def codes(self, temp):
+        return sorted(c for t, c in self.points if t == temp and c is not None)
+
+    def mhz(self, temp, code=None):
+        """The frequency at a temperature and code; codes between runs come from the spline."""
+        if (temp, code) in self.points:
+            return self.points[(temp, code)]
+        if code is None:
+            raise DataError(f"no {self.ring} run of {self.variant} at {temp:g} C")
+        codes = self.codes(temp)
+        if len(codes) < 2 or not codes[0] <= code <= codes[-1]:
+            raise DataError(f"code {code} lies outside the {self.variant} runs at {temp:g} C")
+        if temp not in self.splines:
+            self.splines[temp] = CubicSpline(codes, [math.log(self.points[(temp, c)]) for c in codes])
+        return float(math.exp(self.splines[temp](code)))
+
+    def flat_code(self, low=20, high=80):
+        """The code where A/T at high equals A/T at low, on the codes run at both.
+
+        Only a crossing where the ratio falls as the code rises counts. At ff the ring also
+        crosses the other way near code 0, where leakage carries the stage.
+        """
+        codes = sorted(set(self.codes(low)) & set(self.codes(high)))
+        ratios = [(self.mhz(high, c) / (high + KELVIN)) / (self.mhz(low, c) / (low + KELVIN)) - 1 for c in codes]
+        for k in range(len(codes) - 1):
+            if ratios[k] > 0 >= ratios[k + 1]:
+                return codes[k] + ratios[k] * (codes[k + 1] - codes[k]) / (ratios[k] - ratios[k + 1])
+        raise DataError(f"the A/T ratio of {self.variant} does not fall through zero over codes {codes}")
+
+
+# DATA SETS
+def variants(extracted=True):
+    return list(CORNERS) + [f"seed{s}" for s in SEEDS] + (["extracted"] if extracted else [])
+
+
+def _estimates(ring, netlists, sizes, folder, threads):
+    vbp, vbn = sizes
+    points = []
+    for variant in netlists:
+        for temp in (20, 80):
+            if ring == "main":
+                points.append(Point(ring, variant, temp, None, vbp, vbn))
+            else:
+                points += [Point(ring, variant, temp, c, *code_biases(c, vbp, vbn)) for c in COARSE_CODES]
+    # At fs and 80 C the ring stops at the lowest codes, so the estimates leave such codes out.
+    # A first pass over a long window finds each period roughly, and a second pass at a
+    # fixed step of a 400th of it finds it to a few parts in a thousand.
+    rough = run_points(ring, netlists, points, None, Path(folder) / "rough", threads, precise=False,
+                       allow_stopped=True)
+    periods = {p: 1e-6 / mhz for p, (mhz, _, _) in rough.items()}
+    return run_points(ring, netlists, list(rough), periods, Path(folder) / "fine", threads, precise=False,
+                      allow_stopped=True, steps=ESTIMATE_STEPS)
+
+
+def estimated_period(estimates, point):
+    """Period from the estimate runs: a spline in code of ln f at 20 and 80 C, linear in temperature between."""
+    logs = []
+    for temp in (20, 80):
+        found = {p.code: mhz for p, (mhz, _, _) in estimates.items()
+                 if p.ring == point.ring and p.variant == point.variant and p.temp == temp}
+        if point.code is None:
+            logs.append(math.log(found[None]))
+            continue
+        codes = sorted(found)
+        if not codes[0] <= point.code <= codes[-1]:
+            raise DataError(f"code {point.code} of {point.variant} lies outside its running estimate codes")
+        logs.append(float(CubicSpline(codes, [math.log(found[c]) for c in codes])(point.code)))
+    share = (point.temp - 20) / 60
+    return 1e-6 / math.exp(logs[0] + share * (logs[1] - logs[0]))
+
+
+def estimated_flat(estimates, variant):
+    """The code where the estimates place the ring's flat point, or None where A/T never crosses."""
+    records = [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, 0.0, mhz, ua)
+               for p, (mhz, ua, _) in estimates.items() if p.ring == "aux" and p.variant == variant]
+    try:
+        return round(Table(records, "aux", variant).flat_code())
+    except DataError:
+        return None
+
+
+def flattest_code(estimates, variant):
+    """The running coarse code of least |A/T ratio|, for a ring with no flat point on the DAC line."""
+    table = {(p.temp, p.code): mhz for p, (mhz, _, _) in estimates.items() if p.ring == "aux" and p.variant == variant}
+    return min(running_codes(estimates, variant),
+               key=lambda c: abs((table[(80, c)] / (80 + KELVIN)) / (table[(20, c)] / (20 + KELVIN)) - 1))
+
+
+def running_codes(estimates, variant):
+    """Coarse codes at which the ring ran in both estimate runs."""
+    found = [{p.code for p in estimates if p.ring == "aux" and p.variant == variant and p.temp == t} for t in (20, 80)]
+    return found[0] & found[1]
+
+
+def plan(estimates, sizes, variants):
+    """The grid: every main run, and the auxiliary codes of each variant with their temperatures."""
+    vbp, vbn = sizes
+    design = estimated_flat(estimates, "tt")
+    if design is None:
+        raise DataError("the ring has no flat point on the DAC line at tt")
+    pair = (design, design + PAIR_STEP)
+    points = []
+    for variant in variants:
+        points += [Point("main", variant, t, None, vbp, vbn) for t in TEMPS]
+        if variant.startswith("seed"):
+            grid = {c: SAMPLE_TEMPS for c in [design + o for o in SAMPLE_OFFSETS] + list(pair)}
+        else:
+            flat = estimated_flat(estimates, variant)
+            if flat is None:
+                flat = flattest_code(estimates, variant)
+            flat = min(max(flat, -NEAR_FLAT[0]), CODES - 1 - NEAR_FLAT[-1])
+            running = running_codes(estimates, variant)
+            grid = {} if variant == "extracted" else {c: COARSE_TEMPS for c in COARSE_CODES if c in running}
+            grid.update({c: TEMPS for c in [flat + o for o in NEAR_FLAT] + list(pair)})
+        for code, temps in grid.items():
+            points += [Point("aux", variant, t, code, *code_biases(code, vbp, vbn)) for t in temps]
+    return points, design
+
+
+def characterise(netlists, sizes, folder, threads=None):
+    """The calibration data set and its convergence runs.
+
+    netlists maps each ring to {variant: netlist}. Returns the records, the convergence records,
+    the codes (the design code and each corner's flat code, as the estimate runs place them) and
+    the grid points where the ring stopped.
+    """
+    folder = Path(folder)
+    estimates = {}
+    for ring in RINGS:
+        estimates.update(_estimates(ring, netlists[ring], sizes, folder / "estimate" / ring, threads))
+    points, design = plan(estimates, sizes, list(netlists["aux"]))
+
+    def records(results):
+        return [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
+                for p, (mhz, ua, step) in results.items()]
+
+    data, checks = [], []
+    for ring in RINGS:
+        chosen = [p for p in points if p.ring == ring]
+        periods = {p: estimated_period(estimates, p) for p in chosen}
+        data += records(run_points(ring, netlists[ring], chosen, periods, folder / "grid" / ring, threads,
+                                   allow_stopped=True))
+        halved = [p for p in chosen if p.variant in CORNERS and p.temp == 50 and p.code in (None, design)]
+        checks += records(run_points(ring, netlists[ring], halved, periods, folder / "halved" / ring, threads,
+                                     halve=True))
+    measured = {(r.ring, r.variant, r.temp, r.code) for r in data}
+    stopped = [p for p in points if (p.ring, p.variant, p.temp, p.code) not in measured]
+    codes = {"design": design}
+    for variant in netlists["aux"]:
+        flat = estimated_flat(estimates, variant)
+        if flat is not None and not variant.startswith("seed"):
+            codes[variant] = flat
+    return data, checks, codes, stopped
+
+
+def write_codes(path, codes, generator):
+    lines = [f"# Generated by {generator}. Do not edit.",
+             f"# Codes step V_BIASP down and V_BIASN up by {CODE_STEP * 1e3:g} mV, code {SIZED_CODE} at the sized biases."]
+    lines += [f"{name} = {code}" for name, code in codes.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_codes(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}") from None
+    codes = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, _, value = (part.strip() for part in line.partition("="))
+        if not value.isdigit() or not 0 <= int(value) < CODES:
+            raise DataError(f"{path} line {number} is not a code")
+        codes[name] = int(value)
+    if "design" not in codes:
+        raise DataError(f"{path} gives no design code")
+    return codes
+
+
+# SUPPLY
+# VREG feeds both the rings and the DAC string, so a step in VREG scales the supply and
+# both bias taps together.
+SUPPLY_STEP = 5e-3
+CALIBRATION_TEMPS = (25, 40, 60, 80)
+
+
+def supply(netlists, records, codes, folder, threads=None):
+    """Runs at VREG (1 + SUPPLY_STEP): the main ring at every corner and temperature, the design pair
+    at every corner and the coarse codes at tt, at the calibration temperatures."""
+    nominal = {(r.ring, r.variant, r.temp, r.code): r for r in records}
+    design = codes["design"]
+    chosen = {(corner, t, None) for corner in CORNERS for t in TEMPS}
+    wanted = {"main": chosen, "aux": set()}
+    for corner in CORNERS:
+        for t in CALIBRATION_TEMPS:
+            wanted["aux"] |= {(corner, t, design), (corner, t, design + PAIR_STEP)}
+    wanted["aux"] |= {("tt", t, c) for t in CALIBRATION_TEMPS for c in COARSE_CODES}
+    scale = 1 + SUPPLY_STEP
+    results = []
+    for ring in RINGS:
+        points, periods = [], {}
+        for variant, temp, code in sorted(wanted[ring], key=str):
+            base = nominal.get((ring, variant, temp, code))
+            if base is None:
+                raise DataError(f"no nominal {ring} run of {variant} at {temp} C, code {code}")
+            point = Point(ring, variant, temp, code, round(base.vbp * scale, 6), round(base.vbn * scale, 6))
+            points.append(point)
+            periods[point] = 1e-6 / base.mhz
+        measured = run_points(ring, netlists[ring], points, periods, Path(folder) / ring, threads, vreg=VREG * scale)
+        results += [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
+                    for p, (mhz, ua, step) in measured.items()]
+    return results

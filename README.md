@@ -64,7 +64,10 @@ tree to them.
 ```
 make sizes          # starver sweeps into design/devices, then embers size
 make characterise   # the auxiliary ring's split, schematic, extracted and slip runs into design/aux_ring
-``` `PDK_ROOT` must name the kit's folder
+make calibration    # ring runs for the calibration study into design/calibration
+```
+
+`PDK_ROOT` must name the kit's folder
 (`/opt/pdk` on our machines), and `PDK` defaults to sky130A.
 
 Two tests are expected failures that we keep as listed misses, and pytest prints them. They show that the
