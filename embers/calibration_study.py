@@ -50,10 +50,7 @@ class Die:
 
 
 def dies(records):
-    tables = {}
-    for r in records:
-        tables.setdefault((r.ring, r.variant), None)
-    names = sorted({v for ring, v in tables if ring == "aux"}, key=_order)
+    names = sorted({r.variant for r in records if r.ring == "aux"}, key=_order)
     return [Die(v, ring_data.Table(records, "main", v), ring_data.Table(records, "aux", v)) for v in names]
 
 

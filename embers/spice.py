@@ -38,35 +38,18 @@ def run(netlist, folder):
 
     With reuse set, a folder that already holds the same deck and a finished run is read again.
     """
-    folder = Path(folder)
-    deck = folder / "run.sp"
-    raw = deck.with_suffix(".raw")
-    if reuse and raw.exists() and deck.exists() and deck.read_text() == netlist:
-        try:
-            return _read(raw)
-        except SpiceError:
-            pass
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck.write_text(netlist)
-    raw.unlink(missing_ok=True)
-
-    if not NGspiceSimulator.is_available():
-        raise SpiceError("ngspice is not on PATH")
-    status = NGspiceSimulator.run(deck.name, cwd=folder, exe_log=True)
-    log = deck.with_suffix(".log")
-    text = log.read_text(errors="replace") if log.exists() else ""
-    if status != 0 or not raw.exists() or "error" in text.lower():
-        tail = "\n".join(text.splitlines()[-8:])
-        raise SpiceError(f"ngspice failed in {folder} (exit {status})\n{tail}")
-    return _read(raw)
+    return _simulate(netlist, folder, ["run.raw"])[0]
 
 
 def session(netlist, folder, count):
     """Run a deck whose control block writes run0.raw to run<count-1>.raw, and return those raw files."""
+    return _simulate(netlist, folder, [f"run{k}.raw" for k in range(count)])
+
+
+def _simulate(netlist, folder, names):
     folder = Path(folder)
     deck = folder / "run.sp"
-    raws = [folder / f"run{k}.raw" for k in range(count)]
+    raws = [folder / name for name in names]
     if reuse and deck.exists() and deck.read_text() == netlist and all(r.exists() for r in raws):
         try:
             return [_read(r) for r in raws]
