@@ -72,6 +72,7 @@ calibration: build/venv/installed $(NETLISTS) $(LAYOUTS)
 	signoff run signoff/ember_monitor.toml --only lvs,pex
 	$(PYTHON) -m embers characterise calibration --extracted-main $(EXTRACTED_MAIN) --extracted-aux $(EXTRACTED)
 	$(PYTHON) -m embers characterise supply
+	$(PYTHON) -m embers characterise midpoints
 	$(PYTHON) -m embers calibration-study > build/calibration_study.md
 
 # TESTS

@@ -124,8 +124,10 @@ keeps some margin.
        the residual curvature has to fall about twentyfold and the auxiliary count rise about fourteenfold,
        or the correction rule must change.
      - ``test_budget_curvature_fits_its_allocation`` and ``test_budget_auxiliary_counts_fit_their_allocation``
-       in ``tests/test_calibrate.py`` fail and are listed as expected failures. The ``calibrate`` module
-       and the ring search will carry the fix, and ``ember_monitor:spec:cal_error`` stays pending.
+       in ``tests/test_calibrate.py`` fail and are listed as expected failures. On our ring data
+       (``embers calibration-study``, section "Errors on ring data" of the note "Calibration study") the
+       printed check reads 14 to 85 °C wrong where it picks a code at all. The correction rule and the ring
+       search will carry the fix, and ``ember_monitor:spec:cal_error`` stays pending.
    * - R13
      - WS and WE cannot tell whether the counter counted an edge. When CNT rises while the ring clock is
        high, the gated counter clock is a runt, and WS latches 1 whether or not the first flip-flop
@@ -151,18 +153,21 @@ keeps some margin.
      - blocks cal_error
      - The check no longer sets the trim. The engine takes its absolute scale from a quantity that is
        proportional to T for a reason it can verify.
-     - Partly. ``test_r15_an_offset_in_a_leaves_the_check_blind`` in ``tests/test_calibrate.py`` gives
-       the printed-check engine of ``embers.calibrate`` a synthetic A with an offset at each code. Its
-       residual stays at zero while T_A1 moves by the hand result. Ring data at every corner come with
-       the calibration data sets.
+     - ``test_r15_an_offset_in_a_leaves_the_check_blind`` in ``tests/test_calibrate.py`` gives the
+       printed-check engine a synthetic A with an offset at each code. Its residual stays at zero while
+       T_A1 moves by the hand result. ``embers calibration-study`` confirms it on the ring data at four
+       corners (section "What the ring data say about the review's findings" of the note "Calibration
+       study").
    * - R16
      - Bias sensitivities were overstated and the check's reaction was left out.
      - degrades cal_error, sets the LDO's limits
      - Every limit on bias, VIN, noise and VREG curvature comes from the full sensitivities of the chosen
        engine.
-     - Partly. ``embers.calibrate.sensitivities`` differentiates the reading with respect to each
-       calibration reading. ``test_a1_sensitivity_against_a_finite_step_by_hand`` holds it to a hand
-       result. The bias and VREG terms need the calibration data sets.
+     - Partly. ``embers calibration-study`` gives the reading's sensitivity to each calibration reading,
+       to the bias of each step and to VREG's slope and curvature for both engines on the ring data at tt.
+       ``test_a1_sensitivity_against_a_finite_step_by_hand``, ``test_bias_of_step_one_by_hand_for_the_printed_check``,
+       ``test_vreg_slope_against_a_second_die`` and ``test_ratio_a1_sensitivity_on_ring_data_by_hand`` hold
+       them to second calculations. The limits themselves wait for the chosen engine.
    * - R17
      - The error budget did not close and had lost the conversion-noise line.
      - blocks cal_error
@@ -175,28 +180,33 @@ keeps some margin.
        corners.
      - blocks cal_error
      - The ratio is no longer the leading engine. The study searches starver, bias and a correction rule.
-     - Partly. ``test_ratio_is_exact_for_constant_s_t`` and ``test_ratio_error_follows_the_drift_of_s_t``
-       hold the ratio engine to T1 for constant S T and to the drift's predicted error otherwise. The
-       drift on our own rings comes with the calibration data sets.
+     - ``test_ratio_is_exact_for_constant_s_t`` and ``test_ratio_error_follows_the_drift_of_s_t`` hold the
+       ratio engine to T1 for constant S T and to the drift's predicted error otherwise.
+       ``embers calibration-study`` measures the drift on our rings, and
+       ``test_ratio_t_a1_at_tt_from_the_four_runs`` holds its tt figure to the four committed runs.
    * - R19
      - No bias band keeps the ratio within ±0.5 °C at every corner.
      - blocks cal_error
      - The search includes deep weak inversion and other flavours.
-     - Not covered yet. ``embers characterise devices`` sweeps the four 1.8 V flavours from 0.2 V of gate
-       voltage. The 5 V devices are not swept yet.
+     - Partly. ``embers calibration-study`` finds the band on our rings at each corner, with none shared.
+       ``embers characterise devices`` sweeps the four 1.8 V flavours from 0.2 V of gate voltage. The 5 V
+       devices are not swept yet, and the search across flavours is the second part of the study.
    * - R20
      - The ring's unstarved share adds error, about 4 % of the period and -0.71 K on T_A1 at tt.
      - blocks cal_error
      - A(T, code) comes from ring transients, and the unstarved share has its own budget line.
      - Partly. ``doc/aux_bias.md`` finds the sized ring 5 to 8 % short of proportional at the device's
        flat biases and 31 to 59 mV of code away from its own flat point, at every corner, schematic and
-       extracted. The calibration data sets take A from ring transients.
+       extracted. The calibration data take A from ring transients, and ``embers calibration-study`` sets
+       the ring's T_A1 beside the PMOS starver's sweep at the same pair. The budget line waits for the
+       second part of the study.
    * - R21
      - VREG enters the PTAT quantity through the bias as well as the step.
      - blocks cal_error, sets an LDO row
      - The study states the VREG drift limit for the chosen engine and the LDO carries it as a row.
-     - Not covered yet. The sensitivities to VREG's slope and curvature come with the calibration data
-       sets, and the LDO row with ``ember_ldo``.
+     - Partly. ``embers characterise supply`` runs both rings with VREG and the taps 0.5 % high, and
+       ``embers calibration-study`` gives d ln ln R / d ln VREG at each corner and the reading's change per
+       ppm/K of VREG slope. The limit waits for the chosen engine, and the LDO row for ``ember_ldo``.
    * - R22
      - The count and noise lines ignored the 1 / ln R gain, so one code of 2.5 mV makes a pair of counts
        need 1.4e6 codes.
@@ -205,4 +215,5 @@ keeps some margin.
      - Partly. The ratio engine accepts only interleaved pairs (code 1, 2, 2, 1), and
        ``test_counts_out_of_order_fail`` holds it to that.
        ``test_ratio_sensitivity_carries_the_one_over_ln_r_gain`` holds its sensitivity to A1 to the
-       1 / ln R1 gain.
+       1 / ln R1 gain, and ``test_ratio_a1_sensitivity_on_ring_data_by_hand`` does so on the ring data.
+       ``embers calibration-study`` gives the T_cal that holds the count line to 0.15 °C for each engine.

@@ -269,18 +269,18 @@ ENGINES = {engine.name: engine for engine in (PrintedCheck(), TwoCodeRatio())}
 
 
 # SENSITIVITIES
-def sensitivities(engine, readings, main_counts, temps_c, main_code="counts", step=1e-6):
+def sensitivities(engine, readings, main_counts, temps_c, main_code="counts", step=1e-6, **minimums):
     """d(reading)/d(ln x) in kelvin for each calibration reading x that the calibration used, at each temperature.
 
     main_counts maps a temperature in C to the main count there. The auxiliary readings are
     named A<step>@<code>, for the code the printed check picks or both codes of a ratio.
     """
-    base = engine.calibrate(readings, main_code)
+    base = engine.calibrate(readings, main_code, **minimums)
     codes = base.trim if isinstance(base.trim, tuple) else (base.trim,)
     names = [f"M{s}" for s in STEPS] + [f"A{s}@{c}" for s in STEPS for c in codes]
     result = {}
     for name in names:
-        calibration = engine.calibrate(_moved(readings, name, 1 + step), main_code)
+        calibration = engine.calibrate(_moved(readings, name, 1 + step), main_code, **minimums)
         result[name] = [(calibration.temperature(main_counts(t)) - base.temperature(main_counts(t))) / step
                         for t in temps_c]
     return result

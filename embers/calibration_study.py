@@ -17,6 +17,7 @@ BIAS_STEP = 0.2
 VREG_SLOPE = 10e-6
 VREG_CURVATURE = 0.1e-6
 DAC_TENTH = 0.1
+NEAR = 8
 
 
 class StudyError(Exception):
@@ -102,6 +103,7 @@ class Outcome:
     worst_at: float
     code: object
     failure: str | None = None
+    guard: str | None = None
 
 
 def reading_errors(result, die):
@@ -116,14 +118,50 @@ def worst(errors):
     return errors[temp], temp
 
 
+def run(engine, data, main_code):
+    """A calibration held only to T0 < T_A1 < T_M2. The study measures errors where the engine's
+    own minimum separations would refuse the die, and reports the refusal beside the figure."""
+    return calibrate.ENGINES[engine].calibrate(data, main_code, min_t1=0.0, min_t2=0.0)
+
+
+def guard(engine, data, main_code):
+    try:
+        calibrate.ENGINES[engine].calibrate(data, main_code)
+    except CalibrationError as error:
+        return str(error)
+    return None
+
+
 def evaluate(die, engine, main_code, name, pair):
     temps = CALIBRATIONS[name]
+    data = readings(engine, die, temps, pair)
     try:
-        result = calibrate.ENGINES[engine].calibrate(readings(engine, die, temps, pair), main_code)
+        result = run(engine, data, main_code)
     except CalibrationError as error:
         return Outcome(die.name, engine, main_code, name, math.nan, math.nan, math.nan, None, str(error))
     value, temp = worst(reading_errors(result, die))
-    return Outcome(die.name, engine, main_code, name, result.t_a1 - (temps[1] + KELVIN), value, temp, result.trim)
+    return Outcome(die.name, engine, main_code, name, result.t_a1 - (temps[1] + KELVIN), value, temp, result.trim,
+                   guard=guard(engine, data, main_code))
+
+
+def worst_case(found):
+    """The outcome of largest |error| among the dies an engine calibrated, and how many it could not."""
+    calibrated = [o for o in found if o.failure is None]
+    failed = len(found) - len(calibrated)
+    if not calibrated:
+        return None, failed
+    return max(calibrated, key=lambda o: (abs(o.worst), o.die)), failed
+
+
+def best_case(found):
+    """Of the settings that calibrate every die, the one whose worst case is least."""
+    settings = {}
+    for o in found:
+        settings.setdefault((o.engine, o.main_code, o.calibration), []).append(o)
+    cases = [worst_case(group)[0] for group in settings.values() if worst_case(group)[1] == 0]
+    if not cases:
+        raise StudyError("no engine and setting calibrates every die")
+    return min(cases, key=lambda o: (abs(o.worst), o.engine, o.main_code, o.calibration))
 
 
 def outcomes(all_dies, pair):
@@ -136,18 +174,19 @@ def fixed_code_readings(engine, die, temps, pair, main_code):
     """Readings that hold the printed check at the code it picks, so that a derivative does not jump codes."""
     if engine == "ratio":
         return ratio_readings(die, temps, pair)
-    picked = calibrate.ENGINES["printed"].calibrate(printed_readings(die, temps), main_code).trim
+    picked = run("printed", printed_readings(die, temps), main_code).trim
     return printed_readings(die, temps, [picked])
 
 
 def reading_sensitivities(engine, die, temps, pair, main_code):
     """d(reading)/d(ln x) in K for each calibration reading x, at every temperature of the data."""
     data = fixed_code_readings(engine, die, temps, pair, main_code)
-    return calibrate.sensitivities(calibrate.ENGINES[engine], data, die.m, ring_data.TEMPS, main_code)
+    return calibrate.sensitivities(calibrate.ENGINES[engine], data, die.m, ring_data.TEMPS, main_code,
+                                   min_t1=0.0, min_t2=0.0)
 
 
 def _reading_at(engine, die, temps, pair, main_code, codes):
-    result = calibrate.ENGINES[engine].calibrate(readings(engine, die, temps, pair, codes), main_code)
+    result = run(engine, readings(engine, die, temps, pair, codes), main_code)
     return {t: result.temperature(die.m(t)) for t in ring_data.TEMPS}
 
 
@@ -166,15 +205,15 @@ def bias_sensitivities(engine, die, temps, pair, main_code, step=BIAS_STEP):
     return result
 
 
-def supply_gain(records, supply_records):
-    """d ln f / d ln VREG for each supply run, from the runs at VREG (1 + SUPPLY_STEP)."""
+def supply_gain(records, supply_records, step=ring_data.SUPPLY_STEP):
+    """d ln f / d ln VREG for each supply run, from the runs at VREG (1 + step)."""
     nominal = {(r.ring, r.variant, r.temp, r.code): r.mhz for r in records}
     gains = {}
     for r in supply_records:
         key = (r.ring, r.variant, r.temp, r.code)
         if key not in nominal:
             raise StudyError(f"no nominal run beside the supply run {key}")
-        gains[key] = math.log(r.mhz / nominal[key]) / math.log(1 + ring_data.SUPPLY_STEP)
+        gains[key] = math.log(r.mhz / nominal[key]) / math.log(1 + step)
     return gains
 
 
@@ -262,10 +301,10 @@ def printed_walk(die, temps, main_code, code):
     residuals = engine.residuals(data, main_code)
     at = {}
     for c in (code - 1, code + 1):
-        result = engine.calibrate(printed_readings(die, temps, [c]), main_code)
+        result = run("printed", printed_readings(die, temps, [c]), main_code)
         at[c] = result.temperature(die.m(80)) - 80
     try:
-        picked = engine.calibrate(data, main_code)
+        picked = run("printed", data, main_code)
         pick = (picked.trim, picked.t_a1 - (temps[1] + KELVIN))
     except CalibrationError as error:
         pick = (str(error), math.nan)
@@ -292,21 +331,30 @@ def interpolation_errors(die):
     return rows
 
 
-def t_a1_interpolation(die, t1=60):
-    """Worst T_A1 error from coarse-only splines at T0 and T1, over the move of T_A1 in a tenth of a code."""
-    splines = {}
-    for temp in (T0, t1):
-        coarse = [c for c in die.aux.codes(temp) if c in ring_data.COARSE_CODES]
-        splines[temp] = CubicSpline(coarse, [math.log(die.aux.mhz(temp, c)) for c in coarse])
-    worst_ratio = 0.0
-    shared = sorted(set(die.aux.codes(T0)) & set(die.aux.codes(t1)) - set(ring_data.COARSE_CODES))
-    for code in shared:
-        simulated = (T0 + KELVIN) * die.aux.mhz(t1, code) / die.aux.mhz(T0, code)
-        predicted = (T0 + KELVIN) * math.exp(float(splines[t1](code) - splines[T0](code)))
-        tenth = abs((T0 + KELVIN) * math.exp(float(splines[t1](code + DAC_TENTH) - splines[T0](code + DAC_TENTH)))
-                    - predicted)
-        worst_ratio = max(worst_ratio, abs(predicted - simulated) / tenth)
-    return worst_ratio, shared
+def midpoint_errors(die, runs):
+    """For each run halfway between table codes, the table's ln f error and that error in DAC codes."""
+    rows = []
+    for r in runs:
+        if r.ring != "aux" or r.variant != die.name:
+            continue
+        if r.code in die.aux.codes(r.temp):
+            raise StudyError(f"the midpoint run of {die.name} at {r.temp:g} C, code {r.code} is already in the table")
+        error = math.log(die.aux.mhz(r.temp, r.code)) - math.log(r.mhz)
+        slope = (math.log(die.aux.mhz(r.temp, r.code + DAC_TENTH)) - math.log(die.aux.mhz(r.temp, r.code - DAC_TENTH))) \
+            / (2 * DAC_TENTH)
+        rows.append((r.temp, r.code, error, error / slope))
+    return rows
+
+
+def centre_code(die, codes):
+    """The corner's flat code, or for a corner without one the code run at 20 and 80 C whose A/T
+    changes least between them."""
+    if die.name in codes:
+        return codes[die.name]
+    shared = sorted(set(die.aux.codes(20)) & set(die.aux.codes(80)))
+    if not shared:
+        raise StudyError(f"{die.name} has no auxiliary code run at both 20 and 80 C")
+    return min(shared, key=lambda c: (abs(die.aux.mhz(80, c) / die.aux.mhz(20, c) * (20 + KELVIN) / (80 + KELVIN) - 1), c))
 
 
 # CONVERGENCE
@@ -327,7 +375,8 @@ def load(folder):
     checks = ring_data.read_records(folder / "convergence.csv")
     codes = ring_data.read_codes(folder / "codes.toml")
     supply = ring_data.read_records(folder / "supply.csv")
-    return records, checks, codes, supply
+    middle = ring_data.read_records(folder / "midpoints.csv")
+    return records, checks, codes, supply, middle
 
 
 def device_sweeps(folder):
@@ -346,7 +395,7 @@ def _table(header, rows):
 
 
 def report(folder, devices_folder):
-    records, checks, codes, supply = load(folder)
+    records, checks, codes, supply, middle = load(folder)
     all_dies = dies(records)
     by_name = {die.name: die for die in all_dies}
     design = codes["design"]
@@ -360,19 +409,21 @@ def report(folder, devices_folder):
 
     out += ["", "## Interpolation between codes", ""]
     rows = []
-    for name in ring_data.CORNERS + ("extracted",):
-        if name not in by_name:
-            continue
-        errors = interpolation_errors(by_name[name])
-        if not errors:
-            continue
-        temp, code, error, in_codes = max(errors, key=lambda e: abs(e[3]))
-        ratio, shared = t_a1_interpolation(by_name[name])
-        rows.append((name, len(errors), f"{abs(error):.2e}", f"{abs(in_codes):.3f} at {temp:g} C, code {code}",
-                     f"{ratio:.2f}" if shared else "n/a"))
-    out.append(_table(["variant", "runs off the coarse codes", "worst ln f error", "in codes",
-                       "T_A1 error in tenths of a code"], rows))
+    for name in ring_data.CORNERS:
+        centre = centre_code(by_name[name], codes)
+        middle_rows = midpoint_errors(by_name[name], middle)
+        near = [e for e in middle_rows if abs(e[1] - centre) <= NEAR]
+        cells = [name, centre]
+        for found in (near, middle_rows, interpolation_errors(by_name[name])):
+            temp, code, error, in_codes = max(found, key=lambda e: abs(e[3]))
+            cells += [len(found), f"{abs(in_codes):.3f} at {temp:g} C, code {code}"]
+        rows.append(cells)
+    out.append(_table(["corner", "centre code", f"midpoint runs within {NEAR} codes of it", "worst, in codes",
+                       "all midpoint runs", "worst, in codes", "runs off the coarse codes",
+                       "worst from the coarse codes alone, in codes"], rows))
 
+    found = outcomes(all_dies, pair)
+    by_setting = {(o.die, o.engine, o.main_code, o.calibration): o for o in found}
     for name in CALIBRATIONS:
         out += ["", f"## Worst reading error over 20 to 80 C, T0 25 and T1/T2 {name} C", ""]
         rows = []
@@ -380,11 +431,33 @@ def report(folder, devices_folder):
             cells = [die.name]
             for engine in calibrate.ENGINES:
                 for main_code in MAIN_CODES:
-                    o = evaluate(die, engine, main_code, name, pair)
+                    o = by_setting[(die.name, engine, main_code, name)]
                     cells.append(f"fails: {o.failure}" if o.failure else
-                                 f"{o.worst:+.2f} at {o.worst_at:g} (T_A1 {o.t_a1_error:+.2f} K, code {_code(o.code)})")
+                                 f"{o.worst:+.2f} at {o.worst_at:g} (T_A1 {o.t_a1_error:+.2f} K, code {_code(o.code)}"
+                                 + (", refused)" if o.guard else ")"))
             rows.append(cells)
         out.append(_table(["die"] + [f"{e} {m}" for e in calibrate.ENGINES for m in MAIN_CODES], rows))
+        out += ["", f"A figure marked refused is one the engine's own guard rejects, because T_A1 or T_M2 falls "
+                    f"closer than {calibrate.MIN_T1_SEPARATION:g} K or {calibrate.MIN_T2_SEPARATION:g} K "
+                    f"to the temperature before it."]
+
+    out += ["", "## Worst case over every die", ""]
+    rows = []
+    for name in CALIBRATIONS:
+        for engine in calibrate.ENGINES:
+            for main_code in MAIN_CODES:
+                case, failed = worst_case([o for o in found if (o.engine, o.main_code, o.calibration)
+                                           == (engine, main_code, name)])
+                rows.append((engine, main_code, name, failed,
+                             "none" if case is None else f"{case.worst:+.2f} C at {case.worst_at:g} C on {case.die}"))
+    out.append(_table(["engine", "main code", "T1/T2", "dies it fails", "worst error"], rows))
+    try:
+        best = best_case(found)
+        out += ["", f"The least worst case of a setting that calibrates every die is {best.worst:+.2f} C at "
+                    f"{best.worst_at:g} C on {best.die}, from the {best.engine} engine with the main code as "
+                    f"{best.main_code} and T1/T2 {best.calibration} C."]
+    except StudyError as error:
+        out += ["", f"{error}."]
 
     tt = by_name["tt"]
     gains = supply_gain(records, supply)
@@ -430,12 +503,21 @@ def report(folder, devices_folder):
         rows.append((corner, _figure(ratio_t_a1_error(die, pair)),
                      _figure(ratio_t_a1_error(die, own)) if own else "no flat",
                      _figure(device_ratio_t_a1_error(sweeps, corner, vbp, ring_data.PAIR_STEP * ring_data.CODE_STEP)),
-                     f"{band[0]} to {band[-1]} ({len(band)})" if band else "none",
+                     _spans(band) if band else "none",
                      _figure(_lnln_gain(gains, die, pair), 3)))
     out.append(_table(["corner", "T_A1 - T1 at the design pair, K", "at the corner's own flat pair, K",
                        "PMOS starver sweep at the design pair, K", "codes within 0.5 C at 80 C",
                        "d ln ln R / d ln VREG at 25 C"], rows))
     return "\n".join(out) + "\n"
+
+
+def _spans(codes):
+    spans, start = [], codes[0]
+    for low, high in zip(codes, codes[1:] + [None]):
+        if high != low + 1:
+            spans.append(f"{start} to {low}" if low != start else f"{start}")
+            start = high
+    return ", ".join(spans)
 
 
 def _code(code):

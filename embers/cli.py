@@ -36,6 +36,8 @@ def characterise(args):
         return calibration_data(args)
     elif args.what == "supply":
         supply_data(args)
+    elif args.what == "midpoints":
+        midpoint_data(args)
 
 
 def supply_data(args):
@@ -51,7 +53,21 @@ def supply_data(args):
     data = ring_data.supply(netlists, records, codes, work, args.jobs)
     ring_data.write_records(folder / "supply.csv", data,
                             f"embers characterise supply, VREG and both taps {1 + ring_data.SUPPLY_STEP:g} times nominal")
-    print(f"{len(data)} supply runs written to {folder}")
+    low = ring_data.supply(netlists, records, codes, work / "low", args.jobs, step=-ring_data.SUPPLY_STEP, check=True)
+    ring_data.write_records(folder / "supply_low.csv", low,
+                            f"embers characterise supply, VREG and both taps {1 - ring_data.SUPPLY_STEP:g} times nominal")
+    print(f"{len(data)} supply runs and {len(low)} at the lower step written to {folder}")
+
+
+def midpoint_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "midpoints"
+    folder = Path(args.calibration)
+    schematic = auxiliary.netlist(sizes, work / "netlists", ring_data.CELLS["aux"])
+    data = ring_data.midpoints({corner: schematic for corner in devices.CORNERS},
+                               ring_data.read_records(folder / "rings.csv"), work, args.jobs)
+    ring_data.write_records(folder / "midpoints.csv", data, "embers characterise midpoints")
+    print(f"{len(data)} midpoint runs written to {folder}")
 
 
 def study_calibration(args):
@@ -124,7 +140,7 @@ def main(argv=None):
     common.add_argument("--rings", default="design/aux_ring", help="folder of the committed ring records")
 
     run = commands.add_parser("characterise", parents=[common], help="ngspice sweeps of the starvers or the auxiliary ring")
-    run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply"])
+    run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply", "midpoints"])
     run.add_argument("--view", default="schematic", help="name of the ring's netlist view")
     run.add_argument("--netlist", help="ember_ring_aux netlist, by default the schematic's")
     run.add_argument("--work", default="build/characterise", help="run folders")

@@ -25,6 +25,9 @@ COARSE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 COARSE_TEMPS = (20, 25, 40, 50, 60, 80)
 SAMPLE_TEMPS = (20, 25, 40, 50, 60, 70, 80)
 NEAR_FLAT = (-8, 0, 8)
+# Without a flat point, ln f bends near the least |ratio| code at fs, and codes 8 apart
+# left the spline 0.14 of a code out there.
+NEAR_FLATTEST = (-8, -4, 0, 4, 8)
 SAMPLE_OFFSETS = (-16, -8, 0, 8)
 PAIR_STEP = 20
 
@@ -366,13 +369,13 @@ def plan(estimates, sizes, variants):
         if variant.startswith("seed"):
             grid = {c: SAMPLE_TEMPS for c in [design + o for o in SAMPLE_OFFSETS] + list(pair)}
         else:
-            flat = estimated_flat(estimates, variant)
+            flat, offsets = estimated_flat(estimates, variant), NEAR_FLAT
             if flat is None:
-                flat = flattest_code(estimates, variant)
-            flat = min(max(flat, -NEAR_FLAT[0]), CODES - 1 - NEAR_FLAT[-1])
+                flat, offsets = flattest_code(estimates, variant), NEAR_FLATTEST
+            flat = min(max(flat, -offsets[0]), CODES - 1 - offsets[-1])
             running = running_codes(estimates, variant)
             grid = {} if variant == "extracted" else {c: COARSE_TEMPS for c in COARSE_CODES if c in running}
-            grid.update({c: TEMPS for c in [flat + o for o in NEAR_FLAT] + list(pair)})
+            grid.update({c: TEMPS for c in [flat + o for o in offsets] + list(pair)})
         for code, temps in grid.items():
             points += [Point("aux", variant, t, code, *code_biases(code, vbp, vbn)) for t in temps]
     return points, design
@@ -446,18 +449,20 @@ SUPPLY_STEP = 5e-3
 CALIBRATION_TEMPS = (25, 40, 60, 80)
 
 
-def supply(netlists, records, codes, folder, threads=None):
-    """Runs at VREG (1 + SUPPLY_STEP): the main ring at every corner and temperature, the design pair
-    at every corner and the coarse codes at tt, at the calibration temperatures."""
+def supply(netlists, records, codes, folder, threads=None, step=SUPPLY_STEP, check=False):
+    """Runs at VREG (1 + step): the main ring at every corner and temperature, the design pair
+    at every corner and the coarse codes at tt, at the calibration temperatures. With check, only
+    the main ring and the design code at tt and 25 C, for a second step."""
     nominal = {(r.ring, r.variant, r.temp, r.code): r for r in records}
     design = codes["design"]
-    chosen = {(corner, t, None) for corner in CORNERS for t in TEMPS}
-    wanted = {"main": chosen, "aux": set()}
+    wanted = {"main": {(corner, t, None) for corner in CORNERS for t in TEMPS}, "aux": set()}
     for corner in CORNERS:
         for t in CALIBRATION_TEMPS:
             wanted["aux"] |= {(corner, t, design), (corner, t, design + PAIR_STEP)}
     wanted["aux"] |= {("tt", t, c) for t in CALIBRATION_TEMPS for c in COARSE_CODES}
-    scale = 1 + SUPPLY_STEP
+    if check:
+        wanted = {"main": {("tt", 25, None)}, "aux": {("tt", 25, design)}}
+    scale = 1 + step
     results = []
     for ring in RINGS:
         points, periods = [], {}
@@ -472,3 +477,30 @@ def supply(netlists, records, codes, folder, threads=None):
         results += [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
                     for p, (mhz, ua, step) in measured.items()]
     return results
+
+
+# MIDPOINTS
+def midpoints(netlists, records, folder, threads=None):
+    """Auxiliary runs halfway between the codes each corner has at every temperature, where
+    the table has no run and fills in from its spline."""
+    points, periods = [], {}
+    for corner in CORNERS:
+        table = Table(records, "aux", corner)
+        full = sorted(set.intersection(*(set(table.codes(t)) for t in TEMPS)))
+        if len(full) < 2:
+            raise DataError(f"{corner} has fewer than two auxiliary codes at every temperature")
+        for low, high in zip(full, full[1:]):
+            if high - low < 2:
+                continue
+            code = (low + high) // 2
+            for temp in TEMPS:
+                if code in table.codes(temp):
+                    continue
+                sample = next(r for r in records if r.ring == "aux" and r.variant == corner and r.code == low)
+                offset = (code - low) * CODE_STEP
+                point = Point("aux", corner, temp, code, round(sample.vbp - offset, 6), round(sample.vbn + offset, 6))
+                points.append(point)
+                periods[point] = 1e-6 / table.mhz(temp, code)
+    measured = run_points("aux", netlists, points, periods, Path(folder), threads)
+    return [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
+            for p, (mhz, ua, step) in measured.items()]

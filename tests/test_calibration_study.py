@@ -61,6 +61,32 @@ def test_worst_error_in_both_orders(errors, expected):
     assert study.worst(errors) == expected
 
 
+def _outcome(die, worst, engine="ratio", failure=None):
+    return study.Outcome(die, engine, "period", "60/80", 0.0, worst, 80, None, failure)
+
+
+@pytest.mark.parametrize("found", [
+    [_outcome("ss", 3.0), _outcome("ff", -4.0), _outcome("fs", math.nan, failure="runs off")],
+    [_outcome("fs", math.nan, failure="runs off"), _outcome("ff", -4.0), _outcome("ss", 3.0)],
+])
+def test_worst_case_in_both_orders_counts_failures(found):
+    case, failed = study.worst_case(found)
+    assert (case.die, failed) == ("ff", 1)
+
+
+@pytest.mark.parametrize("first, second", [("ratio", "printed"), ("printed", "ratio")])
+def test_best_case_skips_a_setting_that_fails_a_die(first, second):
+    found = [_outcome("tt", 0.5, first), _outcome("ss", math.nan, first, "runs off"),
+             _outcome("tt", 2.0, second), _outcome("ss", -3.0, second)]
+    best = study.best_case(found)
+    assert (best.engine, best.worst) == (second, -3.0)
+
+
+def test_no_setting_that_calibrates_every_die_fails():
+    with pytest.raises(study.StudyError, match="every die"):
+        study.best_case([_outcome("tt", math.nan, failure="runs off")])
+
+
 def test_no_errors_fail():
     with pytest.raises(study.StudyError):
         study.worst({})
@@ -130,6 +156,34 @@ def test_a_bump_between_coarse_codes_shows_in_codes():
     die = study.Die("tt", None, ring_data.Table(records, "aux", "tt"))
     (row,) = study.interpolation_errors(die)
     assert row[3] == pytest.approx(-0.1, rel=0.05)
+
+
+def test_a_midpoint_error_in_codes_by_hand():
+    die = ideal_die()
+    mhz = die.aux.mhz(25, 4) * math.exp(0.05 * BETA / (25 + KELVIN))
+    (row,) = study.midpoint_errors(die, [Record("aux", "tt", 25, 4, 0.8, 0.8, 8.0, mhz, 5.0)])
+    assert row[3] == pytest.approx(-0.05, rel=1e-3)
+
+
+def test_a_midpoint_already_in_the_table_fails():
+    with pytest.raises(study.StudyError, match="already in the table"):
+        study.midpoint_errors(ideal_die(), [Record("aux", "tt", 25, 8, 0.8, 0.8, 8.0, 16.0, 5.0)])
+
+
+@pytest.mark.parametrize("bends, code", [((0.02, 0.01), 16), ((0.01, 0.02), 8)])
+def test_centre_code_without_a_flat_point_in_both_orders(bends, code):
+    die = ideal_die(name="fs")
+    for c in CODES:
+        ratio = {8: bends[0], 16: bends[1]}.get(c, 0.1)
+        die.aux.points[(80, c)] = die.aux.points[(20, c)] * (80 + KELVIN) / (20 + KELVIN) * (1 - ratio)
+    assert study.centre_code(die, {"tt": 60}) == code
+    assert study.centre_code(die, {"fs": 40}) == 40
+
+
+def test_centre_code_needs_runs_at_20_and_80():
+    with pytest.raises(study.StudyError, match="20 and 80"):
+        study.centre_code(study.Die("fs", None, ring_data.Table(
+            [Record("aux", "fs", 25, 8, 0.8, 0.8, 8.0, 16.0, 5.0)], "aux", "fs")), {})
 
 
 def test_convergence_needs_its_grid_run():

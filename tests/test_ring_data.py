@@ -177,12 +177,12 @@ def test_no_flat_point_fails():
 
 
 # ESTIMATES
-def _estimates(ratios):
+def _estimates(ratios, variant="fs"):
     estimates = {}
     for code, ratio in ratios.items():
         low = 10.0
-        estimates[Point("aux", "fs", 20, code, 0.8, 0.8)] = (low, 1.0, None)
-        estimates[Point("aux", "fs", 80, code, 0.8, 0.8)] = (low * (1 + ratio) * 353.15 / 293.15, 1.0, None)
+        estimates[Point("aux", variant, 20, code, 0.8, 0.8)] = (low, 1.0, None)
+        estimates[Point("aux", variant, 80, code, 0.8, 0.8)] = (low * (1 + ratio) * 353.15 / 293.15, 1.0, None)
     return estimates
 
 
@@ -196,6 +196,19 @@ def test_flattest_code_without_a_flat_point(ratios, code):
     estimates = _estimates(ratios)
     assert ring_data.estimated_flat(estimates, "fs") is None
     assert ring_data.flattest_code(estimates, "fs") == code
+
+
+def test_a_corner_without_a_flat_point_gets_codes_four_apart():
+    estimates = {**_estimates({c: (60 - c) / 1000 for c in ring_data.COARSE_CODES}, "tt"),
+                 **_estimates({c: -0.02 - abs(c - 48) / 1000 for c in ring_data.COARSE_CODES}, "fs")}
+    points, design = ring_data.plan(estimates, (0.822, 0.776), ["tt", "fs"])
+    every = {}
+    for variant in ("tt", "fs"):
+        runs = [{p.code for p in points if p.ring == "aux" and p.variant == variant and p.temp == t}
+                for t in ring_data.TEMPS]
+        every[variant] = sorted(set.intersection(*runs))
+    assert design == 60
+    assert every == {"tt": [52, 60, 68, 80], "fs": [40, 44, 48, 52, 56, 60, 80]}
 
 
 def test_period_estimate_between_temperatures():

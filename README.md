@@ -30,8 +30,9 @@ The rings' frequency, current and kHz/°C at each corner, extracted beside schem
 `doc/aux_bias.md`.
 
 `embers calibrate READINGS.csv` runs the self-calibration on one die's readings with either of two engines,
-the printed check of section II.C or the two-code ratio. Both are tested on synthetic readings only. The
-calibration data sets from our own rings are not made yet.
+the printed check of section II.C or the two-code ratio. `design/calibration` holds ngspice runs of both
+rings at five corners, eight mismatch samples and after extraction, and `embers calibration-study` measures
+both engines on them. Neither comes near the 2.0 °C row. `doc/calibration_study.md` gives the figures.
 
 | row | limit | measured |
 |---|---|---|
@@ -64,7 +65,7 @@ tree to them.
 ```
 make sizes          # starver sweeps into design/devices, then embers size
 make characterise   # the auxiliary ring's split, schematic, extracted and slip runs into design/aux_ring
-make calibration    # ring runs for the calibration study into design/calibration
+make calibration    # ring, supply and midpoint runs for the calibration study into design/calibration
 ```
 
 `PDK_ROOT` must name the kit's folder
@@ -82,6 +83,7 @@ for auxiliary count truncation into errors of 5.8 and 2.1 °C at 80 °C (finding
 | `design/sizing.toml` | the one source of sizes for every view, written by `embers size` |
 | `design/devices/` | ngspice sweeps of the candidate starvers, written by `embers characterise devices` |
 | `design/aux_ring/` | ngspice runs of the auxiliary ring, written by `embers characterise` |
+| `design/calibration/` | ngspice runs of both rings for the calibration study, written by `embers characterise` |
 | `embers/` | the Python package |
 | `xschem/` | schematics and symbols, one cell each |
 | `layout/` | Magic Tcl generators, one cell each |

@@ -1,0 +1,237 @@
+# Calibration study
+
+The sensor of `ember_monitor` calibrates itself at T0 = 25 °C and at two unknown temperatures T1 and T2,
+as in section II.C of "A 0.02 nJ Self-calibrated 65nm CMOS Delay Line Temperature Sensor". The
+architecture's section "Self-calibration" argues from starver sweeps and four ring transients that neither
+the paper's printed check nor a two-code ratio holds the ±2.0 °C row. This note measures both on our own
+rings, at every corner, on mismatch samples and after extraction. It is the first part of the study. The
+starver and bias search, the correction rule and the bounds for the later blocks come in the second part.
+
+Every figure below is printed by `embers calibration-study` from the committed data in
+`design/calibration`, unless a section names another run. The data were made on 2026-12-24 with ngspice 45
+and the sky130A models under `$PDK_ROOT`, one ngspice thread a run.
+
+## The data
+
+`embers characterise calibration` runs transients of the two rings through spicelib. Each ngspice session
+holds one ring, one variant and one temperature, in its own folder, with one transient a code.
+
+| variant | netlist | model section |
+|---|---|---|
+| tt, ss, ff, sf, fs | schematic | that corner |
+| seed1 to seed8 | schematic | tt_mm, with `.options seed=N` in the deck |
+| extracted | extracted by `signoff run` | tt |
+
+The auxiliary ring's biases follow a study DAC line. Each code steps V_BIASP down and V_BIASN up by
+2.5 mV, and code 80 sits at the sized biases of `design/sizing.toml`. Codes 0 to 127 span 317.5 mV of
+V_BIASP. A higher code runs the ring faster.
+
+| file | runs | what it holds |
+|---|---|---|
+| `rings.csv` | 1110 | both rings, 20 to 80 °C in 5 °C steps, every variant |
+| `convergence.csv` | 10 | each ring at each corner, 50 °C, code 63, at half the time step |
+| `codes.toml` | | the design code and each corner's flat code |
+| `supply.csv` | 141 | runs with VREG and both taps 0.5 % high (`embers characterise supply`) |
+| `supply_low.csv` | 2 | the main ring and code 63 at tt and 25 °C with VREG 0.5 % low, the same command |
+| `midpoints.csv` | 254 | auxiliary runs halfway between table codes (`embers characterise midpoints`) |
+
+Each file is generated and says so in its first line. The study reads them without ngspice, so its tests
+run in CI.
+
+### How the grid was chosen
+
+Two cheap passes come first. One runs each ring with a long window, the other with a step of a 400th of
+the period this gives. They set every run's step and window and place each corner's flat point, the code
+at which A/T is the same at 20 and 80 °C. The grid then holds
+
+- the main ring at all 13 temperatures for every variant,
+- the auxiliary ring at the coarse codes 0, 16, 32 and so on to 127, at 20, 25, 40, 50, 60 and 80 °C, for
+  each corner,
+- the flat code and the codes 8 above and below it at all 13 temperatures, for each corner and for the
+  extracted ring,
+- the design pair, codes 63 and 83, at all 13 temperatures everywhere,
+- on each seed, codes 47, 55, 63 and 71 and the pair at 20, 25, 40, 50, 60, 70 and 80 °C.
+
+The design code is the flat code at tt. The flat codes are 63 at tt, 75 at ss, 52 at ff, 79 at sf and 60
+extracted. At fs the A/T ratio stays below zero at every code, so fs has no flat point on this line. Its
+fine codes sit 4 apart around its least |ratio| code, 48 in the estimates, because ln f bends there (see
+below). The flat point's spread over the corners is 27 codes, or 68 mV. Mismatch moves it by at most one
+code. At fs and 80 °C the auxiliary ring does not start at code 0, and the data hold no run there.
+
+### Time step and convergence
+
+Every transient takes a fixed step, a fraction of its estimated period. The main ring takes 6000 steps a
+period, the auxiliary ring 8000, and 12000 at sf. The decks set reltol 1e-6, vntol 1e-9 and abstol
+1e-15. At the kit's default reltol the frequency did not settle as the step shrank. In a probe run that we
+did not commit, the main ring at tt moved by 1.9e-4 between steps of 2.5 and 1.25 ps. With the tight
+tolerances the change fell about fourfold at each halving, and successive periods matched to about 3e-8,
+so the frequency is taken over the second period after EN rises.
+
+Halving the step moves each of the ten checked frequencies by 1.4e-6 to 2.4e-6, within 3e-6. The auxiliary
+ring at sf moved by 3.8e-6 at 8000 steps a period, which is why it takes 12000.
+
+### Interpolation between codes
+
+The study reads A between run codes from a cubic spline of ln f in code at each temperature. The midpoint
+runs sit halfway between the codes each corner holds at all 13 temperatures, and the spline never sees
+them. We give the spline's error in DAC codes, its ln f error divided by the slope of ln f in code. For fs
+the centre is the code run at 20 and 80 °C whose A/T changes least, code 40.
+
+| corner | centre code | worst within 8 codes of it | worst of all midpoints | worst from the coarse codes alone |
+|---|---|---|---|---|
+| tt | 63 | 0.006 | 0.021 (code 77) | 0.052 |
+| ss | 75 | 0.002 | 0.002 | 0.007 |
+| ff | 52 | 0.001 | 0.011 (code 73) | 0.045 |
+| sf | 79 | 0.001 | 0.002 | 0.005 |
+| fs | 40 | 0.011 | 0.120 (code 73, 30 °C) | 0.762 (code 40, 20 °C) |
+
+Near every corner's flat point the table holds A within 0.011 of a code, nine times inside the tenth we
+aimed at. The one midpoint past a tenth is fs at code 73, halfway across the 20 codes between the
+design pair, where fs has no fine codes. No engine reads the table there, because the ratio runs at the pair
+itself.
+
+The first grid gave fs codes 8 apart, like the other corners. Its midpoint at code 44 missed by 0.14 of a
+code, because ln f of the fs ring bends between codes 32 and 48. Its slope falls from 0.028 to 0.024 a code
+and rises again to 0.026. A probe run of fs at 20 °C over codes 24 to 48 in steps of 4, which we did not
+commit, showed the bend to be steady from period to period, so we added codes 44 and 52 to fs at every
+temperature.
+
+### Run time
+
+The ngspice logs of the committed runs add up to 5.2 CPU-hours. The data set took 3.9 (0.44 for the
+estimates, 3.4 for the grid and 0.06 for the half-step runs), the supply runs 0.46 and the midpoints 0.82.
+Runs that were made again, the sf auxiliary ring at 8000 steps a period, the first fs grid and the first
+midpoints, add to this and are not counted. We aimed at about two CPU-hours and missed by more than
+twice. Most of the excess comes from the tight tolerances, which cost about three times the default's run
+time, and the midpoints were not in the first plan.
+
+## The engines
+
+`embers.calibrate` holds the two engines behind one interface. Each takes the readings (M at the three
+calibration temperatures, A at each code, interleaved pairs for the ratio), applies the main code's
+transform and returns a calibration or a clear error. `embers calibrate READINGS.csv` prints it.
+
+| engine | T_A1 from | code |
+|---|---|---|
+| printed | equation (5) at the code where A2 / T_M2 comes closest to A0 / T0 | searched over every code the die's runs cover |
+| ratio | T0 ln R0 / ln R1, R the ratio of A at two codes | the design pair, 63 and 83 (50 mV) |
+
+The main code is either the count or its reciprocal, which is proportional to the period. Equations (6)
+and (7) take it as given.
+
+The study calibrates each die with T0 = 25 °C and T1/T2 at 60/80 or 40/80 °C, and reads it at every
+temperature of the data from its own main ring. The engine's guard refuses a calibration whose T_A1 lies
+less than 20 K above T0 or whose T_M2 lies less than 10 K above T_A1. The study reports such a figure and
+marks it refused, because the error is what we want to know. With T1 = 40 °C, 15 K above T0, the guard
+refuses every calibration that reads T_A1 low or near right. Its minimums are estimates that the second
+part of the study replaces.
+
+## Errors on ring data
+
+The worst error of the reading over 20 to 80 °C, in °C, with T1/T2 60/80 °C and T_A1 - T1 in K beside it.
+"fails" is a calibration the engine could not make because its search ran off the codes the die's runs
+cover. "refused" marks a figure the engine's guard would reject.
+
+| die | printed, counts | printed, period | ratio, counts | ratio, period | ratio's T_A1 - T1 |
+|---|---|---|---|---|---|
+| tt | fails | -37.9, refused | +6.4 | +8.9 | +5.6 |
+| ss | -41.8, refused | +72.2 | +14.2 | +16.9 | +10.5 |
+| ff | fails | -37.9, refused | +1.5 | +2.2 | +1.4 |
+| sf | +17.2 | +84.5 | +11.6 | +13.9 | +8.6 |
+| fs | -36.1, refused | -28.6, refused | -26.5, refused | -25.3, refused | -16.1 |
+| seed1 to seed8 | fails | fails | +6.1 to +7.0 | +8.6 to +9.5 | +5.3 to +5.9 |
+| extracted | -14.2 | fails | +3.5 | +5.5 | +3.4 |
+
+| engine | main code | T1/T2 | dies it fails | worst error |
+|---|---|---|---|---|
+| printed | counts | 60/80 | 10 of 14 | -41.8 °C at 80 °C on ss |
+| printed | period | 60/80 | 9 of 14 | +84.5 °C at 80 °C on sf |
+| ratio | counts | 60/80 | none | -26.5 °C at 80 °C on fs |
+| ratio | period | 60/80 | none | -25.3 °C at 80 °C on fs |
+| printed | counts | 40/80 | 8 of 14 | -51.7 °C at 80 °C on tt |
+| printed | period | 40/80 | 8 of 14 | +81.5 °C at 80 °C on sf |
+| ratio | counts | 40/80 | none | -29.3 °C at 80 °C on fs |
+| ratio | period | 40/80 | none | -27.1 °C at 80 °C on fs |
+
+- The two-code ratio calibrates every die. The reading's error grows as (T - T0) / (T1 - T0) times the
+  T_A1 error, so the worst case falls at 80 °C. Without fs the worst case is +16.9 °C at ss.
+- The period is the more linear main code. At tt the count bends by about 2.5 °C at 80 °C, which happens
+  to offset part of the positive T_A1 errors, so the ratio reads better with counts on every die but fs.
+- The printed check fails on tt, ff and the extracted ring with one main code or the other. With the
+  period as main code it picks a code 35 to 53 codes from the flat point at tt, ss, ff and sf, and reads
+  35 to 85 °C wrong.
+- The seeds' runs cover codes 47 to 83 only, so the printed check runs off their range. At tt, whose flat
+  code the seeds share within a code, it lands at code 102 or runs off at 127, outside that range too.
+- Extraction lowers the ratio's T_A1 error at tt from 5.6 to 3.4 K.
+
+The least worst case of a setting that calibrates every die is -25.3 °C at 80 °C on fs, from the two-code
+ratio with the main code as period and T1/T2 60/80 °C. This is the figure the `cal_error` row carries.
+
+## Sensitivities
+
+Sensitivities of the reading at 20, 50 and 80 °C to each input, at tt, with the main code as period and
+T1/T2 60/80 °C. A reading x enters as ln x, so a figure in K is the change of the reading for a relative
+change of one in x. The bias of a step moves both taps along the DAC line for that step alone, and is
+given per mV of V_BIASP. VREG's slope and curvature act about T0 through each run's supply gain, d ln f /
+d ln VREG, measured with VREG and both taps 0.5 % high.
+
+| input | unit | printed at 20 | at 50 | at 80 | ratio at 20 | at 50 | at 80 |
+|---|---|---|---|---|---|---|---|
+| ln M0 | K | +165.0 | +41.4 | -83.1 | +614.8 | +154.3 | -309.8 |
+| ln M1 | K | -22.1 | +110.8 | +244.8 | -82.3 | +412.9 | +912.0 |
+| ln A0, code 102 or 63 | K | +43.9 | -220.5 | -486.9 | +128.5 | -644.8 | -1424.1 |
+| ln A0, code 83 | K | | | | -128.5 | +644.8 | +1424.1 |
+| ln A1, code 102 or 63 | K | -43.9 | +220.5 | +486.9 | -146.0 | +732.5 | +1617.8 |
+| ln A1, code 83 | K | | | | +146.0 | -732.5 | -1617.8 |
+| bias of step 0 | K/mV | +0.223 | -1.117 | -2.466 | +0.257 | -1.287 | -2.844 |
+| bias of step 1 | K/mV | -0.198 | +0.996 | +2.199 | -0.261 | +1.310 | +2.894 |
+| VREG slope | K per ppm/K | -0.0047 | +0.0236 | +0.0516 | -0.0038 | +0.0185 | +0.0393 |
+| VREG curvature | K per ppm/K² | -0.197 | +0.865 | +1.618 | -0.249 | +0.797 | +0.679 |
+
+- M2, A2 and the bias of step 2 do not move either reading. For the ratio they only feed the engine's
+  check of T2. For the printed check they move the code it picks, in jumps, so we hold its code at 102,
+  where it lands at tt, while each input moves.
+- The ratio's A terms carry the 1 / ln R gain. ln R1 is 0.33 for the 50 mV pair, and a relative error of
+  1e-6 in A1 at code 83 moves the reading at 80 °C by 1.6 mK.
+- One count of a 1 ms window in every calibration reading moves the ratio's reading at 80 °C by 0.32 °C
+  together, and the printed check's by 34 mK. The count line stays within 0.15 °C for T_cal of 2.2 ms or
+  more with the ratio and 0.23 ms with the printed check.
+- A bias that differs between the T0 and T1 readings by 1 mV moves the ratio's reading at 80 °C by
+  2.9 °C, because ln R changes with the bias at which the pair sits.
+- A VREG slope of 1 ppm/K moves the ratio's reading at 80 °C by 0.039 °C, so 0.2 °C allows about 5 ppm/K.
+
+The supply gain at tt and 25 °C, taken again with VREG 0.5 % low, is 1.083 against 1.074 for the main
+ring and 4.96 against 4.92 for code 63 (`supply_low.csv`).
+
+## What the ring data say about the review's findings
+
+The design review's findings R15 and R18 to R22 rest on sweeps of the PMOS starver and four ring
+transients at tt. The ring data confirm every one, and most are larger on our rings.
+
+- R15 holds. At the flat code, one code moves the printed check's residual by 2.1e-5 to 9.2e-5 and its
+  reading at 80 °C by 0.92 to 1.35 °C. The sweeps gave 7.3e-6 and 0.53 °C at tt with T1/T2 40/80 °C, and
+  the ring gives 4.5e-5 and 1.29 °C there. The check walks 35 to 53 codes (88 to 133 mV) off the flat
+  point instead of the sweeps' 31 mV, and reads 35 to 85 °C wrong instead of 1.2 to 16.5 °C.
+- R18 holds. At each corner's own flat pair the ratio's T_A1 is +5.6 K off at tt, +9.0 at ss, -3.0 at ff
+  and +6.1 at sf, against -4.1 to +0.1 K in the sweeps. The sign at tt and ss is reversed.
+- R19 holds. The pairs that keep the ratio within 0.5 °C at 80 °C lie at codes 41 to 43 and 96 to 98 at
+  tt, 106 to 107 at ss, and 58 to 59 and 86 to 88 at ff. sf and fs have none, and no code is shared.
+- R20 holds and is larger. At the design pair the ring's T_A1 differs from the PMOS starver's sweep by
+  +6.2 K at tt, +4.6 at ss, +6.5 at ff, -3.3 at sf and -8.7 at fs. The review found -0.71 K at tt from the
+  unstarved share alone. On our ring the NMOS starver moves with the code as well, so the sweep of one
+  device cannot stand in for the ring.
+- R21 holds and is larger. d ln ln R / d ln VREG at 25 °C is -2.18 at tt, -2.48 at ss, -1.83 at ff, -2.04
+  at sf and -0.72 at fs, two to six times the sweeps' figures. The supply runs move both taps with VREG,
+  as the DAC will, where the sweeps moved one device. At tt the VREG slope allowed for 0.2 °C is about 5 ppm/K, against the sweeps' 14 ppm/K at sf.
+- R22 holds. The 50 mV pair gives ln R1 = 0.33 against 0.0101 for one code, 33 times less sensitive, and
+  the count line still asks for T_cal of 2.2 ms.
+
+## Misses and open points
+
+- The runs took 5.2 CPU-hours against the two we aimed at.
+- Neither engine comes near the ±2.0 °C row. The second part of the study searches the starver, the bias
+  and a correction rule.
+- The printed check is not judged on the seeds, whose runs cover codes 47 to 83 only. Coarse codes at the
+  calibration temperatures on all eight seeds would cost about 1.2 CPU-hours more.
+- The fs midpoint at code 73 misses the tenth of a code by 0.02. No engine reads the table there.
+- The supply gains come from one step of 0.5 %, checked against a second step at one point only.
