@@ -174,7 +174,9 @@ keeps some margin.
      - The budget is restated as targets by source, each to be replaced by the figure computed for the
        chosen engine.
      - Not covered yet. ``doc/aux_bias.md`` gives one line of it for the extracted auxiliary ring, T_A1
-       0.75 to 0.87 K high at its own flat point against 0.5 °C. The calibration study fills in the rest.
+       0.75 to 0.87 K high at its own flat point against 0.5 °C. ``embers calibration-study`` gives the
+       count, bias and VREG sensitivities of both engines on the ring data at tt. The budget is rewritten
+       with the chosen engine in the second part of the calibration study.
    * - R18
      - S T drifts at the flat point, so the two-code ratio's T_A1 is off by -4.1 to +0.1 K over the
        corners.

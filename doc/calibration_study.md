@@ -235,3 +235,4 @@ transients at tt. The ring data confirm every one, and most are larger on our ri
   calibration temperatures on all eight seeds would cost about 1.2 CPU-hours more.
 - The fs midpoint at code 73 misses the tenth of a code by 0.02. No engine reads the table there.
 - The supply gains come from one step of 0.5 %, checked against a second step at one point only.
+- The sensitivities are given at tt only.
