@@ -73,7 +73,11 @@ calibration: build/venv/installed $(NETLISTS) $(LAYOUTS)
 	$(PYTHON) -m embers characterise calibration --extracted-main $(EXTRACTED_MAIN) --extracted-aux $(EXTRACTED)
 	$(PYTHON) -m embers characterise supply
 	$(PYTHON) -m embers characterise midpoints
+	$(PYTHON) -m embers characterise unseen
+	$(PYTHON) -m embers characterise searched
+	$(PYTHON) -m embers fit-rule
 	$(PYTHON) -m embers calibration-study > build/calibration_study.md
+	$(PYTHON) -m embers correction-study > build/correction_study.md
 
 # TESTS
 test: build/venv/installed

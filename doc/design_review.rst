@@ -157,7 +157,8 @@ keeps some margin.
        printed-check engine a synthetic A with an offset at each code. Its residual stays at zero while
        T_A1 moves by the hand result. ``embers calibration-study`` confirms it on the ring data at four
        corners (section "What the ring data say about the review's findings" of the note "Calibration
-       study").
+       study"). The corrected ratio of ``embers correction-study``, the best engine so far, does not use
+       the check.
    * - R16
      - Bias sensitivities were overstated and the check's reaction was left out.
      - degrades cal_error, sets the LDO's limits
@@ -167,7 +168,10 @@ keeps some margin.
        to the bias of each step and to VREG's slope and curvature for both engines on the ring data at tt.
        ``test_a1_sensitivity_against_a_finite_step_by_hand``, ``test_bias_of_step_one_by_hand_for_the_printed_check``,
        ``test_vreg_slope_against_a_second_die`` and ``test_ratio_a1_sensitivity_on_ring_data_by_hand`` hold
-       them to second calculations. The limits themselves wait for the chosen engine.
+       them to second calculations. ``embers correction-study`` gives the bounds of the corrected ratio at
+       tt, and ``test_bias_bound_by_the_chain_rule_matches_a_shifted_die`` and
+       ``test_vreg_step_after_calibration_by_hand`` hold two of them to second calculations. VIN movement
+       and drift within a reading are not derived yet.
    * - R17
      - The error budget did not close and had lost the conversion-noise line.
      - blocks cal_error
@@ -175,8 +179,9 @@ keeps some margin.
        chosen engine.
      - Not covered yet. ``doc/aux_bias.md`` gives one line of it for the extracted auxiliary ring, T_A1
        0.75 to 0.87 K high at its own flat point against 0.5 °C. ``embers calibration-study`` gives the
-       count, bias and VREG sensitivities of both engines on the ring data at tt. The budget is rewritten
-       with the chosen engine in the second part of the calibration study.
+       count, bias and VREG sensitivities of both engines on the ring data at tt. Partly since
+       ``embers correction-study``: section "The budget with the figures of this attempt" of the note
+       "Calibration study" sums the lines to 2.64 °C for the corrected ratio, 0.64 °C past the row.
    * - R18
      - S T drifts at the flat point, so the two-code ratio's T_A1 is off by -4.1 to +0.1 K over the
        corners.
@@ -185,14 +190,19 @@ keeps some margin.
      - ``test_ratio_is_exact_for_constant_s_t`` and ``test_ratio_error_follows_the_drift_of_s_t`` hold the
        ratio engine to T1 for constant S T and to the drift's predicted error otherwise.
        ``embers calibration-study`` measures the drift on our rings, and
-       ``test_ratio_t_a1_at_tt_from_the_four_runs`` holds its tt figure to the four committed runs.
+       ``test_ratio_t_a1_at_tt_from_the_four_runs`` holds its tt figure to the four committed runs. The
+       corrected ratio predicts the drift from the die's T0 counts. ``test_corrected_ratio_by_hand`` holds
+       its inversion to a hand result, and ``test_unseen_die_within_the_ptat_allocation`` judges it on
+       twenty unseen dies, five of which are listed misses.
    * - R19
      - No bias band keeps the ratio within ±0.5 °C at every corner.
      - blocks cal_error
      - The search includes deep weak inversion and other flavours.
      - Partly. ``embers calibration-study`` finds the band on our rings at each corner, with none shared.
        ``embers characterise devices`` sweeps the four 1.8 V flavours from 0.2 V of gate voltage. The 5 V
-       devices are not swept yet, and the search across flavours is the second part of the study.
+       devices are not swept yet. ``embers correction-study`` searches pairs along the DAC line on the
+       sized ring and finds the least spread, 3.5 K, at codes 104 and 124, still outside ±0.5 °C, so the
+       corrected ratio carries a rule. The search across flavours has not run.
    * - R20
      - The ring's unstarved share adds error, about 4 % of the period and -0.71 K on T_A1 at tt.
      - blocks cal_error
@@ -200,15 +210,18 @@ keeps some margin.
      - Partly. ``doc/aux_bias.md`` finds the sized ring 5 to 8 % short of proportional at the device's
        flat biases and 31 to 59 mV of code away from its own flat point, at every corner, schematic and
        extracted. The calibration data take A from ring transients, and ``embers calibration-study`` sets
-       the ring's T_A1 beside the PMOS starver's sweep at the same pair. The budget line waits for the
-       second part of the study.
+       the ring's T_A1 beside the PMOS starver's sweep at the same pair. The corrected ratio is fitted and
+       judged on ring transients, so its PTAT line, 1.17 °C on the worst unseen die, holds the unstarved
+       share with the rest.
    * - R21
      - VREG enters the PTAT quantity through the bias as well as the step.
      - blocks cal_error, sets an LDO row
      - The study states the VREG drift limit for the chosen engine and the LDO carries it as a row.
      - Partly. ``embers characterise supply`` runs both rings with VREG and the taps 0.5 % high, and
        ``embers calibration-study`` gives d ln ln R / d ln VREG at each corner and the reading's change per
-       ppm/K of VREG slope. The limit waits for the chosen engine, and the LDO row for ``ember_ldo``.
+       ppm/K of VREG slope. ``embers correction-study`` gives the limits for the corrected ratio at tt, and
+       ``embers:bound:vreg_drift`` and ``embers:bound:vreg_step`` in ``signoff/pending`` carry them until
+       ``ember_ldo`` is built.
    * - R22
      - The count and noise lines ignored the 1 / ln R gain, so one code of 2.5 mV makes a pair of counts
        need 1.4e6 codes.
@@ -218,4 +231,6 @@ keeps some margin.
        ``test_counts_out_of_order_fail`` holds it to that.
        ``test_ratio_sensitivity_carries_the_one_over_ln_r_gain`` holds its sensitivity to A1 to the
        1 / ln R1 gain, and ``test_ratio_a1_sensitivity_on_ring_data_by_hand`` does so on the ring data.
-       ``embers calibration-study`` gives the T_cal that holds the count line to 0.15 °C for each engine.
+       ``embers calibration-study`` gives the T_cal that holds the count line to 0.15 °C for each engine,
+       and ``embers correction-study`` gives it, 2.1 ms, and the noise bound for the corrected ratio with
+       its 50 mV pair. ``embers:bound:counter`` and ``embers:bound:calibration_noise`` carry them.

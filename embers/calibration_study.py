@@ -11,6 +11,7 @@ from embers.calibrate import KELVIN, CalibrationError
 T0 = 25
 CALIBRATIONS = {"60/80": (25, 60, 80), "40/80": (25, 40, 80)}
 MAIN_CODES = ("counts", "period")
+STUDIED = ("printed", "ratio")
 # Counts are kept as exact products f T_cal. T_CAL only scales the per-count figures.
 T_CAL = 1e-3
 BIAS_STEP = 0.2
@@ -44,7 +45,8 @@ class Die:
         """The factor a drift of VREG over temperature puts on a count, from the supply runs."""
         if not self.supply:
             return 1.0
-        drift = self.supply["slope"] * (temp - T0) + self.supply["curvature"] * (temp - T0) ** 2
+        drift = (self.supply.get("offset", 0.0) + self.supply["slope"] * (temp - T0)
+                 + self.supply["curvature"] * (temp - T0) ** 2)
         if drift == 0:
             return 1.0
         return math.exp(self.supply["gain"](ring, temp, code) * drift)
@@ -166,7 +168,7 @@ def best_case(found):
 
 def outcomes(all_dies, pair):
     return [evaluate(die, engine, code, name, pair)
-            for die in all_dies for engine in calibrate.ENGINES for code in MAIN_CODES for name in CALIBRATIONS]
+            for die in all_dies for engine in STUDIED for code in MAIN_CODES for name in CALIBRATIONS]
 
 
 # SENSITIVITIES
@@ -429,14 +431,14 @@ def report(folder, devices_folder):
         rows = []
         for die in all_dies:
             cells = [die.name]
-            for engine in calibrate.ENGINES:
+            for engine in STUDIED:
                 for main_code in MAIN_CODES:
                     o = by_setting[(die.name, engine, main_code, name)]
                     cells.append(f"fails: {o.failure}" if o.failure else
                                  f"{o.worst:+.2f} at {o.worst_at:g} (T_A1 {o.t_a1_error:+.2f} K, code {_code(o.code)}"
                                  + (", refused)" if o.guard else ")"))
             rows.append(cells)
-        out.append(_table(["die"] + [f"{e} {m}" for e in calibrate.ENGINES for m in MAIN_CODES], rows))
+        out.append(_table(["die"] + [f"{e} {m}" for e in STUDIED for m in MAIN_CODES], rows))
         out += ["", f"A figure marked refused is one the engine's own guard rejects, because T_A1 or T_M2 falls "
                     f"closer than {calibrate.MIN_T1_SEPARATION:g} K or {calibrate.MIN_T2_SEPARATION:g} K "
                     f"to the temperature before it."]
@@ -444,7 +446,7 @@ def report(folder, devices_folder):
     out += ["", "## Worst case over every die", ""]
     rows = []
     for name in CALIBRATIONS:
-        for engine in calibrate.ENGINES:
+        for engine in STUDIED:
             for main_code in MAIN_CODES:
                 case, failed = worst_case([o for o in found if (o.engine, o.main_code, o.calibration)
                                            == (engine, main_code, name)])
@@ -462,7 +464,7 @@ def report(folder, devices_folder):
     tt = by_name["tt"]
     gains = supply_gain(records, supply)
     temps = CALIBRATIONS["60/80"]
-    for engine in calibrate.ENGINES:
+    for engine in STUDIED:
         out += ["", f"## Sensitivities of the {engine} engine at tt, main code as period, T1/T2 60/80 C", ""]
         rows = []
         for item, values in reading_sensitivities(engine, tt, temps, pair, "period").items():

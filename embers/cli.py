@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from embers import auxiliary, bias, calibrate, calibration_study, devices, report, ring_data, sizing, spice, study
+from embers import (auxiliary, bias, calibrate, calibration_study, correction, devices, report, ring_data, sizing,
+                    spice, study)
 
 
 def write_tcl(args):
@@ -38,6 +39,8 @@ def characterise(args):
         supply_data(args)
     elif args.what == "midpoints":
         midpoint_data(args)
+    elif args.what in ("unseen", "searched"):
+        pair_data(args)
 
 
 def supply_data(args):
@@ -70,6 +73,42 @@ def midpoint_data(args):
     print(f"{len(data)} midpoint runs written to {folder}")
 
 
+def pair_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / args.what
+    folder = Path(args.calibration)
+    records = ring_data.read_records(folder / "rings.csv")
+    if args.what == "unseen":
+        design = ring_data.read_codes(folder / "codes.toml")["design"]
+        pair, variants, main = (design, design + ring_data.PAIR_STEP), ring_data.unseen_variants(), True
+    else:
+        pair = correction.searched_pair(correction.training_dies(records)[:len(ring_data.CORNERS)])
+        variants, main = list(correction.TRAINING) + ring_data.unseen_variants(), False
+    netlists = {}
+    for ring, cell in ring_data.CELLS.items():
+        schematic = auxiliary.netlist(sizes, work / "netlists", cell)
+        netlists[ring] = {variant: schematic for variant in variants}
+    biases = (sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"])
+    data = ring_data.pair_runs(netlists, biases, records, variants, pair, work, args.jobs, main)
+    ring_data.write_records(folder / f"{args.what}.csv", data, f"embers characterise {args.what}, pair {pair[0]} "
+                                                               f"and {pair[1]}")
+    print(f"{len(data)} runs at codes {pair[0]} and {pair[1]} written to {folder / (args.what + '.csv')}")
+
+
+def fit_rule(args):
+    folder = Path(args.calibration)
+    chosen, fitted = correction.choose(correction.attempts(folder))
+    rule, worst, predictions = fitted[chosen]
+    calibrate.write_rule(folder / "rule.toml", rule, f"embers fit-rule, the {chosen}", predictions)
+    print(f"the {chosen} rule on {', '.join(rule.names)}, worst leave-one-out {worst:.2f} K, "
+          f"written to {folder / 'rule.toml'}")
+
+
+def study_correction(args):
+    folder = Path(args.calibration)
+    print(correction.report(folder, calibrate.read_rule(folder / "rule.toml")), end="")
+
+
 def study_calibration(args):
     print(calibration_study.report(args.calibration, args.devices), end="")
 
@@ -100,7 +139,8 @@ def calibration_data(args):
 
 def run_calibration(args):
     readings = calibrate.read_readings(args.readings)
-    result = calibrate.ENGINES[args.engine].calibrate(readings, args.main_code)
+    extra = {"rule": calibrate.read_rule(args.rule)} if args.engine == "corrected" else {}
+    result = calibrate.ENGINES[args.engine].calibrate(readings, args.main_code, **extra)
     trim = " and ".join(str(c) for c in result.trim) if isinstance(result.trim, tuple) else str(result.trim)
     gain = (result.t_a1 - result.t0) / (result.m1 - result.m0)
     print(f"engine {result.engine}, main code as {result.main_code}")
@@ -140,7 +180,8 @@ def main(argv=None):
     common.add_argument("--rings", default="design/aux_ring", help="folder of the committed ring records")
 
     run = commands.add_parser("characterise", parents=[common], help="ngspice sweeps of the starvers or the auxiliary ring")
-    run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply", "midpoints"])
+    run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply", "midpoints",
+                                      "unseen", "searched"])
     run.add_argument("--view", default="schematic", help="name of the ring's netlist view")
     run.add_argument("--netlist", help="ember_ring_aux netlist, by default the schematic's")
     run.add_argument("--work", default="build/characterise", help="run folders")
@@ -155,6 +196,7 @@ def main(argv=None):
     cal = commands.add_parser("calibrate", help="calibrate one die from its readings")
     cal.add_argument("readings", help="CSV of step,ring,code,count,temp_c")
     cal.add_argument("--engine", choices=sorted(calibrate.ENGINES), default="printed")
+    cal.add_argument("--rule", default="design/calibration/rule.toml", help="correction rule of the corrected engine")
     cal.add_argument("--main-code", choices=["counts", "period"], default="period")
     cal.set_defaults(run=run_calibration)
 
@@ -162,6 +204,14 @@ def main(argv=None):
                                     help="both engines and their sensitivities on the calibration data set")
     cal_study.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
     cal_study.set_defaults(run=study_calibration)
+
+    rule = commands.add_parser("fit-rule", help="fit the corrected ratio's rule on the training dies")
+    rule.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
+    rule.set_defaults(run=fit_rule)
+
+    judged = commands.add_parser("correction-study", help="the corrected ratio on the training and unseen dies")
+    judged.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
+    judged.set_defaults(run=study_correction)
 
     table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
     table.set_defaults(run=compare)
@@ -175,6 +225,6 @@ def main(argv=None):
         return args.run(args) or 0
     except (sizing.SizingError, devices.DeviceError, bias.BiasError, auxiliary.RingError,
             spice.SpiceError, study.StudyError, calibrate.CalibrationError, ring_data.DataError,
-            calibration_study.StudyError) as error:
+            calibration_study.StudyError, correction.RuleError) as error:
         print(f"embers: {error}", file=sys.stderr)
         return 1

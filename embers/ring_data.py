@@ -58,13 +58,15 @@ def code_biases(code, vbp_sized, vbn_sized):
 
 
 def library(variant):
-    """The model section and mismatch seed of a variant: a corner, a seed of tt_mm, or the extracted view at tt."""
+    """The model section and mismatch seed of a variant: a corner, a seed of tt_mm (seed3), a seed of
+    another corner's mismatch section (ss_seed9), or the extracted view at tt."""
     if variant in CORNERS:
         return variant, None
     if variant == "extracted":
         return "tt", None
-    if variant.startswith("seed") and variant[4:].isdigit():
-        return "tt_mm", int(variant[4:])
+    corner, _, seed = variant.rpartition("seed")
+    if seed.isdigit() and corner in ("", *(f"{c}_" for c in CORNERS)):
+        return f"{corner or 'tt_'}mm", int(seed)
     raise DataError(f"no variant {variant!r}")
 
 
@@ -488,3 +490,61 @@ def midpoints(netlists, records, folder, threads=None):
     measured = run_points("aux", netlists, points, periods, Path(folder), threads)
     return [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
             for p, (mhz, ua, step) in measured.items()]
+
+
+# PAIR RUNS
+# Seeds of every corner's mismatch section that no rule is fitted on.
+UNSEEN_SEEDS = (9, 10, 11, 12)
+PAIR_TEMPS = (25, 40, 50, 60, 70, 80)
+FEATURE_OFFSETS = (-16, 8)
+
+
+def unseen_variants():
+    return [f"{corner}_seed{seed}" for corner in CORNERS for seed in UNSEEN_SEEDS]
+
+
+def feature_codes(pair):
+    """The codes counted once at T0 besides a pair, one below it and one between its codes."""
+    return tuple(pair[0] + offset for offset in FEATURE_OFFSETS)
+
+
+def estimated_mhz(table, temp, code):
+    """The table's frequency, or where its runs at temp do not reach the code, ln f interpolated in
+    temperature between the nearest temperatures whose runs do."""
+    reach = [t for t in table.temps if table.codes(t) and table.codes(t)[0] <= code <= table.codes(t)[-1]]
+    if temp in reach:
+        return table.mhz(temp, code)
+    below = [t for t in reach if t < temp]
+    above = [t for t in reach if t > temp]
+    if not below or not above:
+        raise DataError(f"no {table.variant} runs reach code {code} on both sides of {temp:g} C")
+    low, high = below[-1], above[0]
+    share = (temp - low) / (high - low)
+    return math.exp((1 - share) * math.log(table.mhz(low, code)) + share * math.log(table.mhz(high, code)))
+
+
+def pair_runs(netlists, sizes, records, variants, pair, folder, threads=None, main=True):
+    """Runs of each variant at a pair of codes over PAIR_TEMPS and at the pair's feature codes at
+    T0, with the main ring at every temperature where main is set. Each run's period comes from
+    the nominal corner of its variant."""
+    points, periods = {ring: [] for ring in RINGS}, {}
+    for variant in variants:
+        corner = library(variant)[0].removesuffix("_mm")
+        if main:
+            table = Table(records, "main", corner)
+            for temp in TEMPS:
+                point = Point("main", variant, temp, None, *sizes)
+                points["main"].append(point)
+                periods[point] = 1e-6 / table.mhz(temp)
+        table = Table(records, "aux", corner)
+        wanted = [(t, c) for t in PAIR_TEMPS for c in pair] + [(PAIR_TEMPS[0], c) for c in feature_codes(pair)]
+        for temp, code in wanted:
+            point = Point("aux", variant, temp, code, *code_biases(code, *sizes))
+            points["aux"].append(point)
+            periods[point] = 1e-6 / estimated_mhz(table, temp, code)
+    found = []
+    for ring in RINGS if main else ("aux",):
+        measured = run_points(ring, netlists[ring], points[ring], periods, Path(folder) / ring, threads)
+        found += [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
+                  for p, (mhz, ua, step) in measured.items()]
+    return found

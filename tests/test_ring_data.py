@@ -55,13 +55,13 @@ def test_code_range_spans_about_320_mv():
 
 
 @pytest.mark.parametrize("variant, section, seed", [
-    ("ss", "ss", None), ("seed3", "tt_mm", 3), ("extracted", "tt", None),
+    ("ss", "ss", None), ("seed3", "tt_mm", 3), ("extracted", "tt", None), ("fs_seed12", "fs_mm", 12),
 ])
 def test_variants_pick_their_model_section(variant, section, seed):
     assert ring_data.library(variant) == (section, seed)
 
 
-@pytest.mark.parametrize("variant", ["nokit", "seed", "seedx"])
+@pytest.mark.parametrize("variant", ["nokit", "seed", "seedx", "nokit_seed9", "ss_seed", "ssseed9"])
 def test_unknown_variants_fail(variant):
     with pytest.raises(DataError, match="no variant"):
         ring_data.library(variant)
@@ -216,3 +216,14 @@ def test_period_estimate_between_temperatures():
                  Point("main", "tt", 80, None, 0.8, 0.8): (270.0, 40.0, None)}
     period = ring_data.estimated_period(estimates, Point("main", "tt", 50, None, 0.8, 0.8))
     assert period == pytest.approx(1e-6 / math.sqrt(300.0 * 270.0))
+
+
+def test_frequency_estimated_between_temperatures_that_reach_the_code():
+    records = [Record("aux", "tt", t, c, 0.8, 0.8, 8.0, mhz, 5.0)
+               for t, c, mhz in ((60, 96, 20.0), (60, 112, 25.0), (70, 55, 12.0), (70, 63, 14.0),
+                                 (80, 96, 22.0), (80, 112, 28.0))]
+    table = ring_data.Table(records, "aux", "tt")
+    assert ring_data.estimated_mhz(table, 70, 104) == pytest.approx(math.sqrt(table.mhz(60, 104) * table.mhz(80, 104)))
+    assert ring_data.estimated_mhz(table, 70, 60) == pytest.approx(table.mhz(70, 60))
+    with pytest.raises(DataError, match="both sides"):
+        ring_data.estimated_mhz(table, 80, 60)

@@ -1,0 +1,2 @@
+pair = [63, 83
+feature_codes = [47, 71]

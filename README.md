@@ -29,10 +29,13 @@ The rings' frequency, current and kHz/°C at each corner, extracted beside schem
 `doc/ring_first_look.md`. The starver study, the flat biases and the sized auxiliary ring are in
 `doc/aux_bias.md`.
 
-`embers calibrate READINGS.csv` runs the self-calibration on one die's readings with either of two engines,
-the printed check of section II.C or the two-code ratio. `design/calibration` holds ngspice runs of both
-rings at five corners, eight mismatch samples and after extraction, and `embers calibration-study` measures
-both engines on them. Neither comes near the 2.0 °C row. `doc/calibration_study.md` gives the figures.
+`embers calibrate READINGS.csv` runs the self-calibration on one die's readings with one of three engines,
+the printed check of section II.C, the two-code ratio, or the ratio corrected by a rule on the die's own T0
+counts. `design/calibration` holds ngspice runs of both rings at five corners, on mismatch samples and
+after extraction. `embers calibration-study` measures the first two engines there, and neither comes near
+the 2.0 °C row. `embers correction-study` fits the rule on the corners and eight samples and judges it on
+twenty samples it never saw. The worst of them reads 1.23 °C wrong, but with the rest of the error budget
+the worst case still sums past 2.0 °C. `doc/calibration_study.md` gives the figures.
 
 | row | limit | measured |
 |---|---|---|
@@ -65,7 +68,7 @@ tree to them.
 ```
 make sizes          # starver sweeps into design/devices, then embers size
 make characterise   # the auxiliary ring's split, schematic, extracted and slip runs into design/aux_ring
-make calibration    # ring, supply and midpoint runs for the calibration study into design/calibration
+make calibration    # ring runs, the correction rule and its unseen dies into design/calibration
 ```
 
 `PDK_ROOT` must name the kit's folder
@@ -83,7 +86,7 @@ for auxiliary count truncation into errors of 5.8 and 2.1 °C at 80 °C (finding
 | `design/sizing.toml` | the one source of sizes for every view, written by `embers size` |
 | `design/devices/` | ngspice sweeps of the candidate starvers, written by `embers characterise devices` |
 | `design/aux_ring/` | ngspice runs of the auxiliary ring, written by `embers characterise` |
-| `design/calibration/` | ngspice runs of both rings for the calibration study, written by `embers characterise` |
+| `design/calibration/` | ngspice runs of both rings for the calibration study, written by `embers characterise`, and the correction rule from `embers fit-rule` |
 | `embers/` | the Python package |
 | `xschem/` | schematics and symbols, one cell each |
 | `layout/` | Magic Tcl generators, one cell each |

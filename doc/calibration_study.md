@@ -226,7 +226,7 @@ transients at tt. The ring data confirm every one, and most are larger on our ri
 - R22 holds. The 50 mV pair gives ln R1 = 0.33 against 0.0101 for one code, 33 times less sensitive, and
   the count line still asks for T_cal of 2.2 ms.
 
-## Misses and open points
+## Misses of the first part
 
 - The runs took 5.2 CPU-hours against the two we aimed at.
 - Neither engine comes near the ±2.0 °C row. The second part of the study searches the starver, the bias
@@ -236,3 +236,160 @@ transients at tt. The ring data confirm every one, and most are larger on our ri
 - The fs midpoint at code 73 misses the tenth of a code by 0.02. No engine reads the table there.
 - The supply gains come from one step of 0.5 %, checked against a second step at one point only.
 - The sensitivities are given at tt only.
+
+## Second part: the first attempt at a method
+
+This part searches the bias of the sized auxiliary ring along the DAC line, fits a correction rule to
+the two-code ratio and judges it on dies it never saw. It is the first of the three recorded attempts
+that the specification asks for before `cal_error` could be declared out of reach. The search over
+starver flavour, length and split has not been run, so the ring stays as `design/sizing.toml` sizes it.
+
+Every figure below is printed by `embers correction-study` from the committed data in
+`design/calibration` and the rule that `embers fit-rule` wrote there, unless a section names another run.
+
+### Bias search on the sized ring
+
+The plain ratio's T_A1 - T1 at T1 = 60 °C, for pairs 50 mV apart along the DAC line, at the five corners.
+
+| pair | tt | ss | ff | sf | fs | worst, K |
+|---|---|---|---|---|---|---|
+| 16 and 36 | -27.1 | -15.5 | -27.3 | +12.6 | -51.3 | 51.3 |
+| 40 and 60 | -0.6 | +8.9 | -9.8 | +10.6 | -23.9 | 23.9 |
+| 64 and 84 | +5.6 | +10.6 | +1.6 | +8.5 | -15.0 | 15.0 |
+| 88 and 108 | +2.2 | +5.0 | -0.2 | +4.7 | -3.7 | 5.0 |
+| 96 and 116 | +0.3 | +2.7 | -1.8 | +3.7 | -3.4 | 3.7 |
+| 104 and 124 | -1.7 | +0.6 | -3.5 | +2.7 | -3.0 | 3.5 |
+
+The report lists every pair in steps of 8 codes. The spread over the corners shrinks steadily as the
+pair moves above the flat point towards stronger inversion, and the highest pair the line holds, codes
+104 and 124, has the least. No pair that starts at or below the flat code comes within 15 K. The search
+picks the pair from the corners alone.
+
+The constant-current pair fails on this ring. Re-finding at each temperature the codes at which the ring
+runs at f and at 2 f or 4 f, for f of 5, 7 and 10 MHz, reads T_A1 7 to 64 K low at every corner. The
+ring's frequency is not exponential in the code with a slope of q / (n k T), which that method needs.
+
+### The correction rule
+
+At a fixed pair, T ln R drifts with temperature by an amount that depends on process. We model it as
+T ln R = c (1 + e (T - T0)). The ratio then reads T_A1 = T1 / (1 + e (T1 - T0)), which inverts in closed
+form once e is known. The rule predicts e from readings taken at T0 only, as a linear function of one
+to three of four features.
+
+| feature | ratio of counts at T0 |
+|---|---|
+| pair | upper code over lower code |
+| below | lower code over the code 16 below it |
+| between | upper code over the code 8 above the lower one |
+| main | main ring over the lower code |
+
+Every feature is a ratio of counts, so T_cal does not enter it. VREG does, because the two rings follow
+it with different gains, and the bounds below give what a VREG error costs. The engine
+`corrected` of `embers.calibrate` holds the rule, refuses a die whose features lie more than a tenth of
+the fitted span outside it, and takes the ratio's interleaved pairs plus one count at each feature code
+at T0.
+
+| set | dies | used for |
+|---|---|---|
+| training | tt, ss, ff, sf, fs and seeds 1 to 8 of tt_mm | fitting and choosing the rule and the pair |
+| unseen | seeds 9 to 12 of tt_mm, ss_mm, ff_mm, sf_mm and fs_mm | judging only |
+
+`embers fit-rule` fits every subset of the features by least squares on the training dies, keeps the one
+whose worst leave-one-out error on them is least, does so at both pairs and writes the better rule. At
+the searched pair the rule on the main feature alone has the least, 0.52 K. At the design pair the best
+subset leaves 9.0 K. The unseen dies played no part in either choice.
+
+### The whole calibration
+
+The corrected ratio with T0 = 25 °C, T1 = 60 °C and T2 = 80 °C, the main code as period, read at every
+temperature from 20 to 80 °C. Worst error in °C over the four unseen seeds of each corner.
+
+| pair | training | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| design, 63 and 83 | +4.29 (ss) | -1.00 | +4.72 | -2.00 | +2.37 | +2.64 |
+| searched, 104 and 124 | -0.83 (fs) | +0.65 | +0.62 | -0.48 | +0.56 | -1.23 |
+
+- With the searched pair and its rule, the worst unseen die is fs_seed11 at -1.23 °C at 80 °C, with
+  T_A1 0.74 K low. Part one's best setting read 25.3 °C wrong at fs. The calibration alone now keeps
+  within the 2.0 °C row, before the other lines of the budget.
+- Five of the twenty unseen dies leave more than the PTAT line's 0.5 °C at 80 °C: tt_seed12, ss_seed11,
+  sf_seed11, fs_seed11 and fs_seed12.
+- The main code alone, with T_A1 exact, reads at most 0.27 °C wrong as period (ss_seed11) and 2.3 °C
+  as counts (fs_seed10) over the training and unseen dies. The period needs no rule of its own at this
+  bound, and we gave it none.
+
+The rule's error grows fast with the error of the calibration counts. Each count was multiplied by
+1 + s g, with g a normal draw (seed 1) and 100 draws a die.
+
+| relative error s of each count | worst error over the unseen dies, °C | draws refused |
+|---|---|---|
+| 1e-4 | 1.98 | 0 |
+| 1e-3 | 12.5 | 0 |
+| 1e-2 | 189 | 179 of 2000 |
+
+The refused draws put a feature outside the rule's range.
+
+### The budget with the figures of this attempt
+
+At 80 °C with T0 = 25 °C. A line shows the figure this attempt computes where it has one, and otherwise
+the bound the later block must meet to hold its allocation.
+
+| source | allocation, °C | this attempt, °C |
+|---|---|---|
+| main code's curvature, period | 0.3 | 0.27 |
+| PTAT quantity after the rule | 0.5 | 1.17 (fs_seed11) |
+| VREG's drift and curvature | 0.2 | bound, below |
+| bias noise, VIN movement and temperature drift during a reading | 0.2 | bound, below |
+| quantisation of the calibration readings | 0.15 | bound, below |
+| quantisation of M in a reading | 0.1 | not computed here |
+| VREG moving between calibration and use | 0.2 | bound, below |
+| ring jitter and LDO noise in a normal reading | 0.25 | not computed here |
+| margin | 0.1 | |
+| sum | 2.0 | 2.64 |
+
+The lines sum to 2.64 °C, 0.64 °C past the row. The PTAT line alone is 0.67 °C over its allocation.
+
+### Bounds for the later blocks
+
+The sensitivities of the corrected ratio at tt, read at 80 °C, with the searched pair. The bias terms
+take the slope of ln f in code from the nominal tt runs, and the VREG terms take each run's supply gain
+from the supply runs of part one.
+
+| bound | figure | comes from | block |
+|---|---|---|---|
+| T_cal | 2.1 ms or more | one count in every calibration reading moves the reading by 313 mK at 1 ms | `ember_core` counter |
+| K | 20 bits | the main ring runs at up to 384 MHz (ff_seed11, 20 °C), 0.80e6 counts in 2.1 ms | `ember_core` counter |
+| DAC pair | codes 104 and 124, V_BIASP 0.762 and 0.712 V, V_BIASN 0.836 and 0.886 V | the pair search | `ember_core` DAC |
+| DAC step and feature codes | 2.5 mV, codes 88 and 112 counted once at T0 | the engine's readings | `ember_core` DAC |
+| bias between the T0 and T1 readings | within 0.1 mV | 1.86 °C per mV at step 0, 1.98 at step 1 | `ember_core` DAC and `ember_ldo` |
+| noise on each calibration count | 1.3e-5 rms, relative | 5290 °C per unit of relative error on every count | `ember_ldo` and the main ring search |
+| VREG off nominal at every reading | none needed at tt | 1.4 mK per 1000 ppm | `ember_ldo` |
+| VREG moved between calibration and use | 366 ppm, 0.66 mV | 0.55 °C per 1000 ppm, through the main count | `ember_ldo` |
+| VREG slope over 20 to 80 °C | 6.6 ppm/K | 0.030 °C per ppm/K | `ember_ldo` |
+| VREG curvature over 20 to 80 °C | 0.44 ppm/K² | 0.449 °C per ppm/K² | `ember_ldo` |
+| main code's curvature | 0.3 °C at 80 °C as period | its budget line | main ring search |
+
+The auxiliary ring at the searched pair runs at up to 44.8 MHz and draws up to 15.2 uA (ff and its seeds at 80 °C,
+`searched.csv`), more than at the design pair.
+
+### What the kit's statistics cannot show
+
+- The kit varies global process only through its five corners. Its mismatch sections add local
+  variation to a corner. The unseen dies therefore test the rule against mismatch at each corner, not
+  against a process point between or beyond the corners. The leave-one-out errors on the training dies,
+  0.52 K at worst, are the only evidence on process the rule did not see, and each corner left out there
+  is one of five points.
+- The kit's statistics vary neither mobility nor the temperature coefficients of the devices, so a die
+  whose drift comes from those is outside what the rule was fitted on.
+- A rule that passes here is a simulation result.
+
+### Misses of the second part
+
+- The search over starver flavour, length and split, and the ring's unstarved share and leakage at
+  80 °C, were not run. `embers size` and the layout are unchanged.
+- The PTAT line misses its 0.5 °C on five unseen dies, and the budget sums to 2.64 °C.
+- The bounds come from tt alone. VIN movement, temperature drift within a reading and the minimum
+  separations of the calibration temperatures were not derived, and the engine keeps its estimated
+  minimums of 20 K and 10 K.
+- The starver slip of `embers:fault:aux_starver_missized` was not run through the corrected ratio.
+- The unseen and searched runs add 3.4 CPU-hours to part one's 5.2.
