@@ -230,13 +230,11 @@ def reading_at(die, rule, temp=BOUND_TEMP, factor=1.0):
     return result.temperature(die.m(temp) * factor)
 
 
-def bounds(die, rule, gains, nominal):
+def bounds(die, rule, nominal):
     """At BOUND_TEMP: the count line per count of T_CAL and the T_cal it allows, the reading's rms
-    gain for one relative error on every count, its change per mV of bias at each step, and per
-    ppm of VREG off nominal throughout, per ppm of VREG moved after the calibration, per ppm/K of
-    VREG slope and per ppm/K^2 of curvature. The bias
-    terms take the slope of ln f in code from the nominal table, because the die's own runs stop at
-    the pair."""
+    gain for one relative error on every count, and its change per mV of bias at each step. The
+    bias terms take the slope of ln f in code from the nominal table, because the die's own runs
+    stop at the pair."""
     data = readings(die, rule.pair)
     index = ring_data.TEMPS.index(BOUND_TEMP)
     sens = calibrate.sensitivities(calibrate.ENGINES["corrected"], data, die.m, ring_data.TEMPS, "period",
@@ -258,6 +256,13 @@ def bounds(die, rule, gains, nominal):
                      - math.log(nominal.mhz(temp, code - study.DAC_TENTH))) / (2 * study.DAC_TENTH)
             total += sens[f"A{step}@{code}"][index] * slope
         figures[f"bias {step}"] = total / (ring_data.CODE_STEP * 1e3)
+    return figures
+
+
+def vreg_bounds(die, rule, gains):
+    """At BOUND_TEMP: the reading's change per ppm of VREG off nominal throughout, per ppm of VREG
+    moved after the calibration, per ppm/K of VREG slope and per ppm/K^2 of curvature."""
+    figures = {}
     base = reading_at(die, rule)
     for name, offset, slope, curvature in (("VREG offset", VREG_OFFSET, 0.0, 0.0),
                                            ("VREG slope", 0.0, study.VREG_SLOPE, 0.0),
@@ -302,25 +307,32 @@ def choose(found):
 
 
 # REPORT
-def bound_lines(folder, die, rule):
+def bound_lines(folder, corners, rule):
     records = ring_data.read_records(Path(folder) / "rings.csv")
+    rows = []
+    for die in corners:
+        figures = bounds(die, rule, ring_data.Table(records, "aux", die.name))
+        rows.append((die.name, f"{figures['per count'] * 1e3:.3g}", f"{figures['T_cal'] * 1e3:.3g}",
+                     f"{figures['rms']:.0f}", f"{ALLOWANCE['noise'] / 3 / figures['rms']:.2g}",
+                     *(f"{figures[f'bias {step}']:+.3f}" for step in range(2)),
+                     f"{ALLOWANCE['bias'] / max(abs(figures['bias 0']), abs(figures['bias 1'])):.3g}"))
+    out = ["", f"### Sensitivities and bounds, reading at {BOUND_TEMP} C", "",
+           study._table(["die", "one count in every reading, mK", f"T_cal for {ALLOWANCE['counts']:g} C, ms",
+                         "rms gain, C per unit", f"rms count error for {ALLOWANCE['noise']:g} C at 3 sigma",
+                         "bias of step 0, C/mV", "bias of step 1, C/mV",
+                         f"bias between steps for {ALLOWANCE['bias']:g} C, mV"], rows)]
+    tt = corners[0]
     gains = study.supply_gain(records, ring_data.read_records(Path(folder) / "supply.csv"))
-    figures = bounds(die, rule, gains, ring_data.Table(records, "aux", die.name))
-    rows = [("one count in every calibration reading", f"{figures['per count'] * 1e3:.3g} mK",
-             f"T_cal of {figures['T_cal'] * 1e3:.3g} ms or more for {ALLOWANCE['counts']:g} C")]
-    rows.append(("the same relative rms error on every calibration count", f"{figures['rms']:.0f} C per unit",
-                 f"{ALLOWANCE['noise'] / 3 / figures['rms']:.2g} for {ALLOWANCE['noise']:g} C at 3 sigma"))
-    for step in range(3):
-        value = figures[f"bias {step}"]
-        rows.append((f"bias of step {step} alone", f"{value:+.3f} C/mV",
-                     f"{ALLOWANCE['bias'] / abs(value):.3g} mV for {ALLOWANCE['bias']:g} C" if value else "none"))
+    figures = vreg_bounds(tt, rule, gains)
+    rows = []
     for name, unit in (("VREG offset", "ppm"), ("VREG step", "ppm"), ("VREG slope", "ppm/K"),
                        ("VREG curvature", "ppm/K^2")):
         value = figures[name]
         rows.append((name, f"{value:+.3e} C per {unit}", f"{ALLOWANCE['vreg'] / abs(value):.3g} {unit} for "
                                                          f"{ALLOWANCE['vreg']:g} C"))
-    return ["", f"### Sensitivities and bounds at {die.name}, reading at {BOUND_TEMP} C", "",
+    out += ["", f"VREG at {tt.name}, where the supply runs reach the pair's codes.", "",
             study._table(["input", "moves the reading by", "bound"], rows)]
+    return out
 
 
 def report(folder, rule):
@@ -373,7 +385,7 @@ def report(folder, rule):
                 out += ["", f"Worst case {case.worst:+.3f} C at {case.worst_at:g} C on {case.die}, "
                             f"{failed} dies failed."]
         if name == chosen:
-            out += bound_lines(folder, train[0], attempt)
+            out += bound_lines(folder, train[:len(ring_data.CORNERS)], attempt)
         growth = noise_growth(unseen, attempt)
         out += ["", f"### Reading error on every calibration count, unseen dies, {DRAWS} draws a die", ""]
         out.append(study._table(["relative error of each count", "largest worst error, C", "draws refused"],

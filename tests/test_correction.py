@@ -214,8 +214,7 @@ def test_bias_bound_by_the_chain_rule_matches_a_shifted_die(records):
     train = correction.training_dies(records)
     rule, _, _ = correction.fit_rule(train, PAIR)
     die = train[0]
-    gains = study.supply_gain(records, ring_data.read_records(DATA / "supply.csv"))
-    figures = correction.bounds(die, rule, gains, ring_data.Table(records, "aux", "tt"))
+    figures = correction.bounds(die, rule, ring_data.Table(records, "aux", "tt"))
     for step in range(3):
         moved = []
         for sign in (1, -1):
@@ -256,7 +255,7 @@ def test_vreg_step_after_calibration_by_hand(attempts, rule):
     die = train[0]
     records = ring_data.read_records(DATA / "rings.csv")
     gains = study.supply_gain(records, ring_data.read_records(DATA / "supply.csv"))
-    figures = correction.bounds(die, rule, gains, ring_data.Table(records, "aux", "tt"))
+    figures = correction.vreg_bounds(die, rule, gains)
     result = calibrate.ENGINES["corrected"].calibrate(correction.readings(die, pair), "period", rule=rule)
     period = {t: 1 / die.m(t) for t in (25, 60, 80)}
     by_hand = -period[80] / (period[60] - period[25]) * (result.t_a1 - result.t0) * gains[("main", "tt", 80, None)]

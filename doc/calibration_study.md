@@ -351,18 +351,19 @@ The lines sum to 2.64 °C, 0.64 °C past the row. The PTAT line alone is 0.67 °
 
 ### Bounds for the later blocks
 
-The sensitivities of the corrected ratio at tt, read at 80 °C, with the searched pair. The bias terms
-take the slope of ln f in code from the nominal tt runs, and the VREG terms take each run's supply gain
-from the supply runs of part one.
+The sensitivities of the corrected ratio, read at 80 °C, with the searched pair. The count, noise and
+bias terms are taken at each of the five corners and the bound is the worst of them. The bias terms take
+the slope of ln f in code from the corner's nominal runs. The VREG terms are taken at tt only, the one
+corner whose supply runs reach the pair's codes, with each run's supply gain from part one.
 
 | bound | figure | comes from | block |
 |---|---|---|---|
-| T_cal | 2.1 ms or more | one count in every calibration reading moves the reading by 313 mK at 1 ms | `ember_core` counter |
-| K | 20 bits | the main ring runs at up to 384 MHz (ff_seed11, 20 °C), 0.80e6 counts in 2.1 ms | `ember_core` counter |
+| T_cal | 2.3 ms or more | one count in every calibration reading moves the reading by 348 mK at 1 ms (ss) | `ember_core` counter |
+| K | 20 bits | the main ring runs at up to 384 MHz (ff_seed11, 20 °C), 0.89e6 counts in 2.3 ms | `ember_core` counter |
 | DAC pair | codes 104 and 124, V_BIASP 0.762 and 0.712 V, V_BIASN 0.836 and 0.886 V | the pair search | `ember_core` DAC |
 | DAC step and feature codes | 2.5 mV, codes 88 and 112 counted once at T0 | the engine's readings | `ember_core` DAC |
-| bias between the T0 and T1 readings | within 0.1 mV | 1.86 °C per mV at step 0, 1.98 at step 1 | `ember_core` DAC and `ember_ldo` |
-| noise on each calibration count | 1.3e-5 rms, relative | 5290 °C per unit of relative error on every count | `ember_ldo` and the main ring search |
+| bias between the T0 and T1 readings | within 0.086 mV | 2.33 °C per mV at step 1 (fs) | `ember_core` DAC and `ember_ldo` |
+| noise on each calibration count | 1.2e-5 rms, relative | 5660 °C per unit of relative error on every count (ff) | `ember_ldo` and the main ring search |
 | VREG off nominal at every reading | none needed at tt | 1.4 mK per 1000 ppm | `ember_ldo` |
 | VREG moved between calibration and use | 366 ppm, 0.66 mV | 0.55 °C per 1000 ppm, through the main count | `ember_ldo` |
 | VREG slope over 20 to 80 °C | 6.6 ppm/K | 0.030 °C per ppm/K | `ember_ldo` |
@@ -388,7 +389,7 @@ The auxiliary ring at the searched pair runs at up to 44.8 MHz and draws up to 1
 - The search over starver flavour, length and split, and the ring's unstarved share and leakage at
   80 °C, were not run. `embers size` and the layout are unchanged.
 - The PTAT line misses its 0.5 °C on five unseen dies, and the budget sums to 2.64 °C.
-- The bounds come from tt alone. VIN movement, temperature drift within a reading and the minimum
+- The VREG bounds come from tt alone. VIN movement, temperature drift within a reading and the minimum
   separations of the calibration temperatures were not derived, and the engine keeps its estimated
   minimums of 20 K and 10 K.
 - The starver slip of `embers:fault:aux_starver_missized` was not run through the corrected ratio.
