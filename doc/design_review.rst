@@ -232,5 +232,6 @@ keeps some margin.
        ``test_ratio_sensitivity_carries_the_one_over_ln_r_gain`` holds its sensitivity to A1 to the
        1 / ln R1 gain, and ``test_ratio_a1_sensitivity_on_ring_data_by_hand`` does so on the ring data.
        ``embers calibration-study`` gives the T_cal that holds the count line to 0.15 °C for each engine,
-       and ``embers correction-study`` gives it, 2.3 ms at the worst corner, and the noise bound for the corrected ratio with
-       its 50 mV pair. ``embers:bound:counter`` and ``embers:bound:calibration_noise`` carry them.
+       and ``embers correction-study`` gives it, 2.3 ms at the worst corner, and the noise bound for the
+       corrected ratio with its 50 mV pair. ``embers:bound:counter`` and ``embers:bound:calibration_noise``
+       carry them.
