@@ -75,7 +75,9 @@ calibration: build/venv/installed $(NETLISTS) $(LAYOUTS)
 	$(PYTHON) -m embers characterise midpoints
 	$(PYTHON) -m embers characterise unseen
 	$(PYTHON) -m embers characterise searched
+	$(PYTHON) -m embers characterise starvers
 	$(PYTHON) -m embers fit-rule
+	$(PYTHON) -m embers characterise slipped
 	$(PYTHON) -m embers calibration-study > build/calibration_study.md
 	$(PYTHON) -m embers correction-study > build/correction_study.md
 

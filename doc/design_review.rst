@@ -202,7 +202,8 @@ keeps some margin.
        ``embers characterise devices`` sweeps the four 1.8 V flavours from 0.2 V of gate voltage. The 5 V
        devices are not swept yet. ``embers correction-study`` searches pairs along the DAC line on the
        sized ring and finds the least spread, 3.5 K, at codes 104 and 124, still outside ±0.5 °C, so the
-       corrected ratio carries a rule. The search across flavours has not run.
+       corrected ratio carries a rule. ``embers characterise starvers`` puts one starver at a time on the
+       line, and both together do best. The search across flavours and lengths has not run.
    * - R20
      - The ring's unstarved share adds error, about 4 % of the period and -0.71 K on T_A1 at tt.
      - blocks cal_error

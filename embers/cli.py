@@ -41,6 +41,10 @@ def characterise(args):
         midpoint_data(args)
     elif args.what in ("unseen", "searched"):
         pair_data(args)
+    elif args.what == "starvers":
+        return starver_data(args)
+    elif args.what == "slipped":
+        slipped_data(args)
 
 
 def supply_data(args):
@@ -93,6 +97,41 @@ def pair_data(args):
     ring_data.write_records(folder / f"{args.what}.csv", data, f"embers characterise {args.what}, pair {pair[0]} "
                                                                f"and {pair[1]}")
     print(f"{len(data)} runs at codes {pair[0]} and {pair[1]} written to {folder / (args.what + '.csv')}")
+
+
+def starver_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "starvers"
+    folder = Path(args.calibration)
+    schematic = auxiliary.netlist(sizes, work / "netlists", ring_data.CELLS["aux"])
+    netlists = {corner: schematic for corner in devices.CORNERS}
+    biases = (sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"])
+    for line in ring_data.SPLIT_LINES:
+        data, stopped = ring_data.split_runs(netlists, biases, line, work / line, args.jobs)
+        ring_data.write_records(folder / f"starver_{line}.csv", data,
+                                f"embers characterise starvers, only the {line} starver on the DAC line")
+        print(f"{len(data)} runs with only the {line} starver on the DAC line written to {folder}")
+        for point in stopped:
+            print(f"stopped: {line} {point.variant} {point.temp:g} C code {point.code}")
+    return 0
+
+
+def slipped_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "slipped"
+    folder = Path(args.calibration)
+    records = ring_data.read_records(folder / "rings.csv")
+    rule = calibrate.read_rule(folder / "rule.toml")
+    biases = (sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"])
+    for name, starvers in study.slip_candidates(sizes).items():
+        if not starvers:
+            continue
+        netlist = study.variant_netlist(sizes, work, name, **starvers)
+        data = ring_data.pair_runs({"aux": {"tt": netlist}}, biases, records, ["tt"], rule.pair, work / name, args.jobs,
+                                   main=False)
+        ring_data.write_records(folder / f"slipped_{name}.csv", data,
+                                f"embers characterise slipped, {name} at tt, pair {rule.pair[0]} and {rule.pair[1]}")
+        print(f"{len(data)} runs of the {name} ring written to {folder}")
 
 
 def fit_rule(args):
@@ -181,7 +220,7 @@ def main(argv=None):
 
     run = commands.add_parser("characterise", parents=[common], help="ngspice sweeps of the starvers or the auxiliary ring")
     run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply", "midpoints",
-                                      "unseen", "searched"])
+                                      "unseen", "searched", "starvers", "slipped"])
     run.add_argument("--view", default="schematic", help="name of the ring's netlist view")
     run.add_argument("--netlist", help="ember_ring_aux netlist, by default the schematic's")
     run.add_argument("--work", default="build/characterise", help="run folders")

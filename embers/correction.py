@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import math
 from pathlib import Path
@@ -217,6 +218,23 @@ def main_only(die, main_code="period"):
     return study.worst(errors)
 
 
+# STARVER SPLIT
+def corner_leave_one_out(corners, pair):
+    """The single feature of least worst leave-one-out error over the corners alone, with that error in K."""
+    rows = training_rows(corners, pair)
+    found = [(max(abs(in_kelvin(e)) for e in leave_one_out(rows, (name,), pair)), name) for name in NAMES]
+    worst, name = min(found)
+    return name, worst
+
+
+def line_figures(corners):
+    """The searched pair of a starver line, its plain ratio's worst |T_A1 - T1| over the corners, and
+    the corners-only leave-one-out figure of a one-feature rule there."""
+    pair = searched_pair(corners)
+    plain = max(abs(v) for v in pair_search(corners)[pair[0]].values())
+    return pair, plain, corner_leave_one_out(corners, pair)
+
+
 # BOUNDS
 BOUND_TEMP = 80
 VREG_OFFSET = 1e-3
@@ -335,6 +353,38 @@ def bound_lines(folder, corners, rule):
     return out
 
 
+def starver_lines(folder, corners):
+    records = ring_data.read_records(Path(folder) / "rings.csv")
+    lines = {"both": corners}
+    for line in ring_data.SPLIT_LINES:
+        split = ring_data.read_records(Path(folder) / f"starver_{line}.csv")
+        lines[line] = dies_of(ring_data.CORNERS, records, split, f"{line} starver runs")
+    rows = []
+    for line, dies in lines.items():
+        pair, plain, (name, worst) = line_figures(dies)
+        rows.append((line, f"{pair[0]} and {pair[1]}", f"{plain:.2f}", name, f"{worst:.2f}"))
+    return ["", "## Starvers on the DAC line, the five corners", "",
+            study._table(["starvers on the line", "searched pair", "plain ratio, worst K", "best single feature",
+                          "its worst leave-one-out over the corners, K"], rows)]
+
+
+SLIPS = ("pmos_short", "nmos_tenth", "nmos_tenfold")
+
+
+def slip_lines(folder, rule, tt):
+    """The corrected ratio on the slipped rings of the planted starver fault, at tt."""
+    rows = []
+    for name in SLIPS:
+        data = ring_data.read_records(Path(folder) / f"slipped_{name}.csv")
+        die = study.Die(f"tt, {name}", tt.main, ring_data.Table(data, "aux", "tt"))
+        guarded, free = judge(die, rule), judge(die, dataclasses.replace(rule, margin=math.inf))
+        rows.append((name, guarded.failure or "calibrates", free.failure or f"{free.t_a1_error:+.2f}",
+                     "" if free.failure else f"{free.worst:+.2f} at {free.worst_at:g} C"))
+    return ["", "## Starver slips through the chosen rule, tt", "",
+            study._table(["slip", "the engine", "T_A1 - T1 without the range check, K",
+                          "worst error without it, C"], rows)]
+
+
 def report(folder, rule):
     found = attempts(folder)
     chosen, fitted = choose(found)
@@ -353,6 +403,7 @@ def report(folder, rule):
             rows.append((f"{mhz:g} and {ratio * mhz:g} MHz", *("out of range" if v is None else f"{v:+.2f}"
                                                                for v in values)))
     out.append(study._table(["frequencies"] + [d.name for d in corners], rows))
+    out += starver_lines(folder, corners)
     everyone = found["design pair"][1] + found["design pair"][2]
     out += ["", "## The main code alone, T_A1 exact", ""]
     rows = []
@@ -386,6 +437,7 @@ def report(folder, rule):
                             f"{failed} dies failed."]
         if name == chosen:
             out += bound_lines(folder, train[:len(ring_data.CORNERS)], attempt)
+            out += slip_lines(folder, attempt, train[0])
         growth = noise_growth(unseen, attempt)
         out += ["", f"### Reading error on every calibration count, unseen dies, {DRAWS} draws a die", ""]
         out.append(study._table(["relative error of each count", "largest worst error, C", "draws refused"],

@@ -548,3 +548,37 @@ def pair_runs(netlists, sizes, records, variants, pair, folder, threads=None, ma
         found += [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
                   for p, (mhz, ua, step) in measured.items()]
     return found
+
+
+# STARVER SPLIT
+# The sized ring with one starver held fully on and the other on the DAC line.
+SPLIT_LINES = ("pmos", "nmos")
+SPLIT_CODES = tuple(range(0, CODES, 8)) + (CODES - 1,)
+SPLIT_TEMPS = (25, 60, 80)
+
+
+def line_biases(line, code, vbp_sized, vbn_sized, vreg=VREG):
+    """The taps of a code when only one starver follows the DAC line."""
+    vbp, vbn = code_biases(code, vbp_sized, vbn_sized)
+    if line == "pmos":
+        return vbp, vreg
+    if line == "nmos":
+        return 0.0, vbn
+    raise DataError(f"no starver line {line!r}")
+
+
+def split_runs(netlists, sizes, line, folder, threads=None):
+    """The auxiliary ring on one starver line at every corner, SPLIT_TEMPS and SPLIT_CODES, with its
+    own two estimate passes. Returns the records and the points where the ring stopped."""
+    folder = Path(folder)
+    points = [Point("aux", corner, temp, code, *line_biases(line, code, *sizes))
+              for corner in CORNERS for temp in SPLIT_TEMPS for code in SPLIT_CODES]
+    rough = run_points("aux", netlists, points, None, folder / "rough", threads, precise=False, allow_stopped=True)
+    periods = {p: 1e-6 / mhz for p, (mhz, _, _) in rough.items()}
+    fine = run_points("aux", netlists, list(rough), periods, folder / "fine", threads, precise=False,
+                      allow_stopped=True, steps=ESTIMATE_STEPS)
+    periods = {p: 1e-6 / mhz for p, (mhz, _, _) in fine.items()}
+    found = run_points("aux", netlists, list(fine), periods, folder / "grid", threads, allow_stopped=True)
+    records = [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
+               for p, (mhz, ua, step) in found.items()]
+    return records, [p for p in points if p not in found]

@@ -140,7 +140,7 @@ def ring(sizing_path, folder, netlist, work, threads=None):
 
 
 # SPLIT AND SLIPS
-def _variant(sizes, work, name, **starvers):
+def variant_netlist(sizes, work, name, **starvers):
     variant = copy.deepcopy(sizes)
     for key, entry in starvers.items():
         variant["aux"][key] = {"nf": 1, **entry}
@@ -166,7 +166,7 @@ def split(sizing_path, folder, work, threads=None):
     biases = solved_biases(sizes, folder)
     starts = {}
     for name, starvers in split_candidates(sizes).items():
-        path = _variant(sizes, work, name, **starvers)
+        path = variant_netlist(sizes, work, name, **starvers)
         for corner in devices.CORNERS:
             starts[(name, corner)] = (path, *biases[corner])
     return solved_and_flat(starts, work, threads, allow_missing=True)
@@ -187,7 +187,7 @@ def slips(sizing_path, folder, work, threads=None):
     """The drawn ring and its slips at the drawn tt biases, and at each one's own flat point."""
     sizes = sizing.read(sizing_path)
     vbp, vbn = sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"]
-    starts = {(name, "tt"): (_variant(sizes, work, name, **starvers), vbp, vbn)
+    starts = {(name, "tt"): (variant_netlist(sizes, work, name, **starvers), vbp, vbn)
               for name, starvers in slip_candidates(sizes).items()}
     return solved_and_flat(starts, work, threads)
 

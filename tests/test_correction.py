@@ -1,11 +1,13 @@
+import dataclasses
 import math
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from embers import calibrate, calibration_study as study, correction, ring_data
+from embers import calibrate, calibration_study as study, correction, ring_data, sizing, study as ring_study
 from embers.calibrate import KELVIN, CalibrationError, Rule
+from embers.cli import main
 from test_calibration_study import ideal_die
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -229,7 +231,6 @@ def test_bias_bound_by_the_chain_rule_matches_a_shifted_die(records):
 
 
 def test_calibrate_command_with_the_committed_rule(tmp_path, capsys, attempts, rule):
-    from embers.cli import main
     die = {d.name: d for d in attempts["searched pair"][2]}["tt_seed9"]
     data = correction.readings(die, rule.pair)
     lines = ["step,ring,code,count,temp_c"]
@@ -260,3 +261,30 @@ def test_vreg_step_after_calibration_by_hand(attempts, rule):
     period = {t: 1 / die.m(t) for t in (25, 60, 80)}
     by_hand = -period[80] / (period[60] - period[25]) * (result.t_a1 - result.t0) * gains[("main", "tt", 80, None)]
     assert figures["VREG step"] * 1e6 == pytest.approx(by_hand, rel=1e-3)
+
+
+def test_corner_leave_one_out_picks_the_feature_that_carries_the_drift():
+    dies = []
+    for k, bend in enumerate((-4e-4, -2e-4, 0.0, 2e-4, 4e-4)):
+        die = ideal_die(name=f"c{k}")
+        for (t, c) in list(die.aux.points):
+            die.aux.points[(t, c)] *= math.exp(bend * (t - 25) * (c - 60) / 40)
+        for t in ring_data.TEMPS:
+            die.main.points[(t, None)] *= math.exp(0.05 * k)
+        dies.append(die)
+    name, worst = correction.corner_leave_one_out(dies, PAIR)
+    assert name == "main" and worst < 1e-6
+
+
+def test_the_slips_are_the_planted_faults_groundwork():
+    sizes = sizing.read(ROOT / "design" / "sizing.toml")
+    assert set(correction.SLIPS) == {n for n, s in ring_study.slip_candidates(sizes).items() if s}
+
+
+@pytest.mark.parametrize("slip", ["nmos_tenth", "nmos_tenfold"])
+def test_a_slipped_starver_is_refused_and_would_read_more_than_2_c_wrong(attempts, rule, slip):
+    tt = attempts["searched pair"][1][0]
+    data = ring_data.read_records(DATA / f"slipped_{slip}.csv")
+    die = study.Die(slip, tt.main, ring_data.Table(data, "aux", "tt"))
+    assert "outside" in correction.judge(die, rule).failure
+    assert abs(correction.judge(die, dataclasses.replace(rule, margin=math.inf)).worst) > 2.0

@@ -227,3 +227,13 @@ def test_frequency_estimated_between_temperatures_that_reach_the_code():
     assert ring_data.estimated_mhz(table, 70, 60) == pytest.approx(table.mhz(70, 60))
     with pytest.raises(DataError, match="both sides"):
         ring_data.estimated_mhz(table, 80, 60)
+
+
+@pytest.mark.parametrize("line, expected", [("pmos", (0.812, 1.8)), ("nmos", (0.0, 0.786))])
+def test_one_starver_on_the_line_and_the_other_fully_on(line, expected):
+    assert ring_data.line_biases(line, ring_data.SIZED_CODE + 4, 0.822, 0.776) == pytest.approx(expected)
+
+
+def test_an_unknown_starver_line_fails():
+    with pytest.raises(DataError, match="no starver line"):
+        ring_data.line_biases("both", 80, 0.822, 0.776)

@@ -242,7 +242,8 @@ transients at tt. The ring data confirm every one, and most are larger on our ri
 This part searches the bias of the sized auxiliary ring along the DAC line, fits a correction rule to
 the two-code ratio and judges it on dies it never saw. It is the first of the three recorded attempts
 that the specification asks for before `cal_error` could be declared out of reach. The search over
-starver flavour, length and split has not been run, so the ring stays as `design/sizing.toml` sizes it.
+starver flavour and length has not been run, and the split is searched only as which starvers follow
+the DAC line, so the ring stays as `design/sizing.toml` sizes it.
 
 Every figure below is printed by `embers correction-study` from the committed data in
 `design/calibration` and the rule that `embers fit-rule` wrote there, unless a section names another run.
@@ -266,8 +267,24 @@ pair moves above the flat point towards stronger inversion, and the highest pair
 picks the pair from the corners alone.
 
 The constant-current pair fails on this ring. Re-finding at each temperature the codes at which the ring
-runs at f and at 2 f or 4 f, for f of 5, 7 and 10 MHz, reads T_A1 7 to 64 K low at every corner. The
-ring's frequency is not exponential in the code with a slope of q / (n k T), which that method needs.
+runs at f and at 2 f or 4 f, for f of 5, 7 and 10 MHz, reads T_A1 7 to 64 K low at every corner. That
+method needs the frequency to be exponential in the code with a slope of q / (n k T), as in deep weak
+inversion, and the flat point of this ring lies in moderate inversion.
+
+`embers characterise starvers` runs the sized ring again at every corner, at 25, 60 and 80 °C and
+every eighth code, with one starver on the DAC line and the other held fully on (its gate at VREG or at
+ground). Each line is judged at its own searched pair, by the plain ratio and by the worst leave-one-out
+error over the five corners of a one-feature rule.
+
+| starvers on the line | searched pair | plain ratio, worst K | best feature | its leave-one-out, worst K |
+|---|---|---|---|---|
+| both | 104 and 124 | 3.45 | main | 0.44 |
+| PMOS only | 104 and 124 | 10.7 | between | 1.03 |
+| NMOS only | 104 and 124 | 9.50 | main | 8.21 |
+
+Both starvers on the line, as drawn, do best by both measures. With only the NMOS starver on the line the
+ring stops at fs at the lowest codes (at 25 °C code 0, at 60 and 80 °C codes 0 and 8), and
+`starver_nmos.csv` holds no run there.
 
 ### The correction rule
 
@@ -373,6 +390,21 @@ corner whose supply runs reach the pair's codes, with each run's supply gain fro
 The auxiliary ring at the searched pair runs at up to 44.8 MHz and draws up to 15.2 uA (ff and its seeds at 80 °C,
 `searched.csv`), more than at the design pair.
 
+### Starver slips
+
+`embers characterise slipped` runs the three slips of the planted starver fault at tt at the searched
+pair, with the drawn main ring. The rule's range check refuses all three, because their main feature
+falls far outside the training span. Without the check the calibration would read as follows.
+
+| slip | T_A1 - T1, K | worst error, °C |
+|---|---|---|
+| PMOS starver at its shortest length | T_A1 falls below T0 | no calibration |
+| NMOS starver a tenth as wide | -16.7 | -26.2 at 80 |
+| NMOS starver ten times as wide | +11.9 | +18.9 at 80 |
+
+A die with such a slip is refused at calibration, and would read far past 2.0 °C if it were not. The
+planted fault for `embers:fault:aux_starver_missized` is the NMOS starver a tenth as wide.
+
 ### What the kit's statistics cannot show
 
 - The kit varies global process only through its five corners. Its mismatch sections add local
@@ -392,5 +424,4 @@ The auxiliary ring at the searched pair runs at up to 44.8 MHz and draws up to 1
 - The VREG bounds come from tt alone. VIN movement, temperature drift within a reading and the minimum
   separations of the calibration temperatures were not derived, and the engine keeps its estimated
   minimums of 20 K and 10 K.
-- The starver slip of `embers:fault:aux_starver_missized` was not run through the corrected ratio.
-- The unseen and searched runs add 3.4 CPU-hours to part one's 5.2.
+- The unseen, searched, starver and slip runs add 6.0 CPU-hours to part one's 5.2.
