@@ -104,16 +104,16 @@ stands.
 
 | step | budget, minutes | measured, minutes |
 |---|---|---|
-| installs | 2 | 0.5 |
+| installs | 2 | 0.3 |
 | netlists, layouts, LEF | 4 | 0.1, no LEF yet |
-| tests, including short ngspice runs on schematic netlists | 5 | 0.6, with five ngspice runs of single devices and a divider |
+| tests, including short ngspice runs on schematic netlists | 5 | 0.5, with five ngspice runs of single devices and a divider |
 | drc, lvs, pex | 6 | 0.1 |
-| `ring_freq`, 3 corners at 20 and 80 °C, 6 runs two at a time | none | 3.1 |
+| `ring_freq`, 3 corners at 20 and 80 °C, 6 runs two at a time | none | 3.5 |
 | LDO benches | 3 | not built |
 | `sensor_energy` at three corners | 8 | not built |
 | `sensor_cal` at three corners and three samples | 12 | not built |
 | two faults | 10 | not built |
-| whole `.ci/run` | 50 | 4.1 |
+| whole `.ci/run` | 50 | 4.4 |
 
 These minutes come from `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with taskset, on
 2026-12-24. The signoff steps are the seconds that signoff's `report.json` gives for each check.
