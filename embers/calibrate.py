@@ -295,8 +295,9 @@ def _moved(readings, name, factor):
 
 
 # CORRECTION RULE
-# Features are ratios of counts taken at T0, so that neither T_cal nor VREG's absolute value
-# enters them. The pair is (low, high). The feature codes sit below and between them.
+# Features are ratios of counts taken at T0, so that T_cal does not enter them. VREG still
+# does, because the two rings follow it with different gains. The pair is (low, high), and
+# the feature codes sit below and between them.
 def features(aux0, main0, pair, feature_codes):
     """The candidate features of a die from its T0 readings: aux0 maps a code to its mean count."""
     low, high = pair
