@@ -92,7 +92,7 @@ def pair_data(args):
     for ring, cell in ring_data.CELLS.items():
         schematic = auxiliary.netlist(sizes, work / "netlists", cell)
         netlists[ring] = {variant: schematic for variant in variants}
-    biases = (sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"])
+    biases = sizing.aux_biases(sizes)
     data = ring_data.pair_runs(netlists, biases, records, variants, pair, work, args.jobs, main)
     ring_data.write_records(folder / f"{args.what}.csv", data, f"embers characterise {args.what}, pair {pair[0]} "
                                                                f"and {pair[1]}")
@@ -105,7 +105,7 @@ def starver_data(args):
     folder = Path(args.calibration)
     schematic = auxiliary.netlist(sizes, work / "netlists", ring_data.CELLS["aux"])
     netlists = {corner: schematic for corner in devices.CORNERS}
-    biases = (sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"])
+    biases = sizing.aux_biases(sizes)
     for line in ring_data.SPLIT_LINES:
         data, stopped = ring_data.split_runs(netlists, biases, line, work / line, args.jobs)
         ring_data.write_records(folder / f"starver_{line}.csv", data,
@@ -122,7 +122,7 @@ def slipped_data(args):
     folder = Path(args.calibration)
     records = ring_data.read_records(folder / "rings.csv")
     rule = calibrate.read_rule(folder / "rule.toml")
-    biases = (sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"])
+    biases = sizing.aux_biases(sizes)
     for name, starvers in study.slip_candidates(sizes).items():
         if not starvers:
             continue
@@ -163,7 +163,7 @@ def calibration_data(args):
         schematic = auxiliary.netlist(sizes, work / "netlists", cell)
         netlists[ring] = {variant: schematic for variant in ring_data.variants(extracted=False)}
         netlists[ring]["extracted"] = extracted
-    biases = (sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"])
+    biases = sizing.aux_biases(sizes)
     data, checks, codes, stopped = ring_data.characterise(netlists, biases, work, args.jobs)
     folder = Path(args.calibration)
     generator = "embers characterise calibration"

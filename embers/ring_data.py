@@ -202,6 +202,12 @@ class Record(Point):
     ua: float
 
 
+def measured_records(measured):
+    """Records of run_points' results."""
+    return [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
+            for p, (mhz, ua, step) in measured.items()]
+
+
 def write_records(path, records, generator):
     rows = []
     for r in sorted(records, key=lambda r: (r.ring, r.variant, r.temp, -1 if r.code is None else r.code)):
@@ -291,8 +297,13 @@ def _estimates(ring, netlists, sizes, folder, threads):
             else:
                 points += [Point(ring, variant, temp, c, *code_biases(c, vbp, vbn)) for c in COARSE_CODES]
     # At fs and 80 C the ring stops at the lowest codes, so the estimates leave such codes out.
-    # A first pass over a long window finds each period roughly, and a second pass at a
-    # fixed step of a 400th of it finds it to a few parts in a thousand.
+    return two_passes(ring, netlists, points, folder, threads)
+
+
+def two_passes(ring, netlists, points, folder, threads=None):
+    """Estimates of the points where the ring runs. A first pass over a long window finds each
+    period roughly, and a second pass at a fixed step of a 400th of it finds it to a few parts
+    in a thousand."""
     rough = run_points(ring, netlists, points, None, Path(folder) / "rough", threads, precise=False,
                        allow_stopped=True)
     periods = {p: 1e-6 / mhz for p, (mhz, _, _) in rough.items()}
@@ -378,18 +389,14 @@ def characterise(netlists, sizes, folder, threads=None):
         estimates.update(_estimates(ring, netlists[ring], sizes, folder / "estimate" / ring, threads))
     points, design = plan(estimates, sizes, list(netlists["aux"]))
 
-    def records(results):
-        return [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
-                for p, (mhz, ua, step) in results.items()]
-
     data, checks = [], []
     for ring in RINGS:
         chosen = [p for p in points if p.ring == ring]
         periods = {p: estimated_period(estimates, p) for p in chosen}
-        data += records(run_points(ring, netlists[ring], chosen, periods, folder / "grid" / ring, threads,
+        data += measured_records(run_points(ring, netlists[ring], chosen, periods, folder / "grid" / ring, threads,
                                    allow_stopped=True))
         halved = [p for p in chosen if p.variant in CORNERS and p.temp == 50 and p.code in (None, design)]
-        checks += records(run_points(ring, netlists[ring], halved, periods, folder / "halved" / ring, threads,
+        checks += measured_records(run_points(ring, netlists[ring], halved, periods, folder / "halved" / ring, threads,
                                      halve=True))
     measured = {(r.ring, r.variant, r.temp, r.code) for r in data}
     stopped = [p for p in points if (p.ring, p.variant, p.temp, p.code) not in measured]
@@ -458,8 +465,7 @@ def supply(netlists, records, codes, folder, threads=None, step=SUPPLY_STEP, che
             points.append(point)
             periods[point] = 1e-6 / base.mhz
         measured = run_points(ring, netlists[ring], points, periods, Path(folder) / ring, threads, vreg=VREG * scale)
-        results += [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
-                    for p, (mhz, ua, step) in measured.items()]
+        results += measured_records(measured)
     return results
 
 
@@ -477,17 +483,16 @@ def midpoints(netlists, records, folder, threads=None):
             if high - low < 2:
                 continue
             code = (low + high) // 2
+            sample = next(r for r in records if r.ring == "aux" and r.variant == corner and r.code == low)
+            offset = (code - low) * CODE_STEP
             for temp in TEMPS:
                 if code in table.codes(temp):
                     continue
-                sample = next(r for r in records if r.ring == "aux" and r.variant == corner and r.code == low)
-                offset = (code - low) * CODE_STEP
                 point = Point("aux", corner, temp, code, round(sample.vbp - offset, 6), round(sample.vbn + offset, 6))
                 points.append(point)
                 periods[point] = 1e-6 / table.mhz(temp, code)
     measured = run_points("aux", netlists, points, periods, Path(folder), threads)
-    return [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
-            for p, (mhz, ua, step) in measured.items()]
+    return measured_records(measured)
 
 
 # PAIR RUNS
@@ -543,8 +548,7 @@ def pair_runs(netlists, sizes, records, variants, pair, folder, threads=None, ma
     found = []
     for ring in RINGS if main else ("aux",):
         measured = run_points(ring, netlists[ring], points[ring], periods, Path(folder) / ring, threads)
-        found += [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
-                  for p, (mhz, ua, step) in measured.items()]
+        found += measured_records(measured)
     return found
 
 
@@ -571,12 +575,7 @@ def split_runs(netlists, sizes, line, folder, threads=None):
     folder = Path(folder)
     points = [Point("aux", corner, temp, code, *line_biases(line, code, *sizes))
               for corner in CORNERS for temp in SPLIT_TEMPS for code in SPLIT_CODES]
-    rough = run_points("aux", netlists, points, None, folder / "rough", threads, precise=False, allow_stopped=True)
-    periods = {p: 1e-6 / mhz for p, (mhz, _, _) in rough.items()}
-    fine = run_points("aux", netlists, list(rough), periods, folder / "fine", threads, precise=False,
-                      allow_stopped=True, steps=ESTIMATE_STEPS)
+    fine = two_passes("aux", netlists, points, folder, threads)
     periods = {p: 1e-6 / mhz for p, (mhz, _, _) in fine.items()}
     found = run_points("aux", netlists, list(fine), periods, folder / "grid", threads, allow_stopped=True)
-    records = [Record(p.ring, p.variant, p.temp, p.code, p.vbp, p.vbn, step * 1e12, mhz, ua)
-               for p, (mhz, ua, step) in found.items()]
-    return records, [p for p in points if p not in found]
+    return measured_records(found), [p for p in points if p not in found]

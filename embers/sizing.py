@@ -114,3 +114,8 @@ def tcl(sizing):
             for field in ("model", "w", "l", "nf"):
                 lines.append(f"set ember({section},{key},{field}) {value[field]}")
     return "\n".join(lines) + "\n"
+
+
+def aux_biases(sizes):
+    """The sized V_BIASP and V_BIASN of the auxiliary ring."""
+    return sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"]

@@ -186,7 +186,7 @@ def slip_candidates(sizes):
 def slips(sizing_path, folder, work, threads=None):
     """The drawn ring and its slips at the drawn tt biases, and at each one's own flat point."""
     sizes = sizing.read(sizing_path)
-    vbp, vbn = sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"]
+    vbp, vbn = sizing.aux_biases(sizes)
     starts = {(name, "tt"): (variant_netlist(sizes, work, name, **starvers), vbp, vbn)
               for name, starvers in slip_candidates(sizes).items()}
     return solved_and_flat(starts, work, threads)
@@ -199,7 +199,7 @@ def slip_models(sizes, folder, t0_c=bias.CAL_T0, t1_c=bias.CAL_T1):
     starver and its falling edge on the NMOS starver, and the unstarved share is left out.
     """
     p, n = sizes["aux"]["starver_p"], sizes["aux"]["starver_n"]
-    vbp, vbn = sizes["aux"]["bias"]["vbiasp"], sizes["aux"]["bias"]["vbiasn"]
+    vbp, vbn = sizing.aux_biases(sizes)
     data = tables(folder, {p["model"], n["model"]})
     grid = devices.gate_grid()
 
