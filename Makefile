@@ -1,5 +1,6 @@
 PDK ?= sky130A
 export PDK
+PYTHON3 ?= python3
 PYTHON := build/venv/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -16,9 +17,13 @@ all: signoff
 # INSTALL
 install: build/venv/installed
 
-build/venv/installed: pyproject.toml
-	python3 -m venv build/venv
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+build/venv/installed: pyproject.toml constraints.txt
+	@$(PYTHON3) -c 'import sys; sys.exit(not (3, 11) <= sys.version_info[:2] <= (3, 13))' || { \
+	  echo "embers needs Python 3.11, 3.12 or 3.13, and $(PYTHON3) is $$($(PYTHON3) -V 2>&1)." >&2; \
+	  echo "Name a supported one with make install PYTHON3=..." >&2; exit 1; }
+	rm -rf build/venv
+	$(PYTHON3) -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -c constraints.txt -e '.[test]'
 	touch $@
 
 # SIZES

@@ -91,9 +91,9 @@ keeps some margin.
      - A slip that moves the flat point or the bow beyond the trim, shown by Embers to move T_A1 by more
        than 1.5 K before the patch is written.
      - Partly. ``embers characterise slips`` runs the drawn auxiliary ring beside a PMOS starver at its
-       shortest length and a NMOS starver a tenth and ten times as wide, and ``doc/aux_bias.md`` records
-       which move T_A1 by more than 1.5 K. The ``aux_starver_missized`` fault itself comes with the
-       ``sensor_cal`` bench.
+       shortest length and a NMOS starver at 0.42 um in one finger and ten times as wide, and
+       ``doc/aux_bias.md`` records which move T_A1 by more than 1.5 K. The ``aux_starver_missized``
+       fault itself comes with the ``sensor_cal`` bench.
    * - R9
      - The noise line was too small. A loop fast enough to settle in 5 us passes about 310 kHz of noise,
        0.24 °C at three sigma through equation (7) from the divider alone.

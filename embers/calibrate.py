@@ -313,6 +313,11 @@ def features(aux0, main0, pair, feature_codes):
     }
 
 
+# A refit on another numpy release or BLAS kernel moves the rule's least-squares figures by
+# parts in 10^15, so refitted figures are compared at this relative tolerance and never bit for bit.
+REFIT_TOLERANCE = 1e-9
+
+
 @dataclass(frozen=True)
 class Rule:
     """Predicts the drift of T ln R per kelvin between T0 and T1 from T0 features."""
@@ -333,6 +338,16 @@ class Rule:
                 raise CalibrationError(f"feature {name} is {value:.5f}, outside the {low:.5f} to {high:.5f} "
                                        f"the rule was fitted on")
         return self.intercept + sum(w * x for w, x in zip(self.weights, self._pick(values)))
+
+    def matches(self, other, rel=REFIT_TOLERANCE):
+        """The same pair, features and margin, and every fitted figure within rel of the other's."""
+        if (self.pair, self.feature_codes, self.names, self.margin) != \
+                (other.pair, other.feature_codes, other.names, other.margin):
+            return False
+        mine = (self.intercept, *self.weights, *self.low, *self.high)
+        theirs = (other.intercept, *other.weights, *other.low, *other.high)
+        return len(mine) == len(theirs) and all(math.isclose(a, b, rel_tol=rel, abs_tol=0.0)
+                                                for a, b in zip(mine, theirs))
 
     def _pick(self, values):
         try:

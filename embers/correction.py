@@ -388,7 +388,7 @@ def slip_lines(folder, rule, tt):
 def report(folder, rule):
     found = attempts(folder)
     chosen, fitted = choose(found)
-    if fitted[chosen][0] != rule:
+    if not fitted[chosen][0].matches(rule):
         raise RuleError("the committed rule is not the one the training dies give, run embers fit-rule")
     corners = found["design pair"][1][:len(ring_data.CORNERS)]
     out = ["## Plain ratio by pair on the sized ring, T_A1 - T1 in K", ""]

@@ -173,7 +173,8 @@ def split(sizing_path, folder, work, threads=None):
 
 
 def slip_candidates(sizes):
-    """The starver slips of the planted-fault groundwork: a short PMOS starver and a NMOS starver a tenth or ten times as wide."""
+    """The starver slips of the planted-fault groundwork: a PMOS starver at its shortest length, and a NMOS starver
+    in one finger a tenth as wide but no narrower than the kit allows, or ten times as wide."""
     p, n = sizes["aux"]["starver_p"], sizes["aux"]["starver_n"]
     return {
         "drawn": {},

@@ -152,6 +152,8 @@ def test_width_for_each_limit(current, per_um, even, width, fingers):
     assert study.width_for(current, per_um, even) == (width, fingers)
 
 
+# The check compares the file as text, so widths to 10 nm and biases to 1 mV as written. The
+# unrounded tt biases lie 0.1 mV or more from a rounding edge, far beyond a refit's last bits.
 def test_committed_sizes_are_a_fresh_embers_size():
     assert main(["size", "--check", "--sizing", str(SIZING), "--devices", str(SWEEPS)]) == 0
 
@@ -221,6 +223,8 @@ def test_compare_prints_both_solutions_beside_ngspice(capsys):
     rings = ROOT / "design" / "aux_ring"
     assert main(["compare", "--sizing", str(SIZING), "--devices", str(SWEEPS), "--rings", str(rings)]) == 0
     text = capsys.readouterr().out
+
+    # printed volts, three decimals compared
     assert "| pfet_01v8_lvt | 2 | tt | 0.978 | 0.978 |" in text
     assert "printed, e = q" in text and "printed, e = 2.718" in text
     assert "Embers draws pfet_01v8_lvt L 2 um and nfet_01v8 L 2 um" in text

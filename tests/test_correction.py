@@ -148,8 +148,34 @@ def attempts():
 
 def test_the_committed_rule_is_the_searched_pairs(attempts, rule):
     chosen, fitted = correction.choose(attempts)
-    assert chosen == "searched pair" and fitted[chosen][0] == rule
+    assert chosen == "searched pair" and fitted[chosen][0].matches(rule)
     assert rule.pair == (104, 124) and rule.names == ("main",)
+
+
+@pytest.mark.parametrize("field", ["intercept", "weights", "low", "high"])
+def test_rule_comparison_takes_a_last_bit_move_and_refuses_a_real_one(rule, field):
+    def moved(by):
+        value = getattr(rule, field)
+        value = value * (1 + by) if field == "intercept" else (value[0] * (1 + by), *value[1:])
+        return dataclasses.replace(rule, **{field: value})
+
+    for first, second in ((rule, moved(1e-12)), (moved(1e-12), rule)):
+        assert first.matches(second)
+    for first, second in ((rule, moved(1e-6)), (moved(1e-6), rule)):
+        assert not first.matches(second)
+
+
+def test_study_takes_the_committed_rule_within_the_refit_tolerance(rule):
+    moved = dataclasses.replace(rule, intercept=rule.intercept * (1 + 1e-12))
+    assert "## Starver slips through the chosen rule, tt" in correction.report(DATA, moved)
+    with pytest.raises(correction.RuleError, match="run embers fit-rule"):
+        correction.report(DATA, dataclasses.replace(rule, intercept=rule.intercept * (1 + 1e-6)))
+
+
+@pytest.mark.parametrize("change", [{"pair": (104, 128)}, {"feature_codes": (88, 116)}, {"names": ("pair",)},
+                                    {"margin": 0.2}, {"weights": (-0.003, 0.001)}])
+def test_rule_comparison_refuses_another_pair_feature_or_margin(rule, change):
+    assert not rule.matches(dataclasses.replace(rule, **change))
 
 
 def test_rule_reproduces_its_committed_training_predictions(attempts, rule):
@@ -157,7 +183,8 @@ def test_rule_reproduces_its_committed_training_predictions(attempts, rule):
     pair, train, _ = attempts["searched pair"]
     assert sorted(committed) == sorted(correction.TRAINING)
     for die in train:
-        assert rule.drift(correction.die_features(die, pair)) == pytest.approx(committed[die.name], rel=1e-9)
+        assert rule.drift(correction.die_features(die, pair)) == pytest.approx(committed[die.name],
+                                                                               rel=calibrate.REFIT_TOLERANCE)
 
 
 def test_a_reading_at_80_c_by_hand_from_the_counts(attempts, rule):
@@ -177,14 +204,14 @@ def test_a_reading_at_80_c_by_hand_from_the_counts(attempts, rule):
 
 
 # UNSEEN DIES
-# The worst unseen die and its error, from embers correction-study on the committed data.
-WORST_UNSEEN = ("fs_seed11", -1.231)
+# The worst unseen die and its error in C, from embers correction-study on the committed data.
+WORST_UNSEEN = ("fs_seed11", -1.2307905202249003)
 
 
 def test_the_worst_unseen_die_holds_its_committed_error(attempts, rule):
     case, failed = study.worst_case([correction.judge(d, rule) for d in attempts["searched pair"][2]])
-    assert failed == 0
-    assert (case.die, round(case.worst, 3)) == WORST_UNSEEN
+    assert failed == 0 and case.die == WORST_UNSEEN[0]
+    assert case.worst == pytest.approx(WORST_UNSEEN[1], rel=calibrate.REFIT_TOLERANCE)
 
 
 @pytest.mark.parametrize("errors, worst", [((0.4, -1.2), "b"), ((-1.2, 0.4), "a")])

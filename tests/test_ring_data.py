@@ -69,7 +69,10 @@ def test_unknown_variants_fail(variant):
 
 # DECKS
 def test_mismatch_deck_carries_its_seed_and_tolerances(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(Path("/opt/pdk")))
+    library = tmp_path / "kits" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.touch()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
     runs = [(0.8, 0.8, 1e-11, 2e-7), (0.79, 0.81, 2e-11, 3e-7)]
     deck = ring_data.session("aux", tmp_path / "ring.spice", "seed5", 40, runs)
     assert ".options seed=5" in deck and ring_data.TOLERANCES in deck and "tt_mm" in deck

@@ -52,7 +52,8 @@ The design review's findings and what covers each are in `doc/design_review.rst`
 
 We need the machine's `signoff` command. It judges what we build, and only a run that ends in SIGNOFF PASS
 is signed off. Besides it we use xschem 3.4, Magic 8.3, netgen, ngspice and KLayout as installed, and the
-sky130A kit under `$PDK_ROOT`. Each command below installs the Python packages it needs into `build/venv`.
+sky130A kit under `$PDK_ROOT`, the folder that holds the kits. `PDK` defaults to sky130A. Each command below
+installs the Python packages it needs into `build/venv`.
 
 ```
 make        # netlists, layouts and a whole signoff run
@@ -62,7 +63,7 @@ make test   # the tests
 `.ci/run` runs `make install` and `make test`, then the steps of `make` one at a time so that it can time
 each, and fails when any of them fails.
 
-Two longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
+Three longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
 tree to them.
 
 ```
@@ -71,13 +72,27 @@ make characterise   # the auxiliary ring's split, schematic, extracted and slip 
 make calibration    # ring runs, the correction rule and its unseen dies into design/calibration
 ```
 
-`PDK_ROOT` must name the kit's folder
-(`/opt/pdk` on our machines), and `PDK` defaults to sky130A.
+### Python and packages
 
-Two tests are expected failures that we keep as listed misses, and pytest prints them. They show that the
-trim check of the self-calibration turns the error budget's allowance for residual main-ring curvature and
-for auxiliary count truncation into errors of 5.8 and 2.1 °C at 80 °C (finding R12 of
-`doc/design_review.rst`).
+Embers runs on Python 3.11, 3.12 and 3.13. `make install` builds `build/venv` from `python3`, or from the
+interpreter that `PYTHON3` names, and stops with a message on any other version. Every clone installs the
+same packages. `pyproject.toml` pins the ones Embers imports and the test tools, and `constraints.txt` pins
+their dependencies.
+
+A numpy release or the BLAS kernel it picks for the processor moves the last bits of a least-squares fit.
+The tests therefore compare every refitted or regenerated float with its committed value at a relative
+1e-9, never bit for bit. `embers size --check` compares `design/sizing.toml` as text, which holds widths
+to 10 nm and biases to 1 mV.
+
+### Expected failures
+
+Seven tests are expected failures that we keep as listed misses, and pytest prints them.
+
+- Two show that the trim check of the self-calibration turns the error budget's allowance for residual
+  main-ring curvature and for auxiliary count truncation into errors of 5.8 and 2.1 °C at 80 °C (finding
+  R12 of `doc/design_review.rst`).
+- Five are unseen dies, tt_seed12, ss_seed11, sf_seed11, fs_seed11 and fs_seed12, whose T_A1 error through
+  the corrected ratio, carried to 80 °C, is larger than the 0.5 °C of the budget's PTAT line.
 
 ## Layout of the tree
 

@@ -220,7 +220,7 @@ the same command prints the model's figures.
   than 1.5 K. The short PMOS starver moves the device's flat point by 163 mV but the ring's by 22 mV, and
   moves T_A1 by 1.2 K. Ten times the width is absorbed, as R8 expects.
 
-The planted fault should therefore be the NMOS starver at a tenth of its width. It comes with the
+The planted fault should therefore be the narrow NMOS starver, 0.42 um in one finger. It comes with the
 calibration bench, which searches the full code range.
 
 ## What stays open

@@ -399,11 +399,12 @@ falls far outside the training span. Without the check the calibration would rea
 | slip | T_A1 - T1, K | worst error, °C |
 |---|---|---|
 | PMOS starver at its shortest length | T_A1 falls below T0 | no calibration |
-| NMOS starver a tenth as wide | -16.7 | -26.2 at 80 |
+| NMOS starver at 0.42 um in one finger | -16.7 | -26.2 at 80 |
 | NMOS starver ten times as wide | +11.9 | +18.9 at 80 |
 
 A die with such a slip is refused at calibration, and would read far past 2.0 °C if it were not. The
-planted fault for `embers:fault:aux_starver_missized` is the NMOS starver a tenth as wide.
+planted fault for `embers:fault:aux_starver_missized` is the NMOS starver drawn at 0.42 um in one finger,
+about 0.29 of its 1.44 um in two.
 
 ### What the kit's statistics cannot show
 
