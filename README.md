@@ -75,7 +75,8 @@ make calibration    # ring runs, the correction rule and its unseen dies into de
 ### Python and packages
 
 Embers runs on Python 3.11, 3.12 and 3.13. `make install` builds `build/venv` from `python3`, or from the
-interpreter that `PYTHON3` names, and stops with a message on any other version. Every clone installs the
+interpreter that `PYTHON3` names, and stops with a message on any other version. On 2026-12-24 `.ci/run`
+passed on clean clones with venvs from Python 3.11.7 and 3.13.5, and `make install test` passed with 3.12.1. Every clone installs the
 same packages. `pyproject.toml` pins the ones Embers imports and the test tools, and `constraints.txt` pins
 their dependencies.
 
@@ -121,14 +122,14 @@ stands.
 |---|---|---|
 | installs | 2 | 0.3 |
 | netlists, layouts, LEF | 4 | 0.1, no LEF yet |
-| tests, including short ngspice runs on schematic netlists | 5 | 0.5, with five ngspice runs of single devices and a divider |
+| tests, including short ngspice runs on schematic netlists | 5 | 0.3, with five ngspice runs of single devices and a divider |
 | drc, lvs, pex | 6 | 0.1 |
-| `ring_freq`, 3 corners at 20 and 80 °C, 6 runs two at a time | none | 3.5 |
+| `ring_freq`, 3 corners at 20 and 80 °C, 6 runs two at a time | none | 2.1 |
 | LDO benches | 3 | not built |
 | `sensor_energy` at three corners | 8 | not built |
 | `sensor_cal` at three corners and three samples | 12 | not built |
 | two faults | 10 | not built |
-| whole `.ci/run` | 50 | 4.4 |
+| whole `.ci/run` | 50 | 2.8 |
 
 These minutes come from `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with taskset, on
-2026-12-24. The signoff steps are the seconds that signoff's `report.json` gives for each check.
+2026-12-24, with the venv from Python 3.11.7. The run from 3.13.5 took the same minutes. The signoff steps are the seconds that signoff's `report.json` gives for each check.
