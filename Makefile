@@ -9,7 +9,7 @@ CELLS := ember_stage_main ember_stage_aux ember_nand_en $(RINGS)
 NETLISTS := $(RINGS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install netlists layouts signoff test characterise calibration sizes clean
+.PHONY: all install netlists layouts signoff test characterise calibration matching sizes clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -85,6 +85,18 @@ calibration: build/venv/installed $(NETLISTS) $(LAYOUTS)
 	$(PYTHON) -m embers characterise slipped
 	$(PYTHON) -m embers calibration-study > build/calibration_study.md
 	$(PYTHON) -m embers correction-study > build/correction_study.md
+
+# The draws of the landed ring run on its own sizes, which the search then replaces.
+LANDED := design/matching/landed_sizing.toml
+
+matching: build/venv/installed
+	$(PYTHON) -m embers characterise draws --label landed --sizing $(LANDED)
+	$(PYTHON) -m embers match --sizing $(LANDED)
+	$(PYTHON) -m embers size
+	$(PYTHON) -m embers characterise matched
+	$(PYTHON) -m embers characterise draws --label matched --all-only --pair 96 116 \
+	  --nominal design/matching/matched_corners.csv
+	$(PYTHON) -m embers matching-study > build/matching_study.md
 
 # TESTS
 test: build/venv/installed

@@ -3,7 +3,7 @@ Design review table
 
 This table follows the findings of the architecture's design review (R1 to R11), the cases of a second
 review of the architecture that held when we worked them (R12 to R14), and the findings of the later
-reviews of the self-calibration (R15 to R22). For each we give the case that fails, how
+reviews of the self-calibration (R15 to R28). For each we give the case that fails, how
 badly, what the design does about it and what covers it now. Where nothing covers a finding yet, the last
 column names the part of the design that will carry it, and the matching row of ``signoff/pending`` stays
 open until it does.
@@ -236,3 +236,43 @@ keeps some margin.
        and ``embers correction-study`` gives it, 2.3 ms at the worst corner, and the noise bound for the
        corrected ratio with its 50 mV pair. ``embers:bound:counter`` and ``embers:bound:calibration_noise``
        carry them.
+   * - R23
+     - The rule reads mismatch as process. Fresh draws read -1.98 °C at T1/T2 60/80 °C and -2.67 °C at
+       50/80 °C, because ln(M0/A0) moves with mismatch far more than the drift it predicts.
+     - blocks cal_error
+     - Features matched and chosen by their process-to-mismatch ratio, judged at 3 sigma on independent
+       draws.
+     - Partly. ``embers matching-study`` gives each device group's share of every feature on the landed
+       ring and each feature's process-to-mismatch ratio, and the matched ring raises the main feature's
+       ratio from 22 to 59 at tt. The rule on the matched ring and its judging come with the second half
+       of attempt 2.
+   * - R24
+     - Matching leaves the corner residual, which was never held out.
+     - blocks cal_error
+     - Train on draws at every corner and judge process by leaving each corner out.
+     - Not covered yet. It comes with the rule of attempt 2's second half.
+   * - R25
+     - The drift model has no curvature.
+     - blocks cal_error
+     - A second-order term in T ln R, fitted over every training temperature.
+     - Not covered yet. It comes with the rule of attempt 2's second half.
+   * - R26
+     - The main ring cannot be matched within the energy row.
+     - blocks energy or cal_error
+     - Features from auxiliary counts where they locate process.
+     - Partly. ``embers matching-study`` adds the far ratio of auxiliary counts and shows every ratio of
+       auxiliary counts with a higher process-to-mismatch ratio than the main feature on the landed ring.
+       The choice of features comes with the second half.
+   * - R27
+     - Wider starvers unstarve the ring and bring back the inverters' mismatch.
+     - blocks cal_error
+     - Starvers grow mostly in length with the internal node held to about a quarter of the load.
+     - Partly. ``embers match`` screens 96 rings on node capacitance, unstarved share, current and speed,
+       and draws the one that passes. The matched ring spreads A0 about 40 % less and every ratio about
+       half as much, at the cost of two thirds of the speed, and its drift at tt spreads more than the landed ring's.
+   * - R28
+     - The faulted bench's code search breaks CI, and the slip was misnamed.
+     - blocks the 60-minute CI limit, a false statement
+     - The faulted bench runs the good bench's codes, and the slip is named as drawn.
+     - Partly. The slip is named as drawn, 0.42 um in one finger. The faulted bench comes with
+       ``sensor_cal``, and the slip on the matched ring with the second half of attempt 2.

@@ -94,8 +94,9 @@ def choice(solutions):
                      f"{worst('bow') * 100:+.3f}", f"{worst('sensitivity') * 100:.3f}", f"{worst('t_a1_error'):+.2f}"])
     p_key, n_key = bias.choose(solutions, "p"), bias.choose(solutions, "n")
     return ("Each starver over the five corners at its stationary point, |V_GS| in V, with the worst of each "
-            f"figure. Embers draws {p_key[0]} L {p_key[1]:g} um and {n_key[0]} L {n_key[1]:g} um, the least "
-            "worst T_A1 of each polarity.\n\n" + _table(
+            f"figure. The least worst T_A1 of each polarity is {p_key[0]} L {p_key[1]:g} um and {n_key[0]} "
+            f"L {n_key[1]:g} um. The matching search sets the drawn devices, and their own flat points "
+            "bias the ring.\n\n" + _table(
                 ["device", "L um", "flat at tt", "over the corners", "worst bow %", "worst ratio %/mV",
                  "worst T_A1 K"], rows))
 

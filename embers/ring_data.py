@@ -44,6 +44,15 @@ LONGER = 2
 ESTIMATE_STOP = {"main": 40e-9, "aux": 4e-6}
 ESTIMATE_STEPS = 400
 
+# START
+# On some resized rings ngspice gives up at the first time point after a gmin-stepped operating
+# point. A retry therefore starts from a dead ring, VREG ramped from 0 V over RAMP, which leaves
+# the operating point trivial. EN then rises at EN_LATE, once the starved nodes have charged, and
+# only edges after it count.
+RAMP = 500e-12
+EN_RISE = 1e-9
+EN_LATE = 20e-9
+
 
 class DataError(Exception):
     pass
@@ -81,9 +90,11 @@ class Point:
     vbn: float
 
 
-def session(ring, netlist, variant, temp, runs, precise=True, kit="sky130A", vreg=VREG):
-    """One ngspice session of a ring at one temperature: a transient for each (vbp, vbn, step, stop)."""
+def session(ring, netlist, variant, temp, runs, precise=True, kit="sky130A", vreg=VREG, ramp=False):
+    """One ngspice session of a ring at one temperature: a transient for each (vbp, vbn, step, stop).
+    With ramp, VREG rises from 0 V at the start of each transient."""
     section, seed = library(variant)
+    saved = f"v({NODES[ring]}) i(vreg)" + (" v(en)" if ramp else "")
     nodes = " ".join(f"{NODES[ring][0]}{k}" for k in range(14, -1, -1))
     ports = f"en vbp vbn {nodes}" if ring == "aux" else f"en {nodes}"
     lines = [
@@ -91,12 +102,12 @@ def session(ring, netlist, variant, temp, runs, precise=True, kit="sky130A", vre
         spice.models(kit, section),
         f".include {Path(netlist).resolve()}",
         f".temp {temp}",
-        f"vreg vreg 0 {vreg}",
+        f"vreg vreg 0 pwl(0 0 {RAMP * 1e12:g}p {vreg})" if ramp else f"vreg vreg 0 {vreg}",
         f"vbp vbp 0 {runs[0][0]}",
         f"vbn vbn 0 {runs[0][1]}",
-        f"ven en 0 pulse(0 {vreg} 1n 100p 100p 1 2)",
+        f"ven en 0 pulse(0 {vreg} {(EN_LATE if ramp else EN_RISE) * 1e9:g}n 100p 100p 1 2)",
         f"x{ring} {ports} vreg 0 {CELLS[ring]}",
-        f".save v({NODES[ring]}) i(vreg)",
+        f".save {saved}",
     ]
     if seed is not None:
         lines.append(f".options seed={seed}")
@@ -106,17 +117,21 @@ def session(ring, netlist, variant, temp, runs, precise=True, kit="sky130A", vre
     for k, (vbp, vbn, step, stop) in enumerate(runs):
         lines += [f"alter vbp dc={vbp}", f"alter vbn dc={vbn}"]
         lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}" if step else f"tran {stop / 4000:.4e} {stop:.4e}")
-        lines.append(f"write run{k}.raw v({NODES[ring]}) i(vreg)")
+        lines.append(f"write run{k}.raw {saved}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def measure(raw, node):
-    """Frequency in MHz and supply current in uA over the second period after EN rises."""
+    """Frequency in MHz and supply current in uA over the second period after EN rises. Where the
+    run saved EN, edges before it rises are not counted."""
     time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
     wave = np.asarray(raw.get_trace(f"v({node})").get_wave(), dtype=float)
     supply = np.asarray(raw.get_trace("i(vreg)").get_wave(), dtype=float)
     edges = auxiliary.rising(time, wave)
+    if "v(en)" in raw.get_trace_names():
+        enable = auxiliary.rising(time, np.asarray(raw.get_trace("v(en)").get_wave(), dtype=float))
+        edges = edges[edges > enable[0]] if enable.size else edges[:0]
     if edges.size < 3:
         raise auxiliary.TooFewEdges(f"the ring gave {edges.size} rising edges, fewer than 3")
     start, stop = edges[1], edges[2]
@@ -144,13 +159,15 @@ def run_points(ring, netlists, points, periods, folder, threads=None, precise=Tr
     """Measure each point, grouped into one session a variant and temperature.
 
     periods maps a point to its estimated period in seconds, or None for an estimate run.
-    A point with too few edges is run again with a longer window, at most LONGER times.
+    A point with too few edges is run again with a longer window, at most LONGER times, and every
+    retry starts from a dead ring.
     A ring still without edges then fails the call, or with allow_stopped is left out.
     """
     folder = Path(folder)
     results, waiting = {}, list(points)
     for attempt in range(LONGER + 1):
         groups = {}
+        late = EN_LATE - EN_RISE if attempt else 0.0
         for point in waiting:
             groups.setdefault((point.variant, point.temp), []).append(point)
         jobs, plans = {}, {}
@@ -159,15 +176,15 @@ def run_points(ring, netlists, points, periods, folder, threads=None, precise=Tr
             for point in group:
                 period = periods.get(point) if periods else None
                 if period is None:
-                    runs.append((point.vbp, point.vbn, None, _printed(ESTIMATE_STOP[ring] * 4 ** attempt)))
+                    runs.append((point.vbp, point.vbn, None, _printed(ESTIMATE_STOP[ring] * 4 ** attempt + late)))
                     continue
                 # ngspice at times gives up at the EN edge with "timestep too small". The
                 # retry moves the step by a few percent, which leaves the frequency alone.
                 share = steps or FINER.get((ring, variant), STEPS_PER_PERIOD[ring])
                 step = period / share / (2 if halve else 1) * 0.97 ** attempt
-                runs.append((point.vbp, point.vbn, _printed(step), _printed((RUN_PERIODS * period + 1e-9) * 1.5 ** attempt)))
+                runs.append((point.vbp, point.vbn, _printed(step), _printed((RUN_PERIODS * period + 1e-9) * 1.5 ** attempt + late)))
             name = f"{ring}_{variant}_{temp:g}"
-            jobs[name] = session(ring, netlists[variant], variant, temp, runs, precise, vreg=vreg)
+            jobs[name] = session(ring, netlists[variant], variant, temp, runs, precise, vreg=vreg, ramp=attempt > 0)
             plans[name] = list(zip(group, runs))
         outputs = spice.run_sessions(jobs, folder / f"window{attempt}", {n: len(p) for n, p in plans.items()},
                                      lambda raw: _measured(raw, NODES[ring]), threads)

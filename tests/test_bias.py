@@ -227,4 +227,4 @@ def test_compare_prints_both_solutions_beside_ngspice(capsys):
     # printed volts, three decimals compared
     assert "| pfet_01v8_lvt | 2 | tt | 0.978 | 0.978 |" in text
     assert "printed, e = q" in text and "printed, e = 2.718" in text
-    assert "Embers draws pfet_01v8_lvt L 2 um and nfet_01v8 L 2 um" in text
+    assert "The least worst T_A1 of each polarity is pfet_01v8_lvt L 2 um and nfet_01v8 L 2 um" in text

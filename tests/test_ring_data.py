@@ -31,6 +31,14 @@ class Raw:
     def get_trace(self, name):
         return Trace(self.traces[name])
 
+    def get_trace_names(self):
+        return list(self.traces)
+
+    def enabled_at(self, seconds):
+        time = self.traces["time"]
+        self.traces["v(en)"] = np.where(time >= seconds, ring_data.VREG, 0.0)
+        return self
+
 
 # CODES AND VARIANTS
 def test_sized_biases_sit_at_the_sized_code():
@@ -96,6 +104,24 @@ def test_measure_against_a_known_frequency():
 def test_measure_needs_three_edges():
     with pytest.raises(auxiliary.TooFewEdges):
         ring_data.measure(Raw(15.3, 1.9), "a14")
+
+
+def test_edges_before_a_saved_en_do_not_count():
+    period = 1e-6 / 15.3
+    assert ring_data.measure(Raw(15.3, 5.3).enabled_at(1.7 * period), "a14")[0] == pytest.approx(15.3, rel=1e-6)
+    with pytest.raises(auxiliary.TooFewEdges):
+        ring_data.measure(Raw(15.3, 5.3).enabled_at(3.3 * period), "a14")
+    with pytest.raises(auxiliary.TooFewEdges):
+        ring_data.measure(Raw(15.3, 5.3).enabled_at(9 * period), "a14")
+
+
+def test_a_ramped_start_powers_up_before_en(tmp_path):
+    deck = ring_data.session("aux", tmp_path / "ring.spice", "tt", 25, [(0.8, 0.8, 1e-11, 2e-7)], ramp=True)
+    assert "vreg vreg 0 pwl(0 0 500p 1.8)" in deck
+    assert "ven en 0 pulse(0 1.8 20n 100p 100p 1 2)" in deck
+    assert ".save v(a14) i(vreg) v(en)" in deck and "write run0.raw v(a14) i(vreg) v(en)" in deck
+    plain = ring_data.session("aux", tmp_path / "ring.spice", "tt", 25, [(0.8, 0.8, 1e-11, 2e-7)])
+    assert "vreg vreg 0 1.8" in plain and "pulse(0 1.8 1n 100p" in plain and "v(en)" not in plain
 
 
 # RECORDS

@@ -4,7 +4,7 @@ ring_freq: main and auxiliary rings from a 1.8 V source
 * The rings run from an ideal 1.8 V here because the LDO is not built yet.
 vmain vreg_main 0 1.8
 vaux vreg_aux 0 1.8
-vbp vbp 0 0.822
+vbp vbp 0 0.823
 vbn vbn 0 0.776
 venm en_main 0 pulse(0 1.8 1n 100p 100p 1 2)
 vena en_aux 0 pulse(0 0 1n 100p 100p 1 2)
@@ -29,7 +29,7 @@ print main_mhz main_ua
 * AUXILIARY RING
 alter @venm[pulse] = [ 0 0 1n 100p 100p 1 2 ]
 alter @vena[pulse] = [ 0 1.8 1n 100p 100p 1 2 ]
-tran 50p 2u
+tran 50p 4u
 meas tran aux_start when v(a14)=0.9 rise=3
 meas tran aux_stop when v(a14)=0.9 rise=13
 meas tran aux_i avg i(vaux) from=aux_start to=aux_stop

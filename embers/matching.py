@@ -1,0 +1,904 @@
+import copy
+import itertools
+import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from embers import auxiliary, calibration_study, correction, ring_data, spice, study
+from embers.devices import CORNERS, KELVIN
+from embers.ring_data import DataError, Point
+
+# DEVICE GROUPS
+# The kit draws each device's threshold offset as AGAUSS / sqrt(l w mult), and mult enters nothing
+# else in the model. A group held nominal therefore takes a mult so large that its offsets vanish,
+# while every instance still makes its draw, so the other groups see the same numbers as in a
+# run with all groups drawn.
+GROUPS = ("starver_p", "starver_n", "inverters", "main")
+AUX_GROUPS = GROUPS[:3]
+FROZEN_MULT = 1e12
+
+T0, T1 = 25, 60
+FAR_OFFSET = -40
+
+
+class MatchingError(Exception):
+    pass
+
+
+def _instances(text):
+    """Logical lines of a netlist, with continuation lines joined to their instance."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def role(ring, line):
+    """The device group of one kit device instance line of a ring netlist."""
+    if ring == "main":
+        return "main"
+    gate = line.split()[2].upper()
+    return {"VBP": "starver_p", "VBN": "starver_n"}.get(gate, "inverters")
+
+
+def group_netlist(text, ring, drawn):
+    """The netlist with every kit device outside the drawn groups held at its nominal threshold."""
+    unknown = set(drawn) - set(GROUPS)
+    if unknown:
+        raise MatchingError(f"no device group {sorted(unknown)[0]!r}")
+    out, devices = [], 0
+    for line in _instances(text):
+        if line[:1].upper() == "X" and "sky130_fd_pr__" in line:
+            devices += 1
+            if " mult=1 " not in f"{line} ":
+                raise MatchingError(f"a device line holds no mult=1: {line[:60]}")
+            if role(ring, line) not in drawn:
+                line = re.sub(r"\bmult=1(?=\s|$)", f"mult={FROZEN_MULT:g}", line)
+        out.append(line)
+    if not devices:
+        raise MatchingError(f"the {ring} netlist holds no kit device")
+    return "\n".join(out) + "\n"
+
+
+# DRAW RUNS
+def codes(pair):
+    """The codes counted at T0: the pair, the feature codes and the far code below the pair."""
+    return tuple(sorted({*pair, *ring_data.feature_codes(pair), pair[0] + FAR_OFFSET}))
+
+
+def draw_points(variants, pair, sizes):
+    """Auxiliary points of each draw at its T0 codes and at the pair at T1, and the main ring at T0."""
+    aux, main = [], []
+    for variant in variants:
+        aux += [Point("aux", variant, T0, c, *ring_data.code_biases(c, *sizes)) for c in codes(pair)]
+        aux += [Point("aux", variant, T1, c, *ring_data.code_biases(c, *sizes)) for c in pair]
+        main.append(Point("main", variant, T0, None, *sizes))
+    return aux, main
+
+
+def nominal_period(records):
+    """A period for each point from the nominal runs of its corner."""
+    def period(point):
+        corner = ring_data.library(point.variant)[0].removesuffix("_mm")
+        table = ring_data.Table(records, point.ring, corner)
+        mhz = table.mhz(point.temp) if point.code is None else ring_data.estimated_mhz(table, point.temp, point.code)
+        return 1e-6 / mhz
+    return period
+
+
+def variants(corner, seeds):
+    return [f"seed{s}" if corner == "tt" else f"{corner}_seed{s}" for s in seeds]
+
+
+# QUANTITIES OF A DRAW
+def quantities(records, pair):
+    """ln A0 at each T0 code, the features and the drift of T ln R between T0 and T1, by variant.
+
+    Main-ring quantities are left out of variants that hold no main run.
+    """
+    aux, main = {}, {}
+    for r in records:
+        target = aux if r.ring == "aux" else main
+        key = (r.temp, r.code)
+        if key in target.setdefault(r.variant, {}):
+            raise MatchingError(f"{r.variant} holds two {r.ring} runs at {r.temp:g} C, code {r.code}")
+        target[r.variant][key] = r.mhz
+    found = {}
+    for variant, runs in aux.items():
+        wanted = [(T0, c) for c in codes(pair)] + [(T1, c) for c in pair]
+        missing = [k for k in wanted if k not in runs]
+        if missing:
+            raise MatchingError(f"{variant} has no auxiliary run at {missing[0][0]:g} C, code {missing[0][1]}")
+        low, high = pair
+        below, between = ring_data.feature_codes(pair)
+        far = low + FAR_OFFSET
+        a0 = {c: runs[(T0, c)] for c in codes(pair)}
+        t_ln_r = {t: math.log(runs[(t, high)] / runs[(t, low)]) * (t + KELVIN) for t in (T0, T1)}
+        values = {f"lnA0@{c}": math.log(a) for c, a in a0.items()}
+        values.update({
+            "pair": math.log(a0[high] / a0[low]),
+            "below": math.log(a0[low] / a0[below]),
+            "between": math.log(a0[high] / a0[between]),
+            "far": math.log(a0[low] / a0[far]),
+            "drift": (t_ln_r[T1] / t_ln_r[T0] - 1) / (T1 - T0),
+        })
+        if variant in main:
+            if (T0, None) not in main[variant]:
+                raise MatchingError(f"{variant} has no main run at {T0} C")
+            values["lnM0"] = math.log(main[variant][(T0, None)])
+            values["main"] = values["lnM0"] - values[f"lnA0@{low}"]
+        found[variant] = values
+    for variant, runs in main.items():
+        if variant not in found:
+            found[variant] = {"lnM0": math.log(runs[(T0, None)])}
+    return found
+
+
+def spread(values, name):
+    """Standard deviation over draws, with one degree of freedom taken by the mean."""
+    numbers = [v[name] for v in values.values() if name in v]
+    if len(numbers) < 3:
+        raise MatchingError(f"{len(numbers)} draws of {name} cannot give a spread")
+    return float(np.std(numbers, ddof=1))
+
+
+# CONTRIBUTIONS
+def shares(spreads):
+    """Each group's share of the summed variance; spreads maps a group to its standard deviation."""
+    if not spreads:
+        raise MatchingError("no group spreads to share")
+    if any(not math.isfinite(s) or s < 0 for s in spreads.values()):
+        raise MatchingError("a group spread is not a finite positive number")
+    total = sum(s * s for s in spreads.values())
+    if total == 0:
+        raise MatchingError("every group spread is zero")
+    return {group: s * s / total for group, s in spreads.items()}
+
+
+def dominant(spreads):
+    """The group with the largest share, and that share."""
+    found = shares(spreads)
+    group = max(found, key=found.get)
+    return group, found[group]
+
+
+def process_to_mismatch(by_corner, draws):
+    """A feature's span over the nominal corners against its standard deviation over draws."""
+    missing = [c for c in CORNERS if c not in by_corner]
+    if missing:
+        raise MatchingError(f"the feature has no value at {missing[0]}")
+    span = max(by_corner.values()) - min(by_corner.values())
+    if len(draws) < 3:
+        raise MatchingError(f"{len(draws)} draws cannot give a spread")
+    sigma = float(np.std(draws, ddof=1))
+    if sigma == 0:
+        raise MatchingError("the feature does not move over the draws")
+    return span / sigma
+
+
+# INTERNAL NODE
+# The node between a starver and its inverter charge-shares with the stage output, so its
+# capacitance is held to about a quarter of the stage load.
+NODE_SHARE = 0.25
+
+
+def node_within(node_f, load_f, share=NODE_SHARE):
+    if node_f <= 0 or load_f <= 0:
+        raise MatchingError("capacitances must be positive")
+    return node_f <= share * load_f
+
+
+# RUNS
+def group_netlists(netlists, drawn, folder):
+    """netlists maps a ring to its netlist path; returns the paths of the group netlists."""
+    found = {}
+    for ring, path in netlists.items():
+        target = Path(folder) / f"{ring}_{'_'.join(sorted(drawn))}.spice"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(group_netlist(Path(path).read_text(), ring, drawn))
+        found[ring] = target
+    return found
+
+
+def draw_runs(netlists, sizes, period, variants, pair, folder, threads=None, rings=ring_data.RINGS):
+    """Runs of each draw at its T0 codes, the pair at T1 and the main ring at T0. period gives a
+    point's estimated period."""
+    aux, main = draw_points(variants, pair, sizes)
+    found = []
+    for ring, points in (("aux", aux), ("main", main)):
+        if ring not in rings:
+            continue
+        measured = ring_data.run_points(ring, {v: netlists[ring] for v in variants}, points,
+                                        {p: period(p) for p in points}, Path(folder) / ring, threads)
+        found += ring_data.measured_records(measured)
+    return found
+
+
+# DATA SETS
+# Seeds of the mismatch sections kept for attempt 2's choices, apart from the seeds of attempt 1.
+CHOOSING_SEEDS = tuple(range(101, 125))
+GROUP_SEEDS = CHOOSING_SEEDS[:12]
+STUDY_CORNERS = ("tt", "fs")
+
+
+def characterise(netlists, sizes, records, pair, folder, threads=None, groups=True):
+    """Every choosing draw at tt and fs with all devices drawn, and with groups set, the first twelve
+    with one auxiliary group drawn at a time. Returns {name: records}, name "all" or a group."""
+    folder = Path(folder)
+    found = {}
+    drawn = [v for corner in STUDY_CORNERS for v in variants(corner, CHOOSING_SEEDS)]
+    period = nominal_period(records)
+    found["all"] = draw_runs(netlists, sizes, period, drawn, pair, folder / "all", threads)
+    if groups:
+        few = [v for corner in STUDY_CORNERS for v in variants(corner, GROUP_SEEDS)]
+        for group in AUX_GROUPS:
+            frozen = group_netlists({"aux": netlists["aux"]}, (group,), folder / group / "netlists")
+            found[group] = draw_runs(frozen, sizes, period, few, pair, folder / group, threads, rings=("aux",))
+    return found
+
+
+# STUDY
+QUANTITIES = ("pair", "below", "between", "far", "main", "drift")
+RATIOS = ("pair", "below", "between", "far")
+
+
+def read_draws(folder, label, name):
+    return ring_data.read_records(Path(folder) / f"{label}_{name}.csv")
+
+
+def nominal(records, pair):
+    """The quantities of each nominal corner, from the runs that hold its T0 codes, the pair at T1
+    and the main ring at T0. Where two files hold the same run the first is taken."""
+    wanted = {(T0, c) for c in codes(pair)} | {(T1, c) for c in pair} | {(T0, None)}
+    chosen = {}
+    for r in records:
+        if r.variant in CORNERS and (r.temp, r.code) in wanted:
+            chosen.setdefault((r.ring, r.variant, r.temp, r.code), r)
+    found = quantities(list(chosen.values()), pair)
+    missing = [c for c in CORNERS if c not in found or "main" not in found[c]]
+    if missing:
+        raise MatchingError(f"the nominal runs lack {missing[0]}")
+    return found
+
+
+def in_kelvin(drift):
+    """A drift of T ln R per kelvin as the error of T_A1 it makes at T1."""
+    return drift * (T1 + KELVIN) * (T1 - T0)
+
+
+def corner_values(values, corner):
+    prefix = "" if corner == "tt" else f"{corner}_"
+    picked = {v: q for v, q in values.items() if ring_data.library(v)[0] == f"{corner}_mm"
+              and v.startswith(prefix) and "seed" in v}
+    if not picked:
+        raise MatchingError(f"no draws at {corner}")
+    return picked
+
+
+def _scaled(name, sigma):
+    """A spread as printed: kelvin of T_A1 at T1 for the drift, percent for every logarithm."""
+    return f"{in_kelvin(sigma):.3f} K" if name == "drift" else f"{100 * sigma:.3f} %"
+
+
+def _row_names(pair):
+    return [f"lnA0@{c}" for c in codes(pair)] + ["lnM0", *QUANTITIES]
+
+
+def group_spreads(draws, pair, corner):
+    """{quantity: {group: sigma}} at one corner. draws maps "all" and each auxiliary group to its
+    records; the main ring's group is the main ring of the "all" draws."""
+    values = {name: corner_values(quantities(records, pair), corner) for name, records in draws.items()}
+    found = {}
+    for quantity in _row_names(pair):
+        row = {}
+        for group in AUX_GROUPS:
+            if quantity == "lnM0":
+                row[group] = 0.0
+            elif quantity == "main":
+                row[group] = spread(values[group], f"lnA0@{pair[0]}")
+            else:
+                row[group] = spread(values[group], quantity)
+        main_part = quantity in ("lnM0", "main")
+        row["main"] = spread(values["all"], "lnM0") if main_part else 0.0
+        row["all"] = spread(values["all"], quantity)
+        found[quantity] = row
+    return found
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def report(folder, label, records, pair):
+    """The contribution tables at tt and fs and each feature's process-to-mismatch ratio."""
+    draws = {name: read_draws(folder, label, name) for name in ("all", *AUX_GROUPS)}
+    out = []
+    for corner in STUDY_CORNERS:
+        spreads = group_spreads(draws, pair, corner)
+        count = len(corner_values(quantities(draws["all"], pair), corner))
+        out += [f"## Spread by device group at {corner}, {label} ring, pair {pair[0]} and {pair[1]}", ""]
+        header = ["quantity", *GROUPS, "groups together", f"all drawn, {count} draws", "largest share"]
+        rows = []
+        for quantity, row in spreads.items():
+            parts = {g: row[g] for g in GROUPS if row[g] > 0}
+            group, share = dominant(parts)
+            together = math.sqrt(sum(s * s for s in parts.values()))
+            rows.append([quantity, *(_scaled(quantity, row[g]) for g in GROUPS), _scaled(quantity, together),
+                         _scaled(quantity, row["all"]), f"{group}, {share:.2f}"])
+        out += _table(header, rows) + [""]
+    corners = nominal(records, pair)
+    out += [f"## Process against mismatch, {label} ring", ""]
+    header = ["feature", "span over the corners", *(f"sigma at {c}" for c in STUDY_CORNERS),
+              *(f"ratio at {c}" for c in STUDY_CORNERS)]
+    rows = []
+    for feature in (*RATIOS, "main", "drift"):
+        by_corner = {c: corners[c][feature] for c in CORNERS}
+        span = max(by_corner.values()) - min(by_corner.values())
+        sigmas, ratios = [], []
+        for corner in STUDY_CORNERS:
+            found = [q[feature] for q in corner_values(quantities(draws["all"], pair), corner).values()]
+            sigmas.append(_scaled(feature, float(np.std(found, ddof=1))))
+            ratios.append(f"{process_to_mismatch(by_corner, found):.1f}")
+        rows.append([feature, _scaled(feature, span), *sigmas, *ratios])
+    out += _table(header, rows) + [""]
+    return "\n".join(out)
+
+
+# MATCHED RING SEARCH
+# Starvers grow mostly in length, over the lengths the device sweeps hold. Each inverter keeps
+# its PMOS twice as wide as its NMOS.
+STARVER_P = ((0.51, 2.0), (0.77, 2.0), (1.02, 2.0), (0.51, 4.0), (0.77, 4.0), (1.02, 4.0))
+STARVER_N = ((1.44, 2.0), (2.16, 2.0), (1.44, 4.0), (2.16, 4.0))
+INVERTERS = ((0.42, 0.35), (0.84, 0.35), (0.42, 0.7), (0.84, 0.7))
+SHORTLIST = 6
+SEARCH_SEEDS = CHOOSING_SEEDS[:8]
+OBJECTIVE = ("lnA0", "pair", "below", "far", "drift")
+
+
+def candidates(sizes):
+    """Every candidate's auxiliary devices, by name."""
+    aux = sizes["aux"]
+    found = {}
+    for (pw, pl), (nw, nl), (iw, il) in itertools.product(STARVER_P, STARVER_N, INVERTERS):
+        name = f"p{pw:g}x{pl:g}_n{nw:g}x{nl:g}_i{iw:g}x{il:g}"
+        found[name] = {
+            "starver_p": {**aux["starver_p"], "w": pw, "l": pl, "nf": 1},
+            "starver_n": {**aux["starver_n"], "w": nw, "l": nl, "nf": 2},
+            "inverter_n": {**aux["inverter_n"], "w": iw, "l": il, "nf": 1},
+            "inverter_p": {**aux["inverter_p"], "w": round(2 * iw, 2), "l": il, "nf": 1},
+        }
+    return found
+
+
+def sized(sizes, devices_):
+    variant = copy.deepcopy(sizes)
+    variant["aux"].update(copy.deepcopy(devices_))
+    return variant
+
+
+def gate_area(devices_, keys):
+    return sum(devices_[k]["w"] * devices_[k]["l"] for k in keys)
+
+
+GROUP_DEVICES = {"starver_p": ("starver_p",), "starver_n": ("starver_n",), "inverters": ("inverter_n", "inverter_p")}
+
+
+def predicted(landed_spreads, landed, candidate):
+    """Each quantity's spread on a candidate: every group's landed spread scaled by the square root of
+    its gate area ratio, as the kit's threshold offsets scale."""
+    found = {}
+    for quantity, row in landed_spreads.items():
+        total = 0.0
+        for group, keys in GROUP_DEVICES.items():
+            total += row[group] ** 2 * gate_area(landed, keys) / gate_area(candidate, keys)
+        found[quantity] = math.sqrt(total)
+    return found
+
+
+def objective(spreads, landed, pair):
+    """The mean over the objective's quantities of a ring's variance against the landed ring's, both
+    given as {quantity: sigma}. lnA0 is taken at the pair's lower code."""
+    names = [f"lnA0@{pair[0]}" if q == "lnA0" else q for q in OBJECTIVE]
+    if any(landed[q] <= 0 for q in names):
+        raise MatchingError("the landed ring has a spread that is not positive")
+    return float(np.mean([(spreads[q] / landed[q]) ** 2 for q in names]))
+
+
+# STAGE CAPACITANCES
+# Node capacitances come from ngspice's operating point of the kit models. The internal node
+# takes the junction and overlap capacitance of the starver's drain and the inverter's source, as
+# the architecture counts it, and the load takes those of the two drains on the output and the
+# gate capacitance of the next stage. Wiring is left out. Each figure is the mean of the input
+# held low and held high.
+def capacitance_deck(netlist, devices_, biases, kit="sky130A", corner="tt"):
+    def name(stage, device, key):
+        return f"@m.{stage}.{device}.msky130_fd_pr__{devices_[key]['model']}"
+
+    def fixed(stage, device, key, terminal):
+        device_name = name(stage, device, key)
+        return f"{device_name}[capb{terminal}] + {device_name}[cg{terminal}o]"
+
+    up = f"{fixed('x1', 'xm1', 'starver_p', 'd')} + {fixed('x1', 'xm2', 'inverter_p', 's')}"
+    down = f"{fixed('x1', 'xm4', 'starver_n', 'd')} + {fixed('x1', 'xm3', 'inverter_n', 's')}"
+    load = (f"{fixed('x1', 'xm2', 'inverter_p', 'd')} + {fixed('x1', 'xm3', 'inverter_n', 'd')}"
+            f" + {name('x2', 'xm2', 'inverter_p')}[cgg] + {name('x2', 'xm3', 'inverter_n')}[cgg]")
+    lines = [
+        "stage capacitances",
+        spice.models(kit, corner),
+        f".include {Path(netlist).resolve()}",
+        f"vreg vreg 0 {ring_data.VREG}",
+        f"vbp vbp 0 {biases[0]}",
+        f"vbn vbn 0 {biases[1]}",
+        "vin a 0 0",
+        "x1 a y vbp vbn vreg 0 ember_stage_aux",
+        "x2 y z vbp vbn vreg 0 ember_stage_aux",
+        ".control",
+    ]
+    for k, level in enumerate((0.0, ring_data.VREG)):
+        lines += [f"alter vin dc={level}", "op", f"let up = {up}", f"let down = {down}", f"let load = {load}",
+                  f"write run{k}.raw up down load"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def capacitances(netlist, devices_, folder, biases):
+    """Mean capacitances in fF of the node under the PMOS starver, the node over the NMOS starver and the load."""
+    raws = spice.session(capacitance_deck(netlist, devices_, biases), folder, 2)
+    found = {}
+    for key in ("up", "down", "load"):
+        values = [float(np.real(raw.get_trace(key).get_wave()[0])) for raw in raws]
+        if not all(math.isfinite(v) and v > 0 for v in values):
+            raise MatchingError(f"the operating point gave no positive {key} capacitance in {folder}")
+        found[key] = 1e15 * float(np.mean(values))
+    return found
+
+
+# Wiring on the stage output and on the internal node, the means over the stages of the extracted
+# landed ring. A resized stage keeps them, which leaves out the longer wires of larger devices.
+LOAD_WIRING = 1.11
+NODE_WIRING = 0.18
+
+
+def node_shares(found):
+    """Each internal node's capacitance over the stage load, both with the wiring of the landed ring."""
+    load = found["load"] + LOAD_WIRING
+    return {node: (found[node] + NODE_WIRING) / load for node in ("up", "down")}
+
+
+# CANDIDATE RUNS
+# The unstarved share is the part of the period left when the starvers no longer starve, the
+# period with both starver gates fully on (V_BIASP at 0 V, V_BIASN at VREG) over the period at the
+# code. It is an upper bound, because a starver fully on still adds its on-resistance.
+def unstarved(mhz, full_on_mhz):
+    if mhz <= 0 or full_on_mhz <= 0:
+        raise MatchingError("a frequency is not positive")
+    if full_on_mhz < mhz:
+        raise MatchingError("the ring runs slower with its starvers fully on")
+    return mhz / full_on_mhz
+
+
+def candidate_biases(sizes, devices_, folder):
+    """The sized biases of a candidate: the tt flat points of its starvers from the device sweeps."""
+    biases = study.solved_biases(sized(sizes, devices_), folder)["tt"]
+    return round(biases[0], 3), round(biases[1], 3)
+
+
+def measure_points(netlist, points, folder):
+    """Precise runs of points on one netlist, their periods from two rough passes first."""
+    netlists = {p.variant: netlist for p in points}
+    estimates = ring_data.two_passes("aux", netlists, points, Path(folder) / "estimate", threads=1)
+    missing = [p for p in points if p not in estimates]
+    if missing:
+        raise MatchingError(f"the ring stopped at {missing[0]}")
+    periods = {p: 1e-6 / estimates[p][0] for p in points}
+    return ring_data.run_points("aux", netlists, points, periods, Path(folder) / "precise", threads=1)
+
+
+def evaluate(sizes, devices_, device_folder, pair, folder):
+    """A candidate's biases, capacitances, frequency, current and unstarved share at the pair's lower
+    code at tt and T0."""
+    folder = Path(folder)
+    biases = candidate_biases(sizes, devices_, device_folder)
+    netlist = auxiliary.netlist(sized(sizes, devices_), folder / "netlist")
+    caps = capacitances(netlist, devices_, folder / "caps", biases)
+    point = Point("aux", "tt", T0, pair[0], *ring_data.code_biases(pair[0], *biases))
+    full_on = Point("aux", "tt", T0, pair[0], 0.0, ring_data.VREG)
+    found = measure_points(netlist, [point, full_on], folder / "runs")
+    mhz, ua, _ = found[point]
+    share = unstarved(mhz, found[full_on][0])
+    return {"biases": biases, "caps": caps, "shares": node_shares(caps), "mhz": mhz, "ua": ua, "unstarved": share}
+
+
+# SEARCH
+# A candidate must keep each internal node within NODE_SHARE of the load, leave no more of the
+# period unstarved than the landed ring, stay within the 20 uA current target and run at least a
+# third as fast as the landed ring. T_cal then at most triples and K grows by at most two bits.
+MOST_UA = 20.0
+SLOWEST = 1 / 3
+CANDIDATE_COLUMNS = ["name", "starver_p_w", "starver_p_l", "starver_n_w", "starver_n_l", "inverter_n_w",
+                     "inverter_l", "vbp_v", "vbn_v", "up_ff", "down_ff", "load_ff", "up_share", "down_share",
+                     "mhz", "ua", "unstarved", "area_um2", "predicted"]
+
+
+def stage_area(devices_):
+    return gate_area(devices_, ("starver_p", "starver_n", "inverter_n", "inverter_p"))
+
+
+def screen(sizes, device_folder, landed_spreads, pair, folder, threads=None):
+    """Every candidate's figures at tt, with its predicted objective. Returns {name: row}."""
+    landed = {k: sizes["aux"][k] for k in ("starver_p", "starver_n", "inverter_n", "inverter_p")}
+    reference = {q: row["all"] for q, row in landed_spreads.items()}
+    found = candidates(sizes)
+
+    def work(name):
+        figures = evaluate(sizes, found[name], device_folder, pair, Path(folder) / name)
+        figures["predicted"] = objective(predicted(landed_spreads, landed, found[name]), reference, pair)
+        figures["area"] = stage_area(found[name])
+        return figures
+
+    with ThreadPoolExecutor(max_workers=threads or spice.workers()) as pool:
+        results = dict(zip(found, pool.map(work, found)))
+    return {name: {"devices": found[name], **results[name]} for name in found}
+
+
+def passes(row, landed):
+    return (max(row["shares"].values()) <= NODE_SHARE and row["unstarved"] <= landed["unstarved"]
+            and row["ua"] <= MOST_UA and row["mhz"] >= SLOWEST * landed["mhz"])
+
+
+def shortlist(rows, landed_name, count=SHORTLIST):
+    """The candidates that pass, least predicted objective first."""
+    landed = rows[landed_name]
+    chosen = [n for n, row in rows.items() if n != landed_name and passes(row, landed)]
+    return sorted(chosen, key=lambda n: rows[n]["predicted"])[:count]
+
+
+def landed_name(sizes):
+    aux = sizes["aux"]
+    p, n, i = aux["starver_p"], aux["starver_n"], aux["inverter_n"]
+    return f"p{p['w']:g}x{p['l']:g}_n{n['w']:g}x{n['l']:g}_i{i['w']:g}x{i['l']:g}"
+
+
+def write_candidates(path, rows, generator):
+    lines = []
+    for name, row in rows.items():
+        d = row["devices"]
+        lines.append(",".join([
+            name, f"{d['starver_p']['w']:g}", f"{d['starver_p']['l']:g}", f"{d['starver_n']['w']:g}",
+            f"{d['starver_n']['l']:g}", f"{d['inverter_n']['w']:g}", f"{d['inverter_n']['l']:g}",
+            f"{row['biases'][0]:.3f}", f"{row['biases'][1]:.3f}", f"{row['caps']['up']:.4f}",
+            f"{row['caps']['down']:.4f}", f"{row['caps']['load']:.4f}", f"{row['shares']['up']:.4f}",
+            f"{row['shares']['down']:.4f}", f"{row['mhz']:.6f}", f"{row['ua']:.4f}", f"{row['unstarved']:.5f}",
+            f"{row['area']:.4f}", f"{row['predicted']:.5f}"]))
+    auxiliary.write_generated(path, CANDIDATE_COLUMNS, lines, generator)
+
+
+def draw_search(rows, names, sizes, pair, folder, threads=None):
+    """The nominal runs and SEARCH_SEEDS draws at tt of each named candidate. Returns {name: records}."""
+    workers = threads or spice.workers()
+    inner = max(1, workers // max(1, len(names)))
+
+    def work(name):
+        devices_ = rows[name]["devices"]
+        biases = rows[name]["biases"]
+        netlist = auxiliary.netlist(sized(sizes, devices_), Path(folder) / name / "netlist")
+        nominal_points, _ = draw_points(["tt"], pair, biases)
+        measured = measure_points(netlist, nominal_points, Path(folder) / name / "nominal")
+        records = ring_data.measured_records(measured)
+        by_code = {(p.temp, p.code): 1e-6 / mhz for p, (mhz, _, _) in measured.items()}
+        records += draw_runs({"aux": netlist}, biases, lambda p: by_code[(p.temp, p.code)],
+                             variants("tt", SEARCH_SEEDS), pair, Path(folder) / name / "draws", inner, rings=("aux",))
+        return records
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(names, pool.map(work, names)))
+
+
+# CHOICE
+def read_candidates(path):
+    """The screened candidates as written, by name: their devices and figures."""
+    found = {}
+    for number, fields in auxiliary.generated_rows(path, CANDIDATE_COLUMNS, MatchingError, "candidate file"):
+        try:
+            values = [float(v) for v in fields[1:]]
+        except ValueError:
+            raise MatchingError(f"{path} line {number} is garbled") from None
+        if not all(math.isfinite(v) for v in values):
+            raise MatchingError(f"{path} line {number} is garbled")
+        row = dict(zip(CANDIDATE_COLUMNS[1:], values))
+        found[fields[0]] = row
+    if not found:
+        raise MatchingError(f"{path} holds no candidate")
+    return found
+
+
+def candidate_devices(sizes, row):
+    aux = sizes["aux"]
+    return {
+        "starver_p": {**aux["starver_p"], "w": row["starver_p_w"], "l": row["starver_p_l"], "nf": 1},
+        "starver_n": {**aux["starver_n"], "w": row["starver_n_w"], "l": row["starver_n_l"], "nf": 2},
+        "inverter_n": {**aux["inverter_n"], "w": row["inverter_n_w"], "l": row["inverter_l"], "nf": 1},
+        "inverter_p": {**aux["inverter_p"], "w": round(2 * row["inverter_n_w"], 2), "l": row["inverter_l"], "nf": 1},
+    }
+
+
+def measured_spreads(records, pair, seeds=SEARCH_SEEDS):
+    """{quantity: sigma} over the given tt seeds of a draw file."""
+    wanted = set(variants("tt", seeds))
+    values = {v: q for v, q in quantities([r for r in records if r.variant in wanted], pair).items()}
+    missing = wanted - set(values)
+    if missing:
+        raise MatchingError(f"the draws lack {sorted(missing)[0]}")
+    return {name: spread(values, name) for name in next(iter(values.values())) if name not in ("lnM0", "main")}
+
+
+def searched(folder, pair):
+    """{candidate: (objective, spreads)} of every drawn candidate, against the landed ring over the same seeds,
+    with the landed ring's own spreads under "landed"."""
+    folder = Path(folder)
+    landed = measured_spreads(read_draws(folder, "landed", "all"), pair)
+    paths = sorted((folder / "search").glob("*.csv"))
+    if not paths:
+        raise MatchingError(f"no candidate draws in {folder / 'search'}")
+    found = {"landed": (1.0, landed)}
+    for path in paths:
+        spreads = measured_spreads(ring_data.read_records(path), pair)
+        found[path.stem] = (objective(spreads, landed, pair), spreads)
+    return found
+
+
+def chosen(folder, pair):
+    """The drawn candidate of least measured objective, which must beat the landed ring."""
+    found = searched(folder, pair)
+    name = min((n for n in found if n != "landed"), key=lambda n: found[n][0])
+    if found[name][0] >= 1.0:
+        raise MatchingError(f"no candidate spreads less than the landed ring, the best is {name}")
+    return name
+
+
+# MATCHED RING AT THE CORNERS
+GRID_CODES = tuple(range(0, ring_data.CODES, 8)) + (ring_data.CODES - 1,)
+GRID_TEMPS = (T0, T1)
+
+# At the landed ring's 8000 steps a period, halving the step moved the matched ring by up to
+# 4.2e-6, so its corner runs take 12000.
+MATCHED_STEPS = 12000
+
+
+def corner_estimates(netlist, biases, folder, threads=None):
+    """Two rough passes at the coarse codes, 20 and 80 C and every corner."""
+    points = [Point("aux", corner, temp, code, *ring_data.code_biases(code, *biases))
+              for corner in CORNERS for temp in (20, 80) for code in ring_data.COARSE_CODES]
+    return ring_data.two_passes("aux", {c: netlist for c in CORNERS}, points, folder, threads)
+
+
+def corner_grid(netlist, biases, estimates, folder, threads=None):
+    """Precise runs every eighth code at T0 and T1 at every corner, where the estimates run."""
+    points = []
+    for corner in CORNERS:
+        running = ring_data.running_codes(estimates, corner)
+        low, high = min(running), max(running)
+        points += [Point("aux", corner, temp, code, *ring_data.code_biases(code, *biases))
+                   for temp in GRID_TEMPS for code in GRID_CODES if low <= code <= high]
+    periods = {p: ring_data.estimated_period(estimates, p) for p in points}
+    found = ring_data.run_points("aux", {c: netlist for c in CORNERS}, points, periods, folder, threads,
+                                 allow_stopped=True, steps=MATCHED_STEPS)
+    return ring_data.measured_records(found)
+
+
+def pair_of(grid):
+    """The pair of least worst plain-ratio |T_A1 - T1| over the corners, as attempt 1 searched it."""
+    dies = [calibration_study.Die(c, None, ring_data.Table(grid, "aux", c)) for c in CORNERS]
+    return correction.searched_pair(dies), correction.pair_search(dies)
+
+
+def pair_temperature_runs(netlist, biases, estimates, pair, folder, threads=None):
+    """The pair at every temperature and corner, and at half the step at 50 C."""
+    netlists = {c: netlist for c in CORNERS}
+    points = [Point("aux", corner, temp, code, *ring_data.code_biases(code, *biases))
+              for corner in CORNERS for temp in ring_data.TEMPS for code in pair]
+    periods = {p: ring_data.estimated_period(estimates, p) for p in points}
+    runs = ring_data.run_points("aux", netlists, points, periods, Path(folder) / "temps", threads, steps=MATCHED_STEPS)
+    halved = [p for p in points if p.temp == 50]
+    checks = ring_data.run_points("aux", netlists, halved, periods, Path(folder) / "halved", threads, halve=True,
+                                  steps=MATCHED_STEPS)
+    return ring_data.measured_records(runs), ring_data.measured_records(checks)
+
+
+def leakage_deck(netlist, corner, temp, vbp, vbn, kit="sky130A"):
+    nodes = " ".join(f"a{k}" for k in range(14, -1, -1))
+    return "\n".join([
+        f"ember_ring_aux stopped at {corner}, {temp} C",
+        spice.models(kit, corner),
+        f".include {Path(netlist).resolve()}",
+        f".temp {temp}",
+        f"vreg vreg 0 {ring_data.VREG}",
+        f"vbp vbp 0 {vbp}",
+        f"vbn vbn 0 {vbn}",
+        "ven en 0 0",
+        f"xaux en vbp vbn {nodes} vreg 0 ember_ring_aux",
+        ".control",
+        "op",
+        "let leakage = -i(vreg)",
+        "write run0.raw leakage",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def leakage(netlist, biases, code, folder, temp=80, threads=None):
+    """Supply current in nA of the stopped ring (EN low) at each corner, biased at a code."""
+    vbp, vbn = ring_data.code_biases(code, *biases)
+    jobs = {corner: leakage_deck(netlist, corner, temp, vbp, vbn) for corner in CORNERS}
+    found = spice.run_sessions(jobs, folder, {c: 1 for c in CORNERS},
+                               lambda raw: 1e9 * float(np.real(raw.get_trace("i(leakage)").get_wave()[0])), threads)
+    return {c: found[c][0] for c in CORNERS}
+
+
+# SEARCH REPORT
+def _candidate_row(name, row):
+    return [name, f"{row['up_share']:.2f}", f"{row['down_share']:.2f}", f"{row['mhz']:.1f}", f"{row['ua']:.1f}",
+            f"{100 * row['unstarved']:.1f} %", f"{row['area_um2']:.2f}", f"{row['predicted']:.2f}"]
+
+
+def failures(row, landed):
+    reasons = []
+    if max(row["up_share"], row["down_share"]) > NODE_SHARE:
+        reasons.append("node")
+    if row["unstarved"] > landed["unstarved"]:
+        reasons.append("unstarved")
+    if row["ua"] > MOST_UA:
+        reasons.append("current")
+    if row["mhz"] < SLOWEST * landed["mhz"]:
+        reasons.append("slow")
+    return reasons
+
+
+def search_report(folder, pair, most=12):
+    """The screened and drawn candidates. The first candidate of the file is the landed ring."""
+    folder = Path(folder)
+    rows = read_candidates(folder / "candidates.csv")
+    landed_key = next(iter(rows))
+    landed = rows[landed_key]
+    reasons = {name: failures(row, landed) for name, row in rows.items() if name != landed_key}
+    passing = sorted((n for n, r in reasons.items() if not r), key=lambda n: rows[n]["predicted"])
+    out = [f"## Screened candidates at tt, code {pair[0]}, T0", ""]
+    counts = {reason: sum(reason in r for r in reasons.values()) for reason in ("node", "unstarved", "current", "slow")}
+    out.append(f"{len(reasons)} candidates besides the landed ring, {len(passing)} pass. Failing the internal node "
+               f"bound {counts['node']}, the unstarved share {counts['unstarved']}, the current {counts['current']}, "
+               f"the speed {counts['slow']}.")
+    out.append("")
+    header = ["candidate", "up / load", "down / load", "MHz", "uA", "unstarved", "gate area, um2", "predicted",
+              "bounds missed"]
+    best = sorted(reasons, key=lambda n: rows[n]["predicted"])[:most]
+    out += _table(header, [[*_candidate_row(f"{landed_key} (landed)", landed), ""]]
+                  + [[*_candidate_row(n, rows[n]), ", ".join(reasons[n]) or "none"] for n in best]) + [""]
+    drawn = searched(folder, pair)
+    picked = chosen(folder, pair)
+    out += [f"## Drawn candidates, {len(SEARCH_SEEDS)} draws at tt", ""]
+    header = ["candidate", f"lnA0@{pair[0]}", "pair", "below", "far", "drift", "objective"]
+    table = []
+    for name, (score, spreads) in sorted(drawn.items(), key=lambda item: item[1][0]):
+        label = f"{name} (chosen)" if name == picked else name
+        table.append([label, *(_scaled(q, spreads[q]) for q in (f"lnA0@{pair[0]}", "pair", "below", "far", "drift")),
+                      f"{score:.2f}"])
+    out += _table(header, table) + [""]
+    return "\n".join(out)
+
+
+# MATCHED RING REPORT
+# The attempt-1 bounds that the matched ring rescales. T_cal held one count in every calibration
+# reading to its share at the slowest pair frequency of the landed ring over the calibration
+# temperatures, and the main ring's fastest run sets the counter.
+LANDED_T_CAL = 2.3e-3
+MAIN_MOST_MHZ = 384.0
+
+
+def read_matched(path):
+
+    try:
+        found = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MatchingError(f"cannot read {path}: {error}") from None
+    missing = [k for k in ("pair", *(f"flat_{c}" for c in CORNERS), *(f"leakage_na_{c}" for c in CORNERS))
+               if k not in found]
+    if missing:
+        raise MatchingError(f"{path} gives no {missing[0]}")
+    return found
+
+
+def slowest(records, codes_):
+    """The least frequency of the given codes over the runs, with where it falls."""
+    runs = [r for r in records if r.ring == "aux" and r.code in codes_]
+    if not runs:
+        raise MatchingError(f"no runs at codes {codes_}")
+    worst = min(runs, key=lambda r: r.mhz)
+    return worst.mhz, worst
+
+
+def matched_report(folder, landed_records, landed_pair):
+    folder = Path(folder)
+    figures = read_matched(folder / "matched.toml")
+    pair = tuple(figures["pair"])
+    corners = ring_data.read_records(folder / "matched_corners.csv")
+    halved = ring_data.read_records(folder / "matched_halved.csv")
+    out = [f"## Matched ring at the corners, pair {pair[0]} and {pair[1]}", ""]
+
+    grid = [r for r in corners if r.temp in GRID_TEMPS and r.code in GRID_CODES]
+    dies = [calibration_study.Die(c, None, ring_data.Table(grid, "aux", c))
+            for c in CORNERS]
+    search = correction.pair_search(dies)
+    rows = [[f"{c} and {c + ring_data.PAIR_STEP}", *(f"{search[c][d]:+.1f}" for d in CORNERS),
+             f"{max(abs(v) for v in search[c].values()):.1f}"] for c in sorted(search)]
+    out += _table(["pair", *CORNERS, "worst, K"], rows) + [""]
+
+    nominal = {(r.variant, r.temp, r.code): r for r in corners}
+    rows = []
+    for c in CORNERS:
+        runs = [r for r in corners if r.variant == c and r.code in pair and r.temp in ring_data.TEMPS]
+        mhz = [r.mhz for r in runs]
+        rows.append([c, str(figures[f"flat_{c}"]), f"{min(mhz):.2f} to {max(mhz):.2f}",
+                     f"{max(r.ua for r in runs):.2f}", f"{figures[f'leakage_na_{c}']:.1f}"])
+    out += _table(["corner", "flat code", "MHz at the pair, 20 to 80 C", "most uA", "leakage at 80 C, nA"],
+                  rows) + [""]
+
+    moves = [abs(r.mhz / nominal[(r.variant, r.temp, r.code)].mhz - 1) for r in halved]
+    out.append(f"Halving the step moves the {len(moves)} frequencies at 50 C by at most {max(moves):.1e}.")
+
+    matched_least, at = slowest([r for r in corners if r.temp in ring_data.PAIR_TEMPS], pair)
+    landed_least, landed_at = slowest([r for r in landed_records if r.temp in ring_data.PAIR_TEMPS], landed_pair)
+    t_cal = LANDED_T_CAL * landed_least / matched_least
+    counts = MAIN_MOST_MHZ * 1e6 * t_cal
+    out.append(f"The pair runs at {matched_least:.2f} MHz at least ({at.variant}, {at.temp:g} C, code {at.code}), "
+               f"against {landed_least:.2f} MHz for the landed ring ({landed_at.variant}, {landed_at.temp:g} C, "
+               f"code {landed_at.code}). T_cal scales to {1e3 * t_cal:.1f} ms, and the main ring then counts up to "
+               f"{counts:.3g}, {math.ceil(math.log2(counts))} bits, {math.ceil(math.log2(counts)) + 1} with the "
+               f"one-bit margin.")
+    out.append("")
+    return "\n".join(out)
+
+
+def side_by_side(folder, rings, pairs):
+    """Spreads over every choosing draw of the landed and matched rings at tt and fs, each at its own
+    pair, and each feature's process-to-mismatch ratio. rings maps a label to its nominal corner runs."""
+    folder = Path(folder)
+    values, ratios = {}, {}
+    for label, pair in pairs.items():
+        found = quantities(read_draws(folder, label, "all"), pair)
+        corners = nominal(rings[label], pair)
+        for corner in STUDY_CORNERS:
+            picked = corner_values(found, corner)
+            if len(picked) < 20:
+                raise MatchingError(f"{label} has {len(picked)} draws at {corner}, fewer than 20")
+            for quantity in ("lnA0", *QUANTITIES):
+                name = f"lnA0@{pair[0]}" if quantity == "lnA0" else quantity
+                draws = [q[name] for q in picked.values()]
+                values[(label, corner, quantity)] = (len(draws), float(np.std(draws, ddof=1)))
+                if quantity != "lnA0":
+                    ratios[(label, corner, quantity)] = process_to_mismatch({c: corners[c][name] for c in CORNERS},
+                                                                           draws)
+    labels = list(pairs)
+    header = ["quantity", *(f"{label} at {corner}" for corner in STUDY_CORNERS for label in labels)]
+    rows = []
+    for quantity in ("lnA0", *QUANTITIES):
+        rows.append([quantity if quantity != "lnA0" else "lnA0 at the lower code",
+                     *(_scaled(quantity, values[(label, corner, quantity)][1])
+                       for corner in STUDY_CORNERS for label in labels)])
+    counts = ", ".join(f"{label} {values[(label, corner, 'lnA0')][0]} at {corner}"
+                       for label in labels for corner in STUDY_CORNERS)
+    out = [f"## Spread over the choosing draws ({counts})", ""] + _table(header, rows) + [""]
+    out += ["## Process against mismatch, span over the corners against the spread over draws", ""]
+    rows = [[quantity, *(f"{ratios[(label, corner, quantity)]:.1f}" for corner in STUDY_CORNERS for label in labels)]
+            for quantity in QUANTITIES]
+    out += _table(header, rows) + [""]
+    return "\n".join(out)

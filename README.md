@@ -63,14 +63,20 @@ make test   # the tests
 `.ci/run` runs `make install` and `make test`, then the steps of `make` one at a time so that it can time
 each, and fails when any of them fails.
 
-Three longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
+Four longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
 tree to them.
 
 ```
 make sizes          # starver sweeps into design/devices, then embers size
 make characterise   # the auxiliary ring's split, schematic, extracted and slip runs into design/aux_ring
 make calibration    # ring runs, the correction rule and its unseen dies into design/calibration
+make matching       # mismatch draws, the matching search and the matched ring into design/matching
 ```
+
+The committed runs of `design/aux_ring` and `design/calibration` belong to the landed auxiliary ring of
+attempt 1, whose sizes `design/matching/landed_sizing.toml` keeps. `make characterise` and
+`make calibration` run whatever `design/sizing.toml` holds, which is now the matched ring, so they would
+replace those runs rather than repeat them.
 
 ### Python and packages
 
@@ -103,6 +109,7 @@ Seven tests are expected failures that we keep as listed misses, and pytest prin
 | `design/devices/` | ngspice sweeps of the candidate starvers, written by `embers characterise devices` |
 | `design/aux_ring/` | ngspice runs of the auxiliary ring, written by `embers characterise` |
 | `design/calibration/` | ngspice runs of both rings for the calibration study, written by `embers characterise`, and the correction rule from `embers fit-rule` |
+| `design/matching/` | mismatch draws by device group, the matching search and the matched ring's runs, written by `embers characterise` and `embers match` |
 | `embers/` | the Python package |
 | `xschem/` | schematics and symbols, one cell each |
 | `layout/` | Magic Tcl generators, one cell each |

@@ -426,3 +426,273 @@ about 0.29 of its 1.44 um in two.
   separations of the calibration temperatures were not derived, and the engine keeps its estimated
   minimums of 20 K and 10 K.
 - The unseen, searched, starver and slip runs add 6.0 CPU-hours to part one's 5.2.
+
+## Third part: matching the auxiliary ring
+
+This part is the first half of attempt 2. It finds which devices set the spread of the auxiliary counts
+under mismatch, searches the auxiliary ring's sizes for a ring that spreads less, and takes the chosen
+ring through layout and sign-off. The rule with curvature, its judging on unseen draws and the bounds for
+the later blocks follow in the second half.
+
+Every figure below is printed by `embers matching-study` from the committed data in `design/matching`,
+unless a section names another run. The data were made on 2026-12-24 with ngspice 45 and the sky130A
+models under `$PDK_ROOT`, one ngspice thread a run.
+
+### The draws
+
+The mismatch draws of this part use seeds 101 to 124 of the kit's `tt_mm` and `fs_mm` sections. They
+are choosing draws. The sizes were picked on them, so the second half judges on other seeds.
+
+| file | runs | what it holds |
+|---|---|---|
+| `landed_all.csv` | 384 | 24 draws at tt and 24 at fs of the landed ring, every device drawn |
+| `landed_starver_p.csv`, `landed_starver_n.csv`, `landed_inverters.csv` | 168 each | seeds 101 to 112 at tt and fs, one device group drawn |
+| `candidates.csv` | | the 96 candidates of the search with their figures at tt |
+| `search/` | | the nominal runs and 8 draws at tt of each candidate that passes the search's bounds |
+| `matched_corners.csv`, `matched_halved.csv`, `matched.toml` | | the matched ring at the five corners |
+| `matched_all.csv` | 384 | 24 draws at tt and 24 at fs of the matched ring |
+
+Each draw counts the auxiliary ring at T0 = 25 °C at the lower pair code, at the two feature codes of
+attempt 1, at a far code 40 below the lower pair code, and at the upper pair code. It also counts the pair
+at 60 °C and the main ring at 25 °C. The quantities are those of attempt 1 with one new ratio of
+auxiliary counts.
+
+| quantity | what it is |
+|---|---|
+| pair, below, between, main | the four features of attempt 1 |
+| far | ln of the lower pair code's count over the far code's count |
+| drift | the drift of T ln R per kelvin from 25 to 60 °C, printed as the error of T_A1 it makes at 60 °C |
+
+### Method
+
+The kit draws each device's threshold offset as a normal number divided by the square root of
+l w mult, and mult enters nothing else in the model. We hold a device group at its nominal threshold by
+giving its instances a mult of 1e12 in a copy of the netlist, so its offsets fall a millionfold, while
+every instance still makes its draw. A group drawn alone therefore sees the same numbers as in the run
+with every device drawn. With every group held, a `tt_mm` run reproduces the nominal tt frequency of
+`searched.csv` to within 1e-6, which a test checks with ngspice. The groups are the PMOS starvers, the
+NMOS starvers, the auxiliary inverters with the enable NAND, and the main ring, whose runs are separate
+sessions.
+
+A group's spread is the standard deviation over the twelve draws with only that group drawn, and its
+share is its variance over the sum of the groups' variances. The column "groups together" is the root
+sum of squares, to be read against the spread with every device drawn. It falls short by up to a third
+on the small ratios at tt, which tells us that the groups do not add exactly there, or that twelve
+draws are too few for those ratios.
+
+### Contributions on the landed ring
+
+At tt, pair 104 and 124.
+
+| quantity | PMOS starvers | NMOS starvers | inverters | main ring | groups together | all drawn, 24 draws | largest share |
+|---|---|---|---|---|---|---|---|
+| A0 at code 104 | 0.500 % | 0.120 % | 0.491 % | | 0.710 % | 0.725 % | PMOS starvers, 0.49 |
+| M0 | | | | 0.253 % | 0.253 % | 0.253 % | main ring, 1.00 |
+| pair | 0.031 % | 0.056 % | 0.057 % | | 0.086 % | 0.120 % | inverters, 0.45 |
+| below | 0.030 % | 0.070 % | 0.090 % | | 0.117 % | 0.153 % | inverters, 0.58 |
+| between | 0.014 % | 0.028 % | 0.029 % | | 0.043 % | 0.061 % | inverters, 0.46 |
+| far | 0.017 % | 0.194 % | 0.387 % | | 0.433 % | 0.502 % | inverters, 0.80 |
+| main | 0.500 % | 0.120 % | 0.491 % | 0.253 % | 0.754 % | 0.782 % | PMOS starvers, 0.44 |
+| drift | 0.026 K | 0.054 K | 0.022 K | | 0.064 K | 0.092 K | NMOS starvers, 0.71 |
+
+At fs.
+
+| quantity | PMOS starvers | NMOS starvers | inverters | main ring | groups together | all drawn, 24 draws | largest share |
+|---|---|---|---|---|---|---|---|
+| A0 at code 104 | 0.319 % | 0.193 % | 0.522 % | | 0.641 % | 0.610 % | inverters, 0.66 |
+| M0 | | | | 0.254 % | 0.254 % | 0.254 % | main ring, 1.00 |
+| pair | 0.011 % | 0.062 % | 0.113 % | | 0.129 % | 0.153 % | inverters, 0.76 |
+| below | 0.006 % | 0.065 % | 0.159 % | | 0.171 % | 0.187 % | inverters, 0.86 |
+| between | 0.007 % | 0.035 % | 0.060 % | | 0.069 % | 0.084 % | inverters, 0.74 |
+| far | 0.025 % | 0.123 % | 0.357 % | | 0.379 % | 0.386 % | inverters, 0.89 |
+| main | 0.319 % | 0.193 % | 0.522 % | 0.254 % | 0.690 % | 0.662 % | inverters, 0.57 |
+| drift | 0.048 K | 0.055 K | 0.126 K | | 0.146 K | 0.167 K | inverters, 0.75 |
+
+The report also gives A0 at codes 64, 88, 112 and 124, which follow code 104.
+
+- The small inverters, 0.42 by 0.35 um and 0.84 by 0.35 um, set as much of A0's spread as the PMOS
+  starvers at tt and two thirds of it at fs. They also set most of the spread of every ratio of
+  auxiliary counts. R27 named the inverters only as a risk of wider starvers, and on the landed ring they
+  are already a main source.
+- The PMOS starvers set half of A0 at tt but little of any ratio, because a threshold offset of a
+  starver scales both codes of a ratio alike.
+- The drift at tt comes mostly from the NMOS starvers, at fs mostly from the inverters.
+- The main ring adds 0.25 % to the main feature at both corners, as R23 found.
+
+### Process against mismatch on the landed ring
+
+Each feature's span over the five nominal corners against its standard deviation over the 24 draws.
+
+| feature | span over the corners | sigma at tt | sigma at fs | ratio at tt | ratio at fs |
+|---|---|---|---|---|---|
+| pair | 4.164 % | 0.120 % | 0.153 % | 34.6 | 27.2 |
+| below | 5.489 % | 0.153 % | 0.187 % | 35.8 | 29.4 |
+| between | 2.407 % | 0.061 % | 0.084 % | 39.6 | 28.7 |
+| far | 16.775 % | 0.502 % | 0.386 % | 33.4 | 43.5 |
+| main | 17.426 % | 0.782 % | 0.662 % | 22.3 | 26.3 |
+| drift | 6.150 K | 0.092 K | 0.167 K | 66.8 | 36.7 |
+
+The main feature, the one the rule of attempt 1 uses, has the lowest ratio at tt. Every ratio of
+auxiliary counts places a die among the corners better than it does.
+
+### The search
+
+`embers match` screens a grid of 96 rings and draws the ones that pass.
+
+| device | sizes tried, W by L in um |
+|---|---|
+| PMOS starver | 0.51, 0.77 and 1.02, by 2 and 4 |
+| NMOS starver, two fingers | 1.44 and 2.16, by 2 and 4 |
+| inverter NMOS, the PMOS twice as wide | 0.42 and 0.84, by 0.35 and 0.7 |
+
+The starvers grow at most twice in width and length. Their lengths are those the device sweeps hold, so
+`embers size` can bias each candidate at its own starvers' flat points from the sweeps. Each candidate is
+run at tt and 25 °C at code 104 of its own DAC line, and the screen takes these figures.
+
+- The capacitance of each internal node between starver and inverter, and of the stage load. ngspice's
+  operating point of the kit models gives the junction and overlap capacitance of the starver's drain
+  and the inverter's source on the internal node. The load takes those of the two drains on the output
+  and the gate capacitance of the next stage. Each figure is the mean of the input held low and high.
+  The extracted landed ring adds 1.11 fF of wiring to each output and 0.18 fF to each internal node, the
+  means over its stages, and every candidate keeps these. The landed ring's PMOS node comes to 1.06 fF
+  against 3.96 fF of load, close to the 0.9 and 5 fF of R27.
+- The unstarved share, the period with both starver gates fully on (V_BIASP at 0 V, V_BIASN at VREG)
+  over the period at the code. It is an upper bound, because a starver fully on still adds its
+  on-resistance.
+- The frequency and the current.
+- A predicted spread of each quantity, each group's spread on the landed ring scaled by the square root
+  of its gate area ratio, as the kit's threshold offsets scale. The predicted objective is the mean of
+  the predicted variance over the landed ring's for A0 at code 104, pair, below, far and drift.
+
+A candidate passes if both internal nodes stay within a quarter of the load, its unstarved share is no
+larger than the landed ring's, it draws 20 uA or less, and it runs at least a third as fast as the landed
+ring. The last bound keeps T_cal within three times attempt 1's and the counter within two more bits.
+Those that pass are drawn 8 times at tt (seeds 101 to 108), and the ring of least measured objective
+against the landed ring over the same seeds is chosen.
+
+| candidate | PMOS node / load | NMOS node / load | MHz | uA | unstarved | gate area a stage, um2 | predicted | bounds missed |
+|---|---|---|---|---|---|---|---|---|
+| landed, p 0.51x2, n 1.44x2, inverter 0.42x0.35 | 0.27 | 0.38 | 29.9 | 7.6 | 18.4 % | 4.34 | 0.66 | node |
+| p 1.02x4, n 2.16x4, inverter 0.84x0.7 | 0.17 | 0.21 | 8.3 | 5.6 | 15.1 % | 14.48 | 0.18 | speed |
+| p 0.77x4, n 2.16x4, inverter 0.84x0.7 | 0.15 | 0.21 | 6.9 | 5.0 | 16.0 % | 13.48 | 0.19 | speed |
+| p 1.02x4, n 1.44x4, inverter 0.84x0.7 | 0.17 | 0.17 | 6.2 | 4.1 | 12.8 % | 11.60 | 0.21 | speed |
+| p 1.02x2, n 2.16x4, inverter 0.84x0.7 | 0.17 | 0.21 | 12.4 | 7.1 | 18.9 % | 12.44 | 0.21 | unstarved |
+| p 0.77x2, n 2.16x4, inverter 0.84x0.7 | 0.15 | 0.21 | 10.7 | 6.3 | 19.1 % | 11.94 | 0.23 | unstarved |
+| p 1.02x4, n 2.16x2, inverter 0.84x0.7 | 0.17 | 0.21 | 10.8 | 7.4 | 18.0 % | 10.16 | 0.24 | none |
+| p 1.02x4, n 2.16x4, inverter 0.84x0.35 | 0.27 | 0.34 | 13.1 | 7.1 | 7.3 % | 13.60 | 0.26 | node |
+
+The report lists the twelve of least predicted objective, and `candidates.csv` all 96. Of the 95 besides
+the landed ring, 71 miss the node bound, 35 the unstarved share and 24 the speed, and one passes. Only
+the wider and longer inverter keeps both nodes within a quarter of the load, because its gate adds to
+the load more than its source adds to the node. The same inverter slows the ring, and only one such ring
+keeps a third of the landed speed without a larger unstarved share.
+
+| ring, 8 draws at tt | A0 at code 104 | pair | below | far | drift | objective |
+|---|---|---|---|---|---|---|
+| p 1.02x4, n 2.16x2, inverter 0.84x0.7 | 0.376 % | 0.035 % | 0.046 % | 0.156 % | 0.077 K | 0.45 |
+| landed | 0.704 % | 0.066 % | 0.102 % | 0.402 % | 0.067 K | 1.00 |
+
+The drawn ring halves the spread of A0 and of every ratio, leaves the drift about where it was, draws no
+more current and takes 2.3 times the gate area a stage. It is the matched ring, and `embers size`
+writes it into `design/sizing.toml` with its biases, V_BIASP 0.823 V and V_BIASN 0.776 V from the tt
+flat points of its starvers in the sweeps. The prediction puts the landed ring itself at 0.66, because
+the groups together fall short of the whole, and the matched ring at 0.24 against 0.45 from its draws.
+It ranks the candidates but does not replace their draws.
+
+### The matched ring
+
+`embers characterise matched` runs the matched ring at the five corners on the study DAC line, 2.5 mV a
+code with code 80 at the sized biases. It takes 12000 steps a period, because at the landed ring's 8000
+halving the step moved its frequencies by up to 4.2e-6. At 12000, halving the step moves the ten
+frequencies of the pair at 50 °C by at most 2.1e-6. One resized candidate of the search made ngspice
+give up at the first time point after its operating point, as R27's probe saw. The retry of such a run
+now starts from a dead ring, with VREG ramped from 0 V over 500 ps and EN rising at 20 ns, and counts
+only the edges after EN. On the landed ring at tt, code 104 and 25 °C, the two starts agree to 1.2e-8.
+
+The pair search of attempt 1, the plain ratio's T_A1 - T1 at T1 = 60 °C for pairs 20 codes apart, on
+runs every eighth code at 25 and 60 °C.
+
+| pair | tt | ss | ff | sf | fs | worst, K |
+|---|---|---|---|---|---|---|
+| 72 and 92 | +5.8 | +6.3 | +4.7 | +6.1 | +2.9 | 6.3 |
+| 80 and 100 | +3.6 | +5.1 | +2.0 | +6.6 | +2.9 | 6.6 |
+| 88 and 108 | +0.9 | +3.2 | -1.1 | +6.0 | +2.4 | 6.0 |
+| 96 and 116 | -1.8 | +1.3 | -4.0 | +3.8 | +1.6 | 4.0 |
+| 104 and 124 | -3.9 | -0.4 | -6.2 | +1.6 | +0.4 | 6.2 |
+
+The report lists every pair from code 0. The search picks codes 96 and 116, 40 and 90 mV above the tt
+flat code. Their worst plain ratio, 4.0 K, is a little worse than the landed ring's 3.5 K at its pair.
+
+| corner | flat code | MHz at the pair, 20 to 80 °C | most uA | leakage at 80 °C, nA |
+|---|---|---|---|---|
+| tt | 56 | 9.82 to 12.58 | 9.41 | 15.0 |
+| ss | 70 | 7.78 to 10.60 | 7.06 | 2.1 |
+| ff | 46 | 11.78 to 14.55 | 12.45 | 92.0 |
+| sf | 89 | 7.52 to 10.89 | 7.28 | 0.9 |
+| fs | 54 | 10.13 to 13.11 | 11.80 | 264.0 |
+
+- The flat codes come from the two rough passes at 20 and 80 °C, as in part one. They spread over 43
+  codes, 108 mV, against 27 codes on the landed ring, and all lie on the DAC line.
+- Leakage is the supply current of the stopped ring (EN low) at 80 °C, biased at code 96, from an
+  operating point.
+- The unstarved share at tt and code 104, from the search, is 18.0 % against the landed ring's 18.4 %.
+- T_cal and K scale from attempt 1's bounds with the slowest pair frequency over the calibration
+  temperatures, 7.65 MHz (sf, 25 °C, code 96) against 23.70 MHz (ss, 25 °C, code 104). T_cal grows from
+  2.3 to 7.1 ms, and the main ring at up to 384 MHz then counts to 2.74e6, which needs 22 bits, 23 with
+  the architecture's one-bit margin. The second half derives both again on the matched ring.
+
+`design/sizing.toml` now holds the matched ring. The layout generators draw it without change, and
+`signoff run` passes drc, lvs and pex on both rings with `ember_ring_aux` at 739 um2, up from 528 um2.
+The `ring_freq` bench now runs the auxiliary ring for 4 us, because at ss and 20 °C it needs about 2 us
+for the edges it measures. Its stretch rows at the sized biases give 5.5 to 9.3 MHz and 3.9 to 9.7 uA.
+
+### Spread over the choosing draws
+
+All 24 draws at tt and at fs of each ring, each at its own pair's lower code and features.
+
+| quantity | landed at tt | matched at tt | landed at fs | matched at fs |
+|---|---|---|---|---|
+| A0 at the lower pair code | 0.725 % | 0.449 % | 0.610 % | 0.365 % |
+| pair | 0.120 % | 0.054 % | 0.153 % | 0.099 % |
+| below | 0.153 % | 0.084 % | 0.187 % | 0.108 % |
+| between | 0.061 % | 0.027 % | 0.084 % | 0.056 % |
+| far | 0.502 % | 0.274 % | 0.386 % | 0.268 % |
+| main | 0.782 % | 0.540 % | 0.662 % | 0.456 % |
+| drift | 0.092 K | 0.112 K | 0.167 K | 0.041 K |
+
+| process against mismatch | landed at tt | matched at tt | landed at fs | matched at fs |
+|---|---|---|---|---|
+| pair | 34.6 | 82.1 | 27.2 | 45.2 |
+| below | 35.8 | 63.3 | 29.4 | 49.4 |
+| between | 39.6 | 87.5 | 28.7 | 42.1 |
+| far | 33.4 | 57.9 | 43.5 | 59.0 |
+| main | 22.3 | 58.7 | 26.3 | 69.4 |
+| drift | 66.8 | 72.5 | 36.7 | 198.2 |
+
+- The matched ring spreads A0 about 40 % less and every ratio of auxiliary counts about half as much,
+  and each feature now places a die among the corners two to three times better than on the landed ring.
+- Its drift at tt spreads more, 0.112 against 0.092 K of T_A1 at 60 °C. At tt the landed ring's drift
+  came mostly from the NMOS starvers, whose area grew only 1.5 times. Three sigma of it is 0.34 K at
+  60 °C, more than half the PTAT line once carried to 80 °C, so the second half must judge whether the
+  NMOS starver needs more area.
+- A test works the spread of A0 at tt from the values listed in `matched_all.csv` and
+  `landed_all.csv` with the textbook formula and checks it against the study's figure.
+
+### Run time
+
+The ngspice logs of the committed runs add up to 5.5 CPU-hours. The landed ring's draws took 2.1, the
+search 1.4, the matched ring at the corners 1.1 and its draws 0.9. Runs made again and overwritten add to
+this. They are the search before the unstarved share took its present definition and the matched ring
+at 8000 steps a period. The calls' own timings, Python and xschem included, give 7.6 CPU-hours for all of
+it. The aim was 6 CPU-hours, which the committed runs meet and the whole work missed by 1.6.
+
+### Misses of the third part
+
+- The search grid holds the starver lengths of the device sweeps, 2 and 4 um. Longer starvers would need
+  sweeps at those lengths, and were not tried.
+- The node capacitances come from the models with the landed ring's wiring, not from the extracted
+  matched ring.
+- The unstarved share is an upper bound at one code at tt, not the starved part of each edge.
+- The matched ring's drift at tt spreads more than the landed ring's.
+- The predicted spread from the group contributions is optimistic by about two on the drawn candidate.
+- The matched ring has not been run after extraction, nor at ss, ff and sf under mismatch.
