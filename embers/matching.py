@@ -189,12 +189,6 @@ def process_to_mismatch(by_corner, draws):
 NODE_SHARE = 0.25
 
 
-def node_within(node_f, load_f, share=NODE_SHARE):
-    if node_f <= 0 or load_f <= 0:
-        raise MatchingError("capacitances must be positive")
-    return node_f <= share * load_f
-
-
 # RUNS
 def group_netlists(netlists, drawn, folder):
     """netlists maps a ring to its netlist path; returns the paths of the group netlists."""
@@ -551,8 +545,8 @@ def screen(sizes, device_folder, landed_spreads, pair, folder, threads=None):
 
 
 def passes(row, landed):
-    return (max(row["shares"].values()) <= NODE_SHARE and row["unstarved"] <= landed["unstarved"]
-            and row["ua"] <= MOST_UA and row["mhz"] >= SLOWEST * landed["mhz"])
+    flat = {**row, "up_share": row["shares"]["up"], "down_share": row["shares"]["down"]}
+    return not failures(flat, landed)
 
 
 def shortlist(rows, landed_name, count=SHORTLIST):
@@ -752,6 +746,7 @@ def _candidate_row(name, row):
 
 
 def failures(row, landed):
+    """The bounds a candidate misses against the landed ring, from its figures as the file holds them."""
     reasons = []
     if max(row["up_share"], row["down_share"]) > NODE_SHARE:
         reasons.append("node")

@@ -82,13 +82,6 @@ def test_process_to_mismatch_without_its_inputs_fails(corners, draws, message):
 
 
 # INTERNAL NODE
-def test_internal_node_bound_just_past_it():
-    assert matching.node_within(1.0, 4.0)
-    assert not matching.node_within(1.0001, 4.0)
-    with pytest.raises(MatchingError):
-        matching.node_within(1.0, 0.0)
-
-
 def test_node_shares_add_the_landed_wiring():
     shares = matching.node_shares({"up": 0.82, "down": 1.32, "load": 2.89})
     assert shares["up"] == pytest.approx(1.0 / 4.0)
@@ -177,7 +170,8 @@ def test_group_spreads_add_up_to_about_the_whole():
 
 
 # SEARCH
-LANDED = {"shares": {"up": 0.27, "down": 0.38}, "unstarved": 0.086, "ua": 7.6, "mhz": 29.9}
+LANDED = {"shares": {"up": 0.27, "down": 0.38}, "up_share": 0.27, "down_share": 0.38, "unstarved": 0.086,
+          "ua": 7.6, "mhz": 29.9}
 
 
 def row(predicted, **changes):
