@@ -247,7 +247,8 @@ keeps some margin.
        ratio from 22 to 59 at tt. The rule on the matched ring and its judging come with the second half
        of attempt 2.
    * - R24
-     - Matching leaves the corner residual, which was never held out.
+     - Matching leaves the corner residual, and the plan for attempt 2 did not judge it on a corner left
+       out of training.
      - blocks cal_error
      - Train on draws at every corner and judge process by leaving each corner out.
      - Not covered yet. It comes with the rule of attempt 2's second half.

@@ -151,8 +151,8 @@ def draw_data(args):
     folder = Path(args.matching)
     for name, data in found.items():
         drawn = "every device drawn" if name == "all" else f"only the {name} drawn"
-        ring_data.write_records(folder / f"{args.label}_{name}.csv", data,
-                                f"embers characterise draws --label {args.label}, pair {pair[0]} and {pair[1]}, {drawn}")
+        generator = f"embers characterise draws --label {args.label}, pair {pair[0]} and {pair[1]}, {drawn}"
+        ring_data.write_records(folder / f"{args.label}_{name}.csv", data, generator)
         print(f"{len(data)} runs with {drawn} written to {folder / (args.label + '_' + name + '.csv')}")
 
 
@@ -164,7 +164,7 @@ def matched_data(args):
     netlist = auxiliary.netlist(sizes, work / "netlist", ring_data.CELLS["aux"])
     estimates = matching.corner_estimates(netlist, biases, work / "estimate", args.jobs)
     grid = matching.corner_grid(netlist, biases, estimates, work / "grid", args.jobs)
-    pair, _ = matching.pair_of(grid)
+    pair = correction.searched_pair(matching.grid_dies(grid))
     temps, halved = matching.pair_temperature_runs(netlist, biases, estimates, pair, work / "pair", args.jobs)
     generator = f"embers characterise matched, pair {pair[0]} and {pair[1]}"
     repeated = {(r.variant, r.temp, r.code) for r in temps}
@@ -205,11 +205,11 @@ def match(args):
 def study_matching(args):
     folder = Path(args.matching)
     calibration = Path(args.calibration)
-    records = ring_data.read_records(calibration / "rings.csv") + ring_data.read_records(calibration / "searched.csv")
+    searched = ring_data.read_records(calibration / "searched.csv")
+    records = ring_data.read_records(calibration / "rings.csv") + searched
     pair = calibrate.read_rule(calibration / "rule.toml").pair
     print(matching.report(folder, "landed", records, pair))
     print(matching.search_report(folder, pair))
-    searched = ring_data.read_records(calibration / "searched.csv")
     print(matching.matched_report(folder, [r for r in searched if r.variant in devices.CORNERS], pair))
     main_runs = [r for r in records if r.ring == "main"]
     matched = matching.read_matched(folder / "matched.toml")
@@ -319,7 +319,8 @@ def main(argv=None):
     run.add_argument("--matching", default="design/matching", help="folder of the mismatch draws")
     run.add_argument("--label", default="landed", help="name of the ring in the draw files")
     run.add_argument("--pair", type=int, nargs=2, help="pair of codes of the draws, by default the rule's")
-    run.add_argument("--nominal", help="auxiliary runs at the corners that set the draws' periods, by default rings.csv")
+    run.add_argument("--nominal",
+                     help="auxiliary runs at the corners that set the draws' periods, by default rings.csv")
     run.add_argument("--all-only", action="store_true", help="draw every device at once, no group at a time")
     run.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side, one thread each")
     run.add_argument("--reuse", action="store_true", help="read again the runs of an earlier call whose decks are unchanged")
@@ -342,12 +343,14 @@ def main(argv=None):
     matched.add_argument("--matching", default="design/matching", help="folder of the mismatch draws")
     matched.add_argument("--work", default="build/characterise", help="run folders")
     matched.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side, one thread each")
-    matched.add_argument("--reuse", action="store_true", help="read again the runs of an earlier call whose decks are unchanged")
+    matched.add_argument("--reuse", action="store_true",
+                         help="read again the runs of an earlier call whose decks are unchanged")
     matched.set_defaults(run=match)
 
     matching_study = commands.add_parser("matching-study", parents=[common],
                                          help="the mismatch contributions and the matching search")
-    matching_study.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
+    matching_study.add_argument("--calibration", default="design/calibration",
+                                help="folder of the calibration data set")
     matching_study.add_argument("--matching", default="design/matching", help="folder of the mismatch draws")
     matching_study.set_defaults(run=study_matching)
 

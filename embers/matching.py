@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from embers import auxiliary, calibration_study, correction, ring_data, spice, study
+from embers import auxiliary, calibrate, calibration_study, correction, ring_data, spice, study
+from embers.calibration_study import _table
 from embers.devices import CORNERS, KELVIN
-from embers.ring_data import DataError, Point
+from embers.ring_data import Point
 
 # DEVICE GROUPS
 # The kit draws each device's threshold offset as AGAUSS / sqrt(l w mult), and mult enters nothing
@@ -85,9 +86,13 @@ def draw_points(variants, pair, sizes):
 
 def nominal_period(records):
     """A period for each point from the nominal runs of its corner."""
+    tables = {}
+
     def period(point):
-        corner = ring_data.library(point.variant)[0].removesuffix("_mm")
-        table = ring_data.Table(records, point.ring, corner)
+        key = (point.ring, ring_data.library(point.variant)[0].removesuffix("_mm"))
+        if key not in tables:
+            tables[key] = ring_data.Table(records, *key)
+        table = tables[key]
         mhz = table.mhz(point.temp) if point.code is None else ring_data.estimated_mhz(table, point.temp, point.code)
         return 1e-6 / mhz
     return period
@@ -117,23 +122,20 @@ def quantities(records, pair):
         if missing:
             raise MatchingError(f"{variant} has no auxiliary run at {missing[0][0]:g} C, code {missing[0][1]}")
         low, high = pair
-        below, between = ring_data.feature_codes(pair)
-        far = low + FAR_OFFSET
         a0 = {c: runs[(T0, c)] for c in codes(pair)}
         t_ln_r = {t: math.log(runs[(t, high)] / runs[(t, low)]) * (t + KELVIN) for t in (T0, T1)}
         values = {f"lnA0@{c}": math.log(a) for c, a in a0.items()}
-        values.update({
-            "pair": math.log(a0[high] / a0[low]),
-            "below": math.log(a0[low] / a0[below]),
-            "between": math.log(a0[high] / a0[between]),
-            "far": math.log(a0[low] / a0[far]),
-            "drift": (t_ln_r[T1] / t_ln_r[T0] - 1) / (T1 - T0),
-        })
+        if variant in main and (T0, None) not in main[variant]:
+            raise MatchingError(f"{variant} has no main run at {T0} C")
+        # Group draws hold no main run, and their main feature is dropped after the engine's features.
+        m0 = main[variant][(T0, None)] if variant in main else a0[low]
+        values.update(calibrate.features(a0, m0, pair, ring_data.feature_codes(pair)))
+        values["far"] = math.log(a0[low] / a0[low + FAR_OFFSET])
+        values["drift"] = (t_ln_r[T1] / t_ln_r[T0] - 1) / (T1 - T0)
         if variant in main:
-            if (T0, None) not in main[variant]:
-                raise MatchingError(f"{variant} has no main run at {T0} C")
-            values["lnM0"] = math.log(main[variant][(T0, None)])
-            values["main"] = values["lnM0"] - values[f"lnA0@{low}"]
+            values["lnM0"] = math.log(m0)
+        else:
+            del values["main"]
         found[variant] = values
     for variant, runs in main.items():
         if variant not in found:
@@ -268,9 +270,8 @@ def in_kelvin(drift):
 
 
 def corner_values(values, corner):
-    prefix = "" if corner == "tt" else f"{corner}_"
-    picked = {v: q for v, q in values.items() if ring_data.library(v)[0] == f"{corner}_mm"
-              and v.startswith(prefix) and "seed" in v}
+    """The draws of one corner's mismatch section."""
+    picked = {v: q for v, q in values.items() if ring_data.library(v)[0] == f"{corner}_mm"}
     if not picked:
         raise MatchingError(f"no draws at {corner}")
     return picked
@@ -306,19 +307,15 @@ def group_spreads(draws, pair, corner):
     return found
 
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return lines
-
-
 def report(folder, label, records, pair):
     """The contribution tables at tt and fs and each feature's process-to-mismatch ratio."""
     draws = {name: read_draws(folder, label, name) for name in ("all", *AUX_GROUPS)}
+    every = quantities(draws["all"], pair)
+    by_corner_draws = {corner: corner_values(every, corner) for corner in STUDY_CORNERS}
     out = []
     for corner in STUDY_CORNERS:
         spreads = group_spreads(draws, pair, corner)
-        count = len(corner_values(quantities(draws["all"], pair), corner))
+        count = len(by_corner_draws[corner])
         out += [f"## Spread by device group at {corner}, {label} ring, pair {pair[0]} and {pair[1]}", ""]
         header = ["quantity", *GROUPS, "groups together", f"all drawn, {count} draws", "largest share"]
         rows = []
@@ -328,7 +325,7 @@ def report(folder, label, records, pair):
             together = math.sqrt(sum(s * s for s in parts.values()))
             rows.append([quantity, *(_scaled(quantity, row[g]) for g in GROUPS), _scaled(quantity, together),
                          _scaled(quantity, row["all"]), f"{group}, {share:.2f}"])
-        out += _table(header, rows) + [""]
+        out += [_table(header, rows), ""]
     corners = nominal(records, pair)
     out += [f"## Process against mismatch, {label} ring", ""]
     header = ["feature", "span over the corners", *(f"sigma at {c}" for c in STUDY_CORNERS),
@@ -339,11 +336,11 @@ def report(folder, label, records, pair):
         span = max(by_corner.values()) - min(by_corner.values())
         sigmas, ratios = [], []
         for corner in STUDY_CORNERS:
-            found = [q[feature] for q in corner_values(quantities(draws["all"], pair), corner).values()]
+            found = [q[feature] for q in by_corner_draws[corner].values()]
             sigmas.append(_scaled(feature, float(np.std(found, ddof=1))))
             ratios.append(f"{process_to_mismatch(by_corner, found):.1f}")
         rows.append([feature, _scaled(feature, span), *sigmas, *ratios])
-    out += _table(header, rows) + [""]
+    out += [_table(header, rows), ""]
     return "\n".join(out)
 
 
@@ -358,19 +355,28 @@ SEARCH_SEEDS = CHOOSING_SEEDS[:8]
 OBJECTIVE = ("lnA0", "pair", "below", "far", "drift")
 
 
+def candidate_name(starver_p, starver_n, inverter):
+    """A candidate's name from the (W, L) of its PMOS starver, NMOS starver and inverter NMOS."""
+    (pw, pl), (nw, nl), (iw, il) = starver_p, starver_n, inverter
+    return f"p{pw:g}x{pl:g}_n{nw:g}x{nl:g}_i{iw:g}x{il:g}"
+
+
+def devices_of(sizes, starver_p, starver_n, inverter):
+    """The four auxiliary devices of a candidate, with the models of the sizes."""
+    aux = sizes["aux"]
+    (pw, pl), (nw, nl), (iw, il) = starver_p, starver_n, inverter
+    return {
+        "starver_p": {**aux["starver_p"], "w": pw, "l": pl, "nf": 1},
+        "starver_n": {**aux["starver_n"], "w": nw, "l": nl, "nf": 2},
+        "inverter_n": {**aux["inverter_n"], "w": iw, "l": il, "nf": 1},
+        "inverter_p": {**aux["inverter_p"], "w": round(2 * iw, 2), "l": il, "nf": 1},
+    }
+
+
 def candidates(sizes):
     """Every candidate's auxiliary devices, by name."""
-    aux = sizes["aux"]
-    found = {}
-    for (pw, pl), (nw, nl), (iw, il) in itertools.product(STARVER_P, STARVER_N, INVERTERS):
-        name = f"p{pw:g}x{pl:g}_n{nw:g}x{nl:g}_i{iw:g}x{il:g}"
-        found[name] = {
-            "starver_p": {**aux["starver_p"], "w": pw, "l": pl, "nf": 1},
-            "starver_n": {**aux["starver_n"], "w": nw, "l": nl, "nf": 2},
-            "inverter_n": {**aux["inverter_n"], "w": iw, "l": il, "nf": 1},
-            "inverter_p": {**aux["inverter_p"], "w": round(2 * iw, 2), "l": il, "nf": 1},
-        }
-    return found
+    return {candidate_name(*grid): devices_of(sizes, *grid)
+            for grid in itertools.product(STARVER_P, STARVER_N, INVERTERS)}
 
 
 def sized(sizes, devices_):
@@ -411,8 +417,8 @@ def objective(spreads, landed, pair):
 # Node capacitances come from ngspice's operating point of the kit models. The internal node
 # takes the junction and overlap capacitance of the starver's drain and the inverter's source, as
 # the architecture counts it, and the load takes those of the two drains on the output and the
-# gate capacitance of the next stage. Wiring is left out. Each figure is the mean of the input
-# held low and held high.
+# gate capacitance of the next stage. The models hold no wiring, which node_shares adds. Each
+# figure is the mean of the input held low and held high.
 def capacitance_deck(netlist, devices_, biases, kit="sky130A", corner="tt"):
     def name(stage, device, key):
         return f"@m.{stage}.{device}.msky130_fd_pr__{devices_[key]['model']}"
@@ -482,7 +488,7 @@ def unstarved(mhz, full_on_mhz):
 
 def candidate_biases(sizes, devices_, folder):
     """The sized biases of a candidate: the tt flat points of its starvers from the device sweeps."""
-    biases = study.solved_biases(sized(sizes, devices_), folder)["tt"]
+    biases = study.solved_biases(sized(sizes, devices_), folder, corners=("tt",))["tt"]
     return round(biases[0], 3), round(biases[1], 3)
 
 
@@ -558,8 +564,7 @@ def shortlist(rows, landed_name, count=SHORTLIST):
 
 def landed_name(sizes):
     aux = sizes["aux"]
-    p, n, i = aux["starver_p"], aux["starver_n"], aux["inverter_n"]
-    return f"p{p['w']:g}x{p['l']:g}_n{n['w']:g}x{n['l']:g}_i{i['w']:g}x{i['l']:g}"
+    return candidate_name(*((aux[k]["w"], aux[k]["l"]) for k in ("starver_p", "starver_n", "inverter_n")))
 
 
 def write_candidates(path, rows, generator):
@@ -616,19 +621,14 @@ def read_candidates(path):
 
 
 def candidate_devices(sizes, row):
-    aux = sizes["aux"]
-    return {
-        "starver_p": {**aux["starver_p"], "w": row["starver_p_w"], "l": row["starver_p_l"], "nf": 1},
-        "starver_n": {**aux["starver_n"], "w": row["starver_n_w"], "l": row["starver_n_l"], "nf": 2},
-        "inverter_n": {**aux["inverter_n"], "w": row["inverter_n_w"], "l": row["inverter_l"], "nf": 1},
-        "inverter_p": {**aux["inverter_p"], "w": round(2 * row["inverter_n_w"], 2), "l": row["inverter_l"], "nf": 1},
-    }
+    return devices_of(sizes, (row["starver_p_w"], row["starver_p_l"]), (row["starver_n_w"], row["starver_n_l"]),
+                      (row["inverter_n_w"], row["inverter_l"]))
 
 
 def measured_spreads(records, pair, seeds=SEARCH_SEEDS):
     """{quantity: sigma} over the given tt seeds of a draw file."""
     wanted = set(variants("tt", seeds))
-    values = {v: q for v, q in quantities([r for r in records if r.variant in wanted], pair).items()}
+    values = quantities([r for r in records if r.variant in wanted], pair)
     missing = wanted - set(values)
     if missing:
         raise MatchingError(f"the draws lack {sorted(missing)[0]}")
@@ -689,10 +689,10 @@ def corner_grid(netlist, biases, estimates, folder, threads=None):
     return ring_data.measured_records(found)
 
 
-def pair_of(grid):
-    """The pair of least worst plain-ratio |T_A1 - T1| over the corners, as attempt 1 searched it."""
-    dies = [calibration_study.Die(c, None, ring_data.Table(grid, "aux", c)) for c in CORNERS]
-    return correction.searched_pair(dies), correction.pair_search(dies)
+def grid_dies(records):
+    """A die of each corner from the runs every eighth code at T0 and T1, for attempt 1's pair search."""
+    grid = [r for r in records if r.temp in GRID_TEMPS and r.code in GRID_CODES]
+    return [calibration_study.Die(c, None, ring_data.Table(grid, "aux", c)) for c in CORNERS]
 
 
 def pair_temperature_runs(netlist, biases, estimates, pair, folder, threads=None):
@@ -776,8 +776,8 @@ def search_report(folder, pair, most=12):
     header = ["candidate", "up / load", "down / load", "MHz", "uA", "unstarved", "gate area, um2", "predicted",
               "bounds missed"]
     best = sorted(reasons, key=lambda n: rows[n]["predicted"])[:most]
-    out += _table(header, [[*_candidate_row(f"{landed_key} (landed)", landed), ""]]
-                  + [[*_candidate_row(n, rows[n]), ", ".join(reasons[n]) or "none"] for n in best]) + [""]
+    out += [_table(header, [[*_candidate_row(f"{landed_key} (landed)", landed), ""]]
+                   + [[*_candidate_row(n, rows[n]), ", ".join(reasons[n]) or "none"] for n in best]), ""]
     drawn = searched(folder, pair)
     picked = chosen(folder, pair)
     out += [f"## Drawn candidates, {len(SEARCH_SEEDS)} draws at tt", ""]
@@ -787,7 +787,7 @@ def search_report(folder, pair, most=12):
         label = f"{name} (chosen)" if name == picked else name
         table.append([label, *(_scaled(q, spreads[q]) for q in (f"lnA0@{pair[0]}", "pair", "below", "far", "drift")),
                       f"{score:.2f}"])
-    out += _table(header, table) + [""]
+    out += [_table(header, table), ""]
     return "\n".join(out)
 
 
@@ -800,7 +800,6 @@ MAIN_MOST_MHZ = 384.0
 
 
 def read_matched(path):
-
     try:
         found = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -829,13 +828,10 @@ def matched_report(folder, landed_records, landed_pair):
     halved = ring_data.read_records(folder / "matched_halved.csv")
     out = [f"## Matched ring at the corners, pair {pair[0]} and {pair[1]}", ""]
 
-    grid = [r for r in corners if r.temp in GRID_TEMPS and r.code in GRID_CODES]
-    dies = [calibration_study.Die(c, None, ring_data.Table(grid, "aux", c))
-            for c in CORNERS]
-    search = correction.pair_search(dies)
+    search = correction.pair_search(grid_dies(corners))
     rows = [[f"{c} and {c + ring_data.PAIR_STEP}", *(f"{search[c][d]:+.1f}" for d in CORNERS),
              f"{max(abs(v) for v in search[c].values()):.1f}"] for c in sorted(search)]
-    out += _table(["pair", *CORNERS, "worst, K"], rows) + [""]
+    out += [_table(["pair", *CORNERS, "worst, K"], rows), ""]
 
     nominal = {(r.variant, r.temp, r.code): r for r in corners}
     rows = []
@@ -844,8 +840,8 @@ def matched_report(folder, landed_records, landed_pair):
         mhz = [r.mhz for r in runs]
         rows.append([c, str(figures[f"flat_{c}"]), f"{min(mhz):.2f} to {max(mhz):.2f}",
                      f"{max(r.ua for r in runs):.2f}", f"{figures[f'leakage_na_{c}']:.1f}"])
-    out += _table(["corner", "flat code", "MHz at the pair, 20 to 80 C", "most uA", "leakage at 80 C, nA"],
-                  rows) + [""]
+    header = ["corner", "flat code", "MHz at the pair, 20 to 80 C", "most uA", "leakage at 80 C, nA"]
+    out += [_table(header, rows), ""]
 
     moves = [abs(r.mhz / nominal[(r.variant, r.temp, r.code)].mhz - 1) for r in halved]
     out.append(f"Halving the step moves the {len(moves)} frequencies at 50 C by at most {max(moves):.1e}.")
@@ -891,9 +887,9 @@ def side_by_side(folder, rings, pairs):
                        for corner in STUDY_CORNERS for label in labels)])
     counts = ", ".join(f"{label} {values[(label, corner, 'lnA0')][0]} at {corner}"
                        for label in labels for corner in STUDY_CORNERS)
-    out = [f"## Spread over the choosing draws ({counts})", ""] + _table(header, rows) + [""]
+    out = [f"## Spread over the choosing draws ({counts})", "", _table(header, rows), ""]
     out += ["## Process against mismatch, span over the corners against the spread over draws", ""]
     rows = [[quantity, *(f"{ratios[(label, corner, quantity)]:.1f}" for corner in STUDY_CORNERS for label in labels)]
             for quantity in QUANTITIES]
-    out += _table(header, rows) + [""]
+    out += [_table(header, rows), ""]
     return "\n".join(out)

@@ -95,12 +95,12 @@ def size(sizing_path, folder, matched=None):
 
 
 # RING RUNS
-def solved_biases(sizes, folder):
-    """V_BIASP and V_BIASN from the fitted models of the drawn starvers, at each corner."""
+def solved_biases(sizes, folder, corners=devices.CORNERS):
+    """V_BIASP and V_BIASN from the fitted models of the drawn starvers, at each of the corners."""
     p, n = sizes["aux"]["starver_p"], sizes["aux"]["starver_n"]
     data = tables(folder, {p["model"], n["model"]})
     biases = {}
-    for corner in devices.CORNERS:
+    for corner in corners:
         points = []
         for entry in (p, n):
             currents = data[entry["model"]].get((corner, entry["l"]))
