@@ -9,7 +9,7 @@ CELLS := ember_stage_main ember_stage_aux ember_nand_en $(RINGS)
 NETLISTS := $(RINGS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install netlists layouts signoff test characterise calibration matching sizes clean
+.PHONY: all install netlists layouts signoff test characterise calibration matching matched-calibration sizes clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -97,6 +97,18 @@ matching: build/venv/installed
 	$(PYTHON) -m embers characterise draws --label matched --all-only --pair 96 116 \
 	  --nominal design/matching/matched_corners.csv
 	$(PYTHON) -m embers matching-study > build/matching_study.md
+
+# The rule with curvature on the matched ring. The unseen and extracted runs take the worst
+# corner from the committed rule and its training draws.
+matched-calibration: build/venv/installed $(NETLISTS) $(LAYOUTS)
+	signoff run signoff/ember_monitor.toml --only lvs,pex
+	$(PYTHON) -m embers characterise calibration-draws --set training
+	$(PYTHON) -m embers fit-matched-rule
+	$(PYTHON) -m embers characterise calibration-draws --set unseen
+	$(PYTHON) -m embers characterise calibration-draws --set extracted
+	$(PYTHON) -m embers characterise calibration-draws --set supply
+	$(PYTHON) -m embers characterise calibration-draws --set slipped
+	$(PYTHON) -m embers matched-calibration-study > build/matched_calibration_study.md
 
 # TESTS
 test: build/venv/installed

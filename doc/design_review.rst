@@ -242,28 +242,36 @@ keeps some margin.
      - blocks cal_error
      - Features matched and chosen by their process-to-mismatch ratio, judged at 3 sigma on independent
        draws.
-     - Partly. ``embers matching-study`` gives each device group's share of every feature on the landed
-       ring and each feature's process-to-mismatch ratio, and the matched ring raises the main feature's
-       ratio from 22 to 59 at tt. The rule on the matched ring and its judging come with the second half
-       of attempt 2.
+     - Judged, not fixed. ``embers matched-calibration-study`` reports each feature's process-to-mismatch
+       ratio on the matched ring's training draws, 70 to 89, and judges the rule on 64 unseen draws with
+       their own seeds. ``test_three_sigma_at_the_worst_corner_by_a_second_route`` works the 3 sigma
+       figure again, and ``test_no_seed_is_used_twice`` holds the seeds apart. The chosen rule still reads
+       the between ratio's mismatch at fs as process, which spreads the fs draws five times as far as no
+       feature does.
    * - R24
      - Matching leaves the corner residual, and the plan for attempt 2 did not judge it on a corner left
        out of training.
      - blocks cal_error
      - Train on draws at every corner and judge process by leaving each corner out.
-     - Not covered yet. It comes with the rule of attempt 2's second half.
+     - Judged, not fixed. The rule is trained on eight draws at each corner and chosen by leaving each
+       corner out, and the residual enters the PTAT line at the least T1. At T1 = 70 °C the line is
+       0.79 °C on the training draws and 0.66 °C on the unseen ones, past 0.5 °C.
+       ``test_the_left_out_corner_reads_its_known_error`` checks the method on a synthetic set.
    * - R25
      - The drift model has no curvature.
      - blocks cal_error
      - A second-order term in T ln R, fitted over every training temperature.
-     - Not covered yet. It comes with the rule of attempt 2's second half.
+     - Yes. The engine ``corrected`` solves T ln R = c (1 + e x + g x²) for T_A1, with g fitted over the
+       seven training temperatures above T0. ``test_the_second_order_model_recovers_known_e_and_g`` and
+       ``test_corrected_solves_the_quadratic_by_a_second_route`` cover it.
    * - R26
      - The main ring cannot be matched within the energy row.
      - blocks energy or cal_error
      - Features from auxiliary counts where they locate process.
-     - Partly. ``embers matching-study`` adds the far ratio of auxiliary counts and shows every ratio of
-       auxiliary counts with a higher process-to-mismatch ratio than the main feature on the landed ring.
-       The choice of features comes with the second half.
+     - Yes. The chosen rule uses two ratios of auxiliary counts, between and far, and no main count. On
+       the matched ring every ratio of auxiliary counts has a higher process-to-mismatch ratio than the
+       main feature. ``test_a_reading_at_80_c_of_the_worst_unseen_draw_by_hand`` works a reading from
+       the counts with them.
    * - R27
      - Wider starvers unstarve the ring and bring back the inverters' mismatch.
      - blocks cal_error
@@ -271,9 +279,12 @@ keeps some margin.
      - Partly. ``embers match`` screens 96 rings on node capacitance, unstarved share, current and speed,
        and draws the one that passes. The matched ring spreads A0 about 40 % less and every ratio about
        half as much, at the cost of two thirds of the speed, and its drift at tt spreads more than the landed ring's.
+       T_cal and K are taken again on it by ``embers matched-calibration-study``, 5.51 ms and 23 bits.
    * - R28
      - The faulted bench's code search breaks CI, and the slip was misnamed.
      - blocks the 60-minute CI limit, a false statement
      - The faulted bench runs the good bench's codes, and the slip is named as drawn.
-     - Partly. The slip is named as drawn, 0.42 um in one finger. The faulted bench comes with
-       ``sensor_cal``, and the slip on the matched ring with the second half of attempt 2.
+     - Partly. The slip runs again on the matched ring at the good bench's pair and feature codes, named
+       as drawn, the NMOS starver at 0.42 by 2 um in one finger. The range check refuses it at every T1,
+       and unchecked it would read about 15 °C low. ``test_the_slip_is_refused_and_would_read_more_than_2_c_wrong``
+       covers it. The faulted bench comes with ``sensor_cal``.

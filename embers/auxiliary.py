@@ -77,9 +77,20 @@ def deck(path, corner, temp, vbp, vbn, stop=STOP, kit="sky130A"):
     ])
 
 
-def rising(time, wave, level=VREG / 2):
+def rising(time, wave, level=VREG / 2, rearm=VREG / 4):
+    """Times where the wave rises through level, each after the wave has fallen below rearm.
+
+    A starved stage's slow edge can dip by a millivolt as the next stage switches, and where the dip
+    falls on level it would count twice and put a measured period out by the dip's width.
+    """
     above = wave >= level
     index = np.flatnonzero(~above[:-1] & above[1:])
+    kept, armed_from = [], 0
+    for k in index:
+        if not kept or np.any(wave[armed_from:k + 1] < rearm):
+            kept.append(k)
+            armed_from = k + 1
+    index = np.array(kept, dtype=int)
     fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 

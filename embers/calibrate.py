@@ -138,6 +138,20 @@ def parse(lines, source="readings"):
     return Readings(t0 + KELVIN, tuple(main[s] for s in STEPS), aux, sequence)
 
 
+def readings_text(readings):
+    """Readings as the CSV that parse takes, each count in the order it was taken."""
+    lines = [",".join(COLUMNS)]
+    for step in STEPS:
+        temp = f"{readings.t0 - KELVIN:.6g}" if step == 0 else ""
+        lines.append(f"{step},main,,{readings.main[step]!r},{temp}")
+        taken = {}
+        for code in readings.sequence[step]:
+            k = taken.get(code, 0)
+            lines.append(f"{step},aux,{code},{readings.aux[step][code][k]!r},")
+            taken[code] = k + 1
+    return "\n".join(lines) + "\n"
+
+
 def read_readings(path):
     path = Path(path)
     try:
@@ -297,20 +311,27 @@ def _moved(readings, name, factor):
 # CORRECTION RULE
 # Features are ratios of counts taken at T0, so that T_cal does not enter them. VREG still
 # does, because the two rings follow it with different gains. The pair is (low, high), and
-# the feature codes sit below and between them.
-def features(aux0, main0, pair, feature_codes):
-    """The candidate features of a die from its T0 readings: aux0 maps a code to its mean count."""
+# the feature codes sit at these offsets from the lower code.
+FEATURE_OFFSETS = {"below": -16, "between": 8, "far": -40}
+
+
+def features(aux0, main0, pair):
+    """The features of a die from its T0 readings that its codes allow: aux0 maps a code to its mean count."""
     low, high = pair
-    below, between = feature_codes
-    for code in (low, high, below, between):
+    for code in pair:
         if code not in aux0:
             raise CalibrationError(f"no auxiliary count at code {code} at T0")
-    return {
-        "pair": math.log(aux0[high] / aux0[low]),
-        "below": math.log(aux0[low] / aux0[below]),
-        "between": math.log(aux0[high] / aux0[between]),
-        "main": math.log(main0 / aux0[low]),
-    }
+    found = {"pair": math.log(aux0[high] / aux0[low]), "main": math.log(main0 / aux0[low])}
+    for name, offset in FEATURE_OFFSETS.items():
+        code = low + offset
+        if code in aux0:
+            found[name] = math.log((aux0[high] if name == "between" else aux0[low]) / aux0[code])
+    return found
+
+
+def feature_codes(pair, names):
+    """The codes besides the pair that the named features need at T0."""
+    return tuple(sorted(pair[0] + FEATURE_OFFSETS[n] for n in names if n in FEATURE_OFFSETS))
 
 
 # A refit on another numpy release or BLAS kernel moves the rule's least-squares figures by
@@ -320,7 +341,12 @@ REFIT_TOLERANCE = 1e-9
 
 @dataclass(frozen=True)
 class Rule:
-    """Predicts the drift of T ln R per kelvin between T0 and T1 from T0 features."""
+    """Predicts from T0 features the slope e and the bend g of T ln R = c (1 + e (T - T0) + g (T - T0)^2).
+
+    Without bend weights g is bend_intercept for every die. Attempt 1's rules have no bend, and
+    their e is the drift between T0 and one T1. A rule may carry the least separations of the
+    calibration temperatures that its study set.
+    """
 
     pair: tuple
     feature_codes: tuple
@@ -330,22 +356,34 @@ class Rule:
     low: tuple
     high: tuple
     margin: float = 0.1
+    bend_intercept: float = 0.0
+    bend_weights: tuple = ()
+    min_t1: float | None = None
+    min_t2: float | None = None
 
     def drift(self, values):
-        for name, value, low, high in zip(self.names, self._pick(values), self.low, self.high):
+        return self.terms(values)[0]
+
+    def terms(self, values):
+        """e and g of a die, refused where a feature lies outside the span the rule was fitted on."""
+        picked = self._pick(values)
+        for name, value, low, high in zip(self.names, picked, self.low, self.high):
             span = (high - low) * self.margin
             if not low - span <= value <= high + span:
                 raise CalibrationError(f"feature {name} is {value:.5f}, outside the {low:.5f} to {high:.5f} "
                                        f"the rule was fitted on")
-        return self.intercept + sum(w * x for w, x in zip(self.weights, self._pick(values)))
+        slope = self.intercept + sum(w * x for w, x in zip(self.weights, picked))
+        bend = self.bend_intercept + sum(w * x for w, x in zip(self.bend_weights, picked))
+        return slope, bend
 
     def matches(self, other, rel=REFIT_TOLERANCE):
-        """The same pair, features and margin, and every fitted figure within rel of the other's."""
-        if (self.pair, self.feature_codes, self.names, self.margin) != \
-                (other.pair, other.feature_codes, other.names, other.margin):
+        """The same pair, features, margin and separations, and every fitted figure within rel of the other's."""
+        if (self.pair, self.feature_codes, self.names, self.margin, self.min_t1, self.min_t2) != \
+                (other.pair, other.feature_codes, other.names, other.margin, other.min_t1, other.min_t2):
             return False
-        mine = (self.intercept, *self.weights, *self.low, *self.high)
-        theirs = (other.intercept, *other.weights, *other.low, *other.high)
+        mine = (self.intercept, *self.weights, *self.low, *self.high, self.bend_intercept, *self.bend_weights)
+        theirs = (other.intercept, *other.weights, *other.low, *other.high, other.bend_intercept,
+                  *other.bend_weights)
         return len(mine) == len(theirs) and all(math.isclose(a, b, rel_tol=rel, abs_tol=0.0)
                                                 for a, b in zip(mine, theirs))
 
@@ -356,9 +394,17 @@ class Rule:
             raise CalibrationError(f"the rule needs feature {missing}") from None
 
 
-def corrected(t_raw, t0, drift):
-    """The true T from the ratio's T0 ln R0 / ln R1 when T ln R grows by drift per kelvin from T0."""
-    return t_raw * (1 - drift * t0) / (1 - drift * t_raw)
+def corrected(t_raw, t0, drift, bend=0.0):
+    """The true T from the ratio's T0 ln R0 / ln R1 when T ln R = T0 ln R0 (1 + e x + g x^2), x = T - T0,
+    with e the drift and g the bend. The root taken is the one that joins the linear solution as g
+    goes to zero."""
+    if bend == 0.0:
+        return t_raw * (1 - drift * t0) / (1 - drift * t_raw)
+    linear = 1 - drift * t_raw
+    discriminant = linear ** 2 - 4 * t_raw * bend * (t_raw - t0)
+    if discriminant < 0 or linear + math.sqrt(discriminant) == 0:
+        raise CalibrationError("the drift model has no temperature for this ratio")
+    return t0 + 2 * (t_raw - t0) / (linear + math.sqrt(discriminant))
 
 
 def read_rule(path):
@@ -368,23 +414,37 @@ def read_rule(path):
         return Rule(tuple(data["pair"]), tuple(data["feature_codes"]), tuple(data["names"]),
                     float(data["intercept"]), tuple(float(w) for w in data["weights"]),
                     tuple(float(v) for v in data["low"]), tuple(float(v) for v in data["high"]),
-                    float(data["margin"]))
+                    float(data["margin"]), float(data.get("bend_intercept", 0.0)),
+                    tuple(float(w) for w in data.get("bend_weights", ())),
+                    _optional(data, "min_t1"), _optional(data, "min_t2"))
     except OSError as error:
         raise CalibrationError(f"cannot read {path}: {error.strerror}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError):
         raise CalibrationError(f"{path} is not a correction rule") from None
 
 
+def _optional(data, key):
+    return float(data[key]) if key in data else None
+
+
+def _list(values):
+    return "[" + ", ".join(repr(v) for v in values) + "]"
+
+
 def write_rule(path, rule, generator, predictions=None):
     lines = [f"# Generated by {generator}. Do not edit.",
              f"pair = [{rule.pair[0]}, {rule.pair[1]}]",
-             f"feature_codes = [{rule.feature_codes[0]}, {rule.feature_codes[1]}]",
+             f"feature_codes = {_list(rule.feature_codes)}",
              "names = [" + ", ".join(f'"{n}"' for n in rule.names) + "]",
              f"intercept = {rule.intercept!r}",
-             "weights = [" + ", ".join(repr(w) for w in rule.weights) + "]",
-             "low = [" + ", ".join(repr(v) for v in rule.low) + "]",
-             "high = [" + ", ".join(repr(v) for v in rule.high) + "]",
+             f"weights = {_list(rule.weights)}",
+             f"low = {_list(rule.low)}",
+             f"high = {_list(rule.high)}",
              f"margin = {rule.margin!r}"]
+    if rule.bend_intercept or rule.bend_weights:
+        lines += [f"bend_intercept = {rule.bend_intercept!r}", f"bend_weights = {_list(rule.bend_weights)}"]
+    lines += [f"{key} = {value!r}" for key, value in (("min_t1", rule.min_t1), ("min_t2", rule.min_t2))
+              if value is not None]
     if predictions:
         lines += ["", "[predictions]"] + [f"{name} = {value!r}" for name, value in predictions.items()]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -392,14 +452,16 @@ def write_rule(path, rule, generator, predictions=None):
 
 class CorrectedRatio(TwoCodeRatio):
     """The two-code ratio with T_A1 and T_A2 corrected by a rule on the die's T0 readings. Step 0
-    also holds a count at each of the rule's feature codes."""
+    also holds a count at each of the rule's feature codes. Without separations of its own, the
+    engine takes the rule's, or else its estimated ones."""
 
     name = "corrected"
 
-    def calibrate(self, readings, main_code="counts", min_t1=MIN_T1_SEPARATION, min_t2=MIN_T2_SEPARATION,
-                  rule=None):
+    def calibrate(self, readings, main_code="counts", min_t1=None, min_t2=None, rule=None):
         if rule is None:
             raise CalibrationError("the corrected ratio needs a correction rule")
+        min_t1 = _least(min_t1, rule.min_t1, MIN_T1_SEPARATION)
+        min_t2 = _least(min_t2, rule.min_t2, MIN_T2_SEPARATION)
         pair = tuple(sorted(readings.aux[1]))
         if pair != tuple(rule.pair):
             raise CalibrationError(f"the readings' pair {pair} is not the rule's {tuple(rule.pair)}")
@@ -408,16 +470,22 @@ class CorrectedRatio(TwoCodeRatio):
             raise CalibrationError(f"step 0 holds codes {sorted(extra)} besides the pair, "
                                    f"where the rule needs {sorted(rule.feature_codes)}")
         aux0 = {c: float(np.mean(v)) for c, v in readings.aux[0].items()}
-        drift = rule.drift(features(aux0, readings.main[0], pair, rule.feature_codes))
+        drift, bend = rule.terms(features(aux0, readings.main[0], pair))
         paired = Readings(readings.t0, readings.main, {**readings.aux, 0: {c: readings.aux[0][c] for c in pair}},
                           {**readings.sequence, 0: [c for c in readings.sequence[0] if c in pair]})
         (r0, r1, r2), codes = self.ratios(paired)
         m0, m1, m2 = _main(readings, main_code)
-        ta1 = corrected(readings.t0 * math.log(r0) / math.log(r1), readings.t0, drift)
-        ta2 = corrected(readings.t0 * math.log(r0) / math.log(r2), readings.t0, drift)
+        ta1 = corrected(readings.t0 * math.log(r0) / math.log(r1), readings.t0, drift, bend)
+        ta2 = corrected(readings.t0 * math.log(r0) / math.log(r2), readings.t0, drift, bend)
         tm2 = t_m2(m0, m1, m2, readings.t0, ta1)
         _separations(readings.t0, ta1, tm2, min_t1, min_t2)
         return Calibration(self.name, main_code, readings.t0, ta1, m0, m1, codes, ta2 / tm2 - 1)
+
+
+def _least(given, ruled, estimated):
+    if given is not None:
+        return given
+    return ruled if ruled is not None else estimated
 
 
 ENGINES = {engine.name: engine for engine in (PrintedCheck(), TwoCodeRatio(), CorrectedRatio())}

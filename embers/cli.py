@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from embers import (auxiliary, bias, calibrate, calibration_study, correction, devices, matching, report, ring_data,
-                    sizing, spice, study)
+from embers import (auxiliary, bias, calibrate, calibration_study, correction, devices, matched_calibration, matching,
+                    report, ring_data, sizing, spice, study)
 
 
 def write_tcl(args):
@@ -49,6 +49,8 @@ def characterise(args):
         draw_data(args)
     elif args.what == "matched":
         matched_data(args)
+    elif args.what == "calibration-draws":
+        calibration_draws(args)
 
 
 def supply_data(args):
@@ -181,6 +183,81 @@ def matched_data(args):
     print(f"pair {pair[0]} and {pair[1]}, {len(grid) + len(temps)} runs written to {folder}")
 
 
+def calibration_draws(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "calibration_draws" / args.set
+    folder = Path(args.matched_calibration)
+    biases = sizing.aux_biases(sizes)
+    pair = tuple(matching.read_matched(Path(args.matching) / "matched.toml")["pair"])
+    nominal = matched_calibration.nominal_records(args.calibration, args.matching)
+    period = matching.nominal_period(nominal)
+    schematic = {ring: auxiliary.netlist(sizes, work / "netlists", cell) for ring, cell in ring_data.CELLS.items()}
+    generator = f"embers characterise calibration-draws --set {args.set}, pair {pair[0]} and {pair[1]}"
+    if args.set in ("unseen", "extracted"):
+        rule = calibrate.read_rule(folder / "rule.toml")
+        _, _, _, line = matched_calibration.fit_rule(matched_calibration.read_training(folder), pair)
+        worst = matched_calibration.worst_corner(line, matched_calibration.lowest_t1(rule))
+    if args.set == "slipped":
+        entry = study.slip_candidates(sizes)["nmos_tenth"]["starver_n"]
+        name = matched_calibration.slip_name(entry, "nmos")
+        netlist = study.variant_netlist(sizes, work, name, starver_n=entry)
+        points = matched_calibration.die_points("tt", pair, biases)["aux"]
+        estimates = ring_data.two_passes("aux", {"tt": netlist}, points, work / "estimate", args.jobs)
+        found = ring_data.run_points("aux", {"tt": netlist}, points,
+                                     {p: 1e-6 / mhz for p, (mhz, _, _) in estimates.items()}, work / "aux",
+                                     args.jobs, steps=matching.MATCHED_STEPS, by_variant=True)
+        path = folder / f"slipped_{name}.csv"
+        ring_data.write_records(path, ring_data.measured_records(found),
+                                f"{generator}, the NMOS starver at {matched_calibration.slip_label(entry)} at tt")
+        print(f"{len(found)} runs of the slipped ring written to {path}")
+        return
+    vreg = ring_data.VREG
+    if args.set == "training":
+        variants, netlists = matched_calibration.training_variants(), schematic
+    elif args.set == "unseen":
+        variants, netlists = matched_calibration.unseen_variants(worst), schematic
+        generator += f", worst corner {worst}"
+    elif args.set == "extracted":
+        variants = matched_calibration.extracted_variants(worst)
+        netlists = {ring: Path(getattr(args, f"extracted_{ring}")) for ring in ring_data.CELLS}
+        for ring, path in netlists.items():
+            if not path.is_file():
+                raise ring_data.DataError(f"no extracted {ring_data.CELLS[ring]} at {path}")
+        generator += f", worst corner {worst}"
+    else:
+        variants, netlists = list(devices.CORNERS), schematic
+        vreg = ring_data.VREG * (1 + ring_data.SUPPLY_STEP)
+        generator += f", VREG and both taps {1 + ring_data.SUPPLY_STEP:g} times nominal"
+    paths = {ring: {v: netlists[ring] for v in variants} for ring in ring_data.RINGS}
+    main_temps = matched_calibration.CALIBRATION_TEMPS if args.set == "supply" else ring_data.TEMPS
+    data = matched_calibration.die_runs(paths, biases, period, variants, pair, work, args.jobs, main_temps=main_temps,
+                                        vreg=vreg)
+    path = folder / matched_calibration.FILES[args.set]
+    ring_data.write_records(path, data, generator)
+    print(f"{len(data)} runs of {len(variants)} dies written to {path}")
+    if args.set == "extracted":
+        halved = matched_calibration.halved_runs(paths, biases, period, "extracted", pair, work / "halved", args.jobs)
+        ring_data.write_records(folder / "extracted_halved.csv", halved, f"{generator}, at half the time step")
+
+
+def fit_matched_rule(args):
+    folder = Path(args.matched_calibration)
+    pair = tuple(matching.read_matched(Path(args.matching) / "matched.toml")["pair"])
+    training = matched_calibration.read_training(folder)
+    rule, table, _, line = matched_calibration.fit_rule(training, pair)
+    predictions = {die.name: rule.terms(matched_calibration.die_features(die, pair))[0] for die in training}
+    calibrate.write_rule(folder / "rule.toml", rule, "embers fit-matched-rule on the training draws", predictions)
+    names, bend, worst, _ = table[0]
+    print(f"the rule on {', '.join(names) or 'no feature'} with g {bend}, worst left-out error {worst:.2f} C, "
+          f"least T1 {matched_calibration.lowest_t1(rule)} C, written to {folder / 'rule.toml'}")
+
+
+def study_matched_calibration(args):
+    folder = Path(args.matched_calibration)
+    rule = calibrate.read_rule(folder / "rule.toml")
+    print(matched_calibration.report(folder, args.calibration, args.matching, rule), end="")
+
+
 def match(args):
     spice.reuse = args.reuse
     sizes = sizing.read(args.sizing)
@@ -308,7 +385,12 @@ def main(argv=None):
 
     run = commands.add_parser("characterise", parents=[common], help="ngspice sweeps of the starvers or the auxiliary ring")
     run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply", "midpoints",
-                                      "unseen", "searched", "starvers", "slipped", "draws", "matched"])
+                                      "unseen", "searched", "starvers", "slipped", "draws", "matched",
+                                      "calibration-draws"])
+    run.add_argument("--set", choices=["training", "unseen", "extracted", "supply", "slipped"], default="training",
+                     help="which runs of the matched ring's calibration data the calibration-draws take")
+    run.add_argument("--matched-calibration", default="design/matched_calibration",
+                     help="folder of the matched ring's calibration data")
     run.add_argument("--view", default="schematic", help="name of the ring's netlist view")
     run.add_argument("--netlist", help="ember_ring_aux netlist, by default the schematic's")
     run.add_argument("--work", default="build/characterise", help="run folders")
@@ -329,7 +411,8 @@ def main(argv=None):
     cal = commands.add_parser("calibrate", help="calibrate one die from its readings")
     cal.add_argument("readings", help="CSV of step,ring,code,count,temp_c")
     cal.add_argument("--engine", choices=sorted(calibrate.ENGINES), default="printed")
-    cal.add_argument("--rule", default="design/calibration/rule.toml", help="correction rule of the corrected engine")
+    cal.add_argument("--rule", default="design/matched_calibration/rule.toml",
+                     help="correction rule of the corrected engine, with its separations")
     cal.add_argument("--main-code", choices=["counts", "period"], default="period")
     cal.set_defaults(run=run_calibration)
 
@@ -362,6 +445,17 @@ def main(argv=None):
     judged.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
     judged.set_defaults(run=study_correction)
 
+    for name, helping, run_it in (("fit-matched-rule", "fit the rule with curvature on the matched ring's training draws",
+                                   fit_matched_rule),
+                                  ("matched-calibration-study", "the rule with curvature on the matched ring's draws",
+                                   study_matched_calibration)):
+        command = commands.add_parser(name, help=helping)
+        command.add_argument("--calibration", default="design/calibration", help="folder of attempt 1's data set")
+        command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
+        command.add_argument("--matched-calibration", default="design/matched_calibration",
+                             help="folder of the matched ring's calibration data")
+        command.set_defaults(run=run_it)
+
     table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
     table.set_defaults(run=compare)
 
@@ -376,6 +470,7 @@ def main(argv=None):
         return args.run(args) or 0
     except (sizing.SizingError, devices.DeviceError, bias.BiasError, auxiliary.RingError,
             spice.SpiceError, study.StudyError, calibrate.CalibrationError, ring_data.DataError,
-            calibration_study.StudyError, correction.RuleError, matching.MatchingError) as error:
+            calibration_study.StudyError, correction.RuleError, matching.MatchingError,
+            matched_calibration.DrawError) as error:
         print(f"embers: {error}", file=sys.stderr)
         return 1

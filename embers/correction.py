@@ -43,9 +43,8 @@ def unseen_dies(records):
 
 # FEATURES AND TARGETS
 def die_features(die, pair):
-    codes = ring_data.feature_codes(pair)
-    aux0 = {c: die.a(0, T0, c) for c in (*pair, *codes)}
-    return calibrate.features(aux0, die.m(T0), pair, codes)
+    aux0 = {c: die.a(0, T0, c) for c in (*pair, *ring_data.feature_codes(pair))}
+    return calibrate.features(aux0, die.m(T0), pair)
 
 
 def drift(die, pair, t1=T1):

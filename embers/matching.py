@@ -23,7 +23,6 @@ AUX_GROUPS = GROUPS[:3]
 FROZEN_MULT = 1e12
 
 T0, T1 = 25, 60
-FAR_OFFSET = -40
 
 
 class MatchingError(Exception):
@@ -71,7 +70,7 @@ def group_netlist(text, ring, drawn):
 # DRAW RUNS
 def codes(pair):
     """The codes counted at T0: the pair, the feature codes and the far code below the pair."""
-    return tuple(sorted({*pair, *ring_data.feature_codes(pair), pair[0] + FAR_OFFSET}))
+    return tuple(sorted({*pair, *calibrate.feature_codes(pair, calibrate.FEATURE_OFFSETS)}))
 
 
 def draw_points(variants, pair, sizes):
@@ -129,8 +128,7 @@ def quantities(records, pair):
             raise MatchingError(f"{variant} has no main run at {T0} C")
         # Group draws hold no main run, and their main feature is dropped after the engine's features.
         m0 = main[variant][(T0, None)] if variant in main else a0[low]
-        values.update(calibrate.features(a0, m0, pair, ring_data.feature_codes(pair)))
-        values["far"] = math.log(a0[low] / a0[low + FAR_OFFSET])
+        values.update(calibrate.features(a0, m0, pair))
         values["drift"] = (t_ln_r[T1] / t_ln_r[T0] - 1) / (T1 - T0)
         if variant in main:
             values["lnM0"] = math.log(m0)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from embers import auxiliary, spice
+from embers import auxiliary, calibrate, spice
 from embers.devices import CORNERS, KELVIN
 
 RINGS = ("main", "aux")
@@ -68,11 +68,14 @@ def code_biases(code, vbp_sized, vbn_sized):
 
 def library(variant):
     """The model section and mismatch seed of a variant: a corner, a seed of tt_mm (seed3), a seed of
-    another corner's mismatch section (ss_seed9), or the extracted view at tt."""
+    another corner's mismatch section (ss_seed9), or the extracted view at tt (extracted) or at a
+    corner (extracted_fs)."""
     if variant in CORNERS:
         return variant, None
     if variant == "extracted":
         return "tt", None
+    if variant.startswith("extracted_") and variant.removeprefix("extracted_") in CORNERS:
+        return variant.removeprefix("extracted_"), None
     corner, _, seed = variant.rpartition("seed")
     if seed.isdigit() and corner in ("", *(f"{c}_" for c in CORNERS)):
         return f"{corner or 'tt_'}mm", int(seed)
@@ -91,8 +94,9 @@ class Point:
 
 
 def session(ring, netlist, variant, temp, runs, precise=True, kit="sky130A", vreg=VREG, ramp=False):
-    """One ngspice session of a ring at one temperature: a transient for each (vbp, vbn, step, stop).
-    With ramp, VREG rises from 0 V at the start of each transient."""
+    """One ngspice session of a ring: a transient for each (vbp, vbn, step, stop), at temp, or for each
+    (vbp, vbn, step, stop, temp) at its own temperature. With ramp, VREG rises from 0 V at the start of
+    each transient."""
     section, seed = library(variant)
     saved = f"v({NODES[ring]}) i(vreg)" + (" v(en)" if ramp else "")
     nodes = " ".join(f"{NODES[ring][0]}{k}" for k in range(14, -1, -1))
@@ -114,7 +118,13 @@ def session(ring, netlist, variant, temp, runs, precise=True, kit="sky130A", vre
     if precise:
         lines.append(TOLERANCES)
     lines.append(".control")
-    for k, (vbp, vbn, step, stop) in enumerate(runs):
+    now = temp
+    for k, (vbp, vbn, step, stop, *own) in enumerate(runs):
+        # A temperature set between transients gives the same frequency to the last digit as a
+        # session of its own, and saves loading the models again.
+        if own and own[0] != now:
+            now = own[0]
+            lines.append(f"option temp={now:g}")
         lines += [f"alter vbp dc={vbp}", f"alter vbn dc={vbn}"]
         lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}" if step else f"tran {stop / 4000:.4e} {stop:.4e}")
         lines.append(f"write run{k}.raw {saved}")
@@ -155,8 +165,9 @@ def _measured(raw, node):
 
 
 def run_points(ring, netlists, points, periods, folder, threads=None, precise=True, halve=False, vreg=VREG,
-               allow_stopped=False, steps=None):
-    """Measure each point, grouped into one session a variant and temperature.
+               allow_stopped=False, steps=None, by_variant=False):
+    """Measure each point, grouped into one session a variant and temperature, or with by_variant one
+    session a variant.
 
     periods maps a point to its estimated period in seconds, or None for an estimate run.
     A point with too few edges is run again with a longer window, at most LONGER times, and every
@@ -169,9 +180,11 @@ def run_points(ring, netlists, points, periods, folder, threads=None, precise=Tr
         groups = {}
         late = EN_LATE - EN_RISE if attempt else 0.0
         for point in waiting:
-            groups.setdefault((point.variant, point.temp), []).append(point)
+            groups.setdefault((point.variant, None if by_variant else point.temp), []).append(point)
         jobs, plans = {}, {}
         for (variant, temp), group in groups.items():
+            if by_variant:
+                group.sort(key=lambda p: (p.temp, -1 if p.code is None else p.code))
             runs = []
             for point in group:
                 period = periods.get(point) if periods else None
@@ -183,7 +196,10 @@ def run_points(ring, netlists, points, periods, folder, threads=None, precise=Tr
                 share = steps or FINER.get((ring, variant), STEPS_PER_PERIOD[ring])
                 step = period / share / (2 if halve else 1) * 0.97 ** attempt
                 runs.append((point.vbp, point.vbn, _printed(step), _printed((RUN_PERIODS * period + 1e-9) * 1.5 ** attempt + late)))
-            name = f"{ring}_{variant}_{temp:g}"
+            if by_variant:
+                runs = [(*run, point.temp) for run, point in zip(runs, group)]
+                temp = group[0].temp
+            name = f"{ring}_{variant}" if by_variant else f"{ring}_{variant}_{temp:g}"
             jobs[name] = session(ring, netlists[variant], variant, temp, runs, precise, vreg=vreg, ramp=attempt > 0)
             plans[name] = list(zip(group, runs))
         outputs = spice.run_sessions(jobs, folder / f"window{attempt}", {n: len(p) for n, p in plans.items()},
@@ -516,7 +532,7 @@ def midpoints(netlists, records, folder, threads=None):
 # Seeds of every corner's mismatch section that no rule is fitted on.
 UNSEEN_SEEDS = (9, 10, 11, 12)
 PAIR_TEMPS = (25, 40, 50, 60, 70, 80)
-FEATURE_OFFSETS = (-16, 8)
+FEATURE_OFFSETS = (calibrate.FEATURE_OFFSETS["below"], calibrate.FEATURE_OFFSETS["between"])
 
 
 def unseen_variants():

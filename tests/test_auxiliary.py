@@ -48,6 +48,15 @@ def test_rising_edges_by_hand():
     assert auxiliary.rising(time, wave) == pytest.approx([1.5, 3.5])
 
 
+def test_a_dip_on_a_slow_edge_counts_once():
+    """The edge of sf_seed238 at 40 C, code 96, rises through 0.9 V, dips to 0.8994 V and rises again."""
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
+    wave = np.array([0.2, 0.8942, 0.9002, 0.8994, 0.9084, 1.6, 0.2, 1.6])
+    edges = auxiliary.rising(time, wave)
+    assert len(edges) == 2 and edges[1] == pytest.approx(6.5)
+    assert len(auxiliary.rising(time, wave, rearm=0.0)) == 1
+
+
 # FLATNESS
 def points(mhz):
     return [auxiliary.Point("tt", t, f, 1.0) for t, f in zip((20, 25, 50, 60, 80), mhz)]

@@ -181,6 +181,12 @@ def test_readings_file_calibrates():
     assert result.t_a1 - KELVIN == pytest.approx(60, abs=0.001)
 
 
+def test_readings_written_as_text_read_back_the_same():
+    readings = calibrate.read_readings(READINGS / "ratio.csv")
+    again = calibrate.parse(calibrate.readings_text(readings).splitlines())
+    assert again == readings
+
+
 def test_calibrate_command(capsys):
     assert main(["calibrate", str(READINGS / "ratio.csv"), "--engine", "ratio"]) == 0
     assert "T_A1 60.000 C" in capsys.readouterr().out

@@ -260,16 +260,8 @@ def test_bias_bound_by_the_chain_rule_matches_a_shifted_die(records):
 def test_calibrate_command_with_the_committed_rule(tmp_path, capsys, attempts, rule):
     die = {d.name: d for d in attempts["searched pair"][2]}["tt_seed9"]
     data = correction.readings(die, rule.pair)
-    lines = ["step,ring,code,count,temp_c"]
-    for step in range(3):
-        lines.append(f"{step},main,,{data.main[step]!r},{25 if step == 0 else ''}")
-        taken = {}
-        for code in data.sequence[step]:
-            k = taken.get(code, 0)
-            lines.append(f"{step},aux,{code},{data.aux[step][code][k]!r},")
-            taken[code] = k + 1
     path = tmp_path / "die.csv"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(calibrate.readings_text(data))
     expected = calibrate.ENGINES["corrected"].calibrate(data, "period", rule=rule).t_a1 - KELVIN
     assert main(["calibrate", str(path), "--engine", "corrected", "--rule", str(DATA / "rule.toml")]) == 0
     assert f"T_A1 {expected:.3f} C" in capsys.readouterr().out

@@ -31,11 +31,17 @@ The rings' frequency, current and kHz/°C at each corner, extracted beside schem
 
 `embers calibrate READINGS.csv` runs the self-calibration on one die's readings with one of three engines,
 the printed check of section II.C, the two-code ratio, or the ratio corrected by a rule on the die's own T0
-counts. `design/calibration` holds ngspice runs of both rings at five corners, on mismatch samples and
+counts. The corrected engine takes the matched ring's rule in `design/matched_calibration` unless `--rule`
+names another, and refuses calibration temperatures closer than that rule's separations.
+`design/calibration` holds ngspice runs of both rings at five corners, on mismatch samples and
 after extraction. `embers calibration-study` measures the first two engines there, and neither comes near
 the 2.0 °C row. `embers correction-study` fits the rule on the corners and eight samples and judges it on
 twenty samples it never saw. The worst of them reads 1.23 °C wrong, but with the rest of the error budget
-the worst case still sums past 2.0 °C. `doc/calibration_study.md` gives the figures.
+the worst case still sums past 2.0 °C. Attempt 2 resizes the auxiliary ring for matching
+(`embers matching-study`) and fits a rule with curvature on draws at every corner. `embers
+matched-calibration-study` judges it on 64 draws that chose nothing. It reads within 0.74 °C at 3 sigma
+with T1 at 70 °C, but its PTAT line stays past the budget's 0.5 °C, and the extracted ring reads 1.2 °C
+high in it. `doc/calibration_study.md` gives the figures.
 
 | row | limit | measured |
 |---|---|---|
@@ -44,7 +50,7 @@ the worst case still sums past 2.0 °C. `doc/calibration_study.md` gives the fig
 | energy | 1.0 nJ | not yet, no `sensor_energy` bench |
 | ldo_vout | 1.746 to 1.854 V | not yet, no LDO |
 | ldo_iq | 2.0 uA | not yet, no LDO |
-| area | 20000 um² | not yet, no macro layout. The rings take 155 and 528 um² |
+| area | 20000 um² | not yet, no macro layout. The rings take 155 and 739 um² |
 
 The design review's findings and what covers each are in `doc/design_review.rst`.
 
@@ -63,7 +69,7 @@ make test   # the tests
 `.ci/run` runs `make install` and `make test`, then the steps of `make` one at a time so that it can time
 each, and fails when any of them fails.
 
-Four longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
+Five longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
 tree to them.
 
 ```
@@ -71,6 +77,7 @@ make sizes          # starver sweeps into design/devices, then embers size
 make characterise   # the auxiliary ring's split, schematic, extracted and slip runs into design/aux_ring
 make calibration    # ring runs, the correction rule and its unseen dies into design/calibration
 make matching       # mismatch draws, the matching search and the matched ring into design/matching
+make matched-calibration  # draws of the matched ring and the rule with curvature into design/matched_calibration
 ```
 
 The committed runs of `design/aux_ring` and `design/calibration` belong to the landed auxiliary ring of
@@ -93,13 +100,15 @@ to 10 nm and biases to 1 mV.
 
 ### Expected failures
 
-Seven tests are expected failures that we keep as listed misses, and pytest prints them.
+Eight tests are expected failures that we keep as listed misses, and pytest prints them.
 
 - Two show that the trim check of the self-calibration turns the error budget's allowance for residual
   main-ring curvature and for auxiliary count truncation into errors of 5.8 and 2.1 °C at 80 °C (finding
   R12 of `doc/design_review.rst`).
-- Five are unseen dies, tt_seed12, ss_seed11, sf_seed11, fs_seed11 and fs_seed12, whose T_A1 error through
-  the corrected ratio, carried to 80 °C, is larger than the 0.5 °C of the budget's PTAT line.
+- Five are unseen dies of attempt 1, tt_seed12, ss_seed11, sf_seed11, fs_seed11 and fs_seed12, whose T_A1
+  error through the corrected ratio, carried to 80 °C, is larger than the 0.5 °C of the budget's PTAT line.
+- One is the unseen draw fs_seed390 of attempt 2, whose T_A1 error at T1 = 70 °C, carried to 80 °C, is
+  also larger than 0.5 °C.
 
 ## Layout of the tree
 
@@ -110,6 +119,7 @@ Seven tests are expected failures that we keep as listed misses, and pytest prin
 | `design/aux_ring/` | ngspice runs of the auxiliary ring, written by `embers characterise` |
 | `design/calibration/` | ngspice runs of both rings for the calibration study, written by `embers characterise`, and the correction rule from `embers fit-rule` |
 | `design/matching/` | mismatch draws by device group, the matching search and the matched ring's runs, written by `embers characterise` and `embers match` |
+| `design/matched_calibration/` | the matched ring's training, unseen, extracted, supply and slip runs, written by `embers characterise calibration-draws`, and the rule with curvature from `embers fit-matched-rule` |
 | `embers/` | the Python package |
 | `xschem/` | schematics and symbols, one cell each |
 | `layout/` | Magic Tcl generators, one cell each |

@@ -614,14 +614,14 @@ runs every eighth code at 25 and 60 °C.
 
 | pair | tt | ss | ff | sf | fs | worst, K |
 |---|---|---|---|---|---|---|
-| 72 and 92 | +5.8 | +6.3 | +4.7 | +6.1 | +2.9 | 6.3 |
-| 80 and 100 | +3.6 | +5.1 | +2.0 | +6.6 | +2.9 | 6.6 |
-| 88 and 108 | +0.9 | +3.2 | -1.1 | +6.0 | +2.4 | 6.0 |
-| 96 and 116 | -1.8 | +1.3 | -4.0 | +3.8 | +1.6 | 4.0 |
-| 104 and 124 | -3.9 | -0.4 | -6.2 | +1.6 | +0.4 | 6.2 |
+| 72 and 92 | +5.8 | +6.3 | +4.7 | +6.3 | +2.9 | 6.3 |
+| 80 and 100 | +3.6 | +5.1 | +2.0 | +5.6 | +2.9 | 5.6 |
+| 88 and 108 | +0.9 | +3.2 | -1.1 | +4.9 | +2.4 | 4.9 |
+| 96 and 116 | -1.8 | +1.3 | -4.0 | +4.1 | +1.6 | 4.1 |
+| 104 and 124 | -3.9 | -0.4 | -6.2 | +3.2 | +0.4 | 6.2 |
 
 The report lists every pair from code 0. The search picks codes 96 and 116, 40 and 90 mV above the tt
-flat code. Their worst plain ratio, 4.0 K, is a little worse than the landed ring's 3.5 K at its pair.
+flat code. Their worst plain ratio, 4.1 K, is a little worse than the landed ring's 3.5 K at its pair.
 
 | corner | flat code | MHz at the pair, 20 to 80 °C | most uA | leakage at 80 °C, nA |
 |---|---|---|---|---|
@@ -696,3 +696,334 @@ it. The aim was 6 CPU-hours, which the committed runs meet and the whole work mi
 - The matched ring's drift at tt spreads more than the landed ring's.
 - The predicted spread from the group contributions is optimistic by about two on the drawn candidate.
 - The matched ring has not been run after extraction, nor at ss, ff and sf under mismatch.
+
+## Third part, second half: the rule with curvature
+
+This half fits attempt 2's rule on the matched ring, judges it on draws that chose nothing, sets the
+least separations of the calibration temperatures and derives the bounds for the later blocks. It ends
+with attempt 2's figure for the `cal_error` row.
+
+Every figure below is printed by `embers matched-calibration-study` from the committed data in
+`design/matched_calibration` and the rule that `embers fit-matched-rule` wrote there, unless a section
+names another run. The data were made on 2026-12-24 with ngspice 45 and the sky130A models under
+`$PDK_ROOT`, one ngspice thread a run.
+
+### The draws
+
+Every corner has seeds of its own, because a seed gives the same draw in each corner's mismatch section,
+and no seed of attempt 1 (1 to 12) or of the matching (101 to 124) is used again.
+
+| file | dies | seeds | used for |
+|---|---|---|---|
+| `training.csv` | 40 | tt 201 to 208, ss 211 to 218, ff 221 to 228, sf 231 to 238, fs 241 to 248 | fitting the rule, choosing its features and the separations |
+| `unseen.csv` | 64 | tt 301 to 320, fs 381 to 400, ss 321 to 328, ff 341 to 348, sf 361 to 368 | judging only |
+| `extracted.csv`, `extracted_halved.csv` | 2 | none | the extracted rings at tt and fs, and a half-step check at tt and 50 °C |
+| `supply.csv` | 5 | none | the nominal corners with VREG and both taps 0.5 % high |
+| `slipped_nmos_0.42x2_nf1.csv` | 1 | none | the starver slip at tt |
+
+Each die counts the auxiliary ring at codes 96 and 116 at 25, 40, 45, 50, 60, 70, 75 and 80 °C, and
+at codes 56, 80 and 104 at 25 °C. It counts the main ring every 5 °C from 20 to 80 °C. The nominal
+corners come from `matched_corners.csv` and, for the main ring, from part one's `rings.csv`, because the
+main ring has not changed. The worst corner for the second set of twenty unseen draws is the one that sets
+the PTAT line on the training draws, fs.
+
+- The auxiliary ring takes 12000 steps a period and the main ring 6000, as in the matched ring's corner
+  runs. On the extracted ring at tt and 50 °C, halving the step moves the pair by 9.4e-7 and 1.0e-6 and
+  the main ring by 1.1e-6.
+- Each die and ring runs in one ngspice session, with the temperature set between transients. A test
+  runs a mismatch draw of the main ring both ways and finds the same frequency to the last digit.
+- The main and auxiliary rings of a die run in separate sessions with the same seed. Over the 24 choosing
+  draws of the third part, their ln counts correlate by -0.11 to 0.0 at tt and fs, which is within the
+  sampling error of zero for 24 draws.
+
+The first training run showed a double edge. Two sf draws at 40 °C read T ln R 0.5 % low. A longer
+transient of sf_seed238 showed the cause. The starved output rises through 0.9 V, dips by 0.7 mV as the
+next stage switches, and rises through 0.9 V again, so the old edge finder counted two edges 0.12 ns
+apart. A rising edge now counts only after the wave has fallen below a quarter of VREG. The fix moved 5 of
+the 1280 training runs, all at sf, by up to 1.4e-3. Of the 1763 kept runs of the third part it moved one,
+code 104 of the nominal sf ring at 25 °C, by 1.3e-3. `matched_corners.csv` was measured again from its
+runs, and the pair table of the third part now gives sf's figures with it. The pair search still picks
+codes 96 and 116.
+
+### The drift model
+
+The rule models the pair's ratio as T ln R = c (1 + e x + g x²) with x = T - T0. At T0 the readings give
+c directly, and the ratio's T0 ln R0 / ln R1 = T_raw gives T1 as the root of
+g x² + (e - 1 / T_raw) x + 1 - T0 / T_raw = 0 that joins the linear solution as g goes to zero. The engine
+`corrected` of `embers.calibrate` solves it, reads attempt 1's rules with g = 0 as before, and still
+refuses a die whose features lie more than a tenth of the fitted span outside it.
+
+The rule predicts e as a linear function of the die's T0 features, and g as a constant or as a linear
+function of the same features. Both are fitted by least squares over every training die and every
+calibration temperature above T0, seven a die. The features are the ratios of part two with one more ratio
+of auxiliary counts.
+
+| feature | ratio of counts at T0 |
+|---|---|
+| pair | code 116 over code 96 |
+| below | code 96 over code 80 |
+| between | code 116 over code 104 |
+| far | code 96 over code 56 |
+| main | main ring over code 96 |
+
+### Choosing the features
+
+We tried every set of at most two features, each with g constant and with g on the features, 31 rules in
+all. Each is judged by leaving one corner out: the rule is fitted on the other four corners' draws, and
+T_A1 on the left-out corner's draws is carried to a reading at 80 °C through the main code's line. The
+choice is the rule of least worst error over the five corners and T1 of 40, 45, 50, 60 and 70 °C.
+
+| features | g | worst left-out error at 80 °C | least PTAT line, at T1 |
+|---|---|---|---|
+| between, far | constant | 0.69 | 0.79 at 70 |
+| pair, main | constant | 1.00 | 0.71 at 50 |
+| below, main | constant | 1.10 | 1.09 at 70 |
+| between, main | constant | 1.56 | 1.02 at 40 |
+
+The PTAT line column is defined below. The least PTAT line of all 31 rules is 0.68 °C, from below and
+between with g on them at T1 45 °C. No rule brings it within 0.5 °C at any T1.
+
+| feature | span over the five corners | sigma within the corners' draws | process to mismatch |
+|---|---|---|---|
+| pair | 0.04459 | 0.00052 | 85.4 |
+| below | 0.05317 | 0.00060 | 89.1 |
+| between | 0.02348 | 0.00030 | 79.5 |
+| far | 0.15841 | 0.00183 | 86.5 |
+| main | 0.31701 | 0.00452 | 70.1 |
+
+Every ratio of auxiliary counts places a die among the corners better than the main feature does, and all
+lie within 80 to 90. The chosen rule uses two of them.
+
+| term | e, per K | g, per K² | fitted from | to |
+|---|---|---|---|---|
+| intercept | +3.0109e-03 | +6.0400e-07 | | |
+| between | -2.9112e-02 | | 0.12034 | 0.14453 |
+| far | +1.3978e-03 | | 0.56776 | 0.72944 |
+
+The bend of 6.0e-7 per K² is the curvature of R25. It is worth 1.2e-3 of T ln R at 70 °C.
+
+### Leaving a corner out and the separations
+
+The table gives, for each corner, the mean reading error at 80 °C of its training draws through a rule
+fitted on the other four corners. That mean is the corner residual of R24. The PTAT line adds 3 sigma of
+the chosen rule's own errors on the corner's draws to the residual's size, and takes the worst corner.
+
+| T1, °C | tt | ss | ff | sf | fs | PTAT line |
+|---|---|---|---|---|---|---|
+| 40 | +0.306 | +0.589 | -0.044 | +0.079 | -0.481 | 1.096 (fs) |
+| 45 | +0.249 | +0.484 | -0.064 | +0.116 | -0.408 | 1.036 (fs) |
+| 50 | +0.192 | +0.375 | -0.076 | +0.150 | -0.326 | 0.966 (fs) |
+| 60 | +0.085 | +0.151 | -0.070 | +0.208 | -0.136 | 0.801 (fs) |
+| 70 | -0.006 | -0.075 | -0.019 | +0.251 | +0.096 | 0.787 (fs) |
+
+No T1 fits the line in 0.5 °C. The closest is T1 = 70 °C at 0.787 °C, so the least separations are those
+of T1/T2 70/80 °C, 45 K for T1 and 10 K for T2, and we state them as a miss.
+
+- The engine sees only T_A1 and T_M2. Its own least separations therefore sit below the true ones by the
+  largest error of those on the training draws at 70/80 °C, and are 44.5 K for T_A1 and 9.8 K for
+  T_M2 - T_A1. The rule file carries them, and `embers calibrate` uses them. No unseen draw calibrated at
+  70/80 °C is refused.
+- T2 enters only the engine's residual, not the reading, so the row for T2 = 75 °C equals the row for
+  T2 = 80 °C at T1 = 50 °C.
+- At fs, 3 sigma of the draws alone is 0.69 °C at T1 = 70 °C. The table below gives the spread of the
+  reading error at 80 °C within each corner's training draws at T1 = 70 °C, for rules with g constant.
+
+| features | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| none | 0.074 | 0.105 | 0.150 | 0.128 | 0.044 |
+| between | 0.025 | 0.036 | 0.063 | 0.062 | 0.240 |
+| far | 0.057 | 0.114 | 0.127 | 0.125 | 0.059 |
+| between, far | 0.054 | 0.065 | 0.106 | 0.055 | 0.230 |
+
+The between feature predicts the drift of a draw at tt, ss, ff and sf and cuts their spread by half or
+more. At fs it does the opposite and spreads the draws five times as far as no feature does, because its
+weight carries the ratio's mismatch at fs into e. The rule still reads mismatch as process at fs, as R23
+found for attempt 1's main feature.
+
+### Unseen draws
+
+Each unseen draw calibrated at T0 = 25 °C and T1/T2 as given, and read every 5 °C from 20 to 80 °C. The
+statistics are taken at the temperature where the mean plus or minus 3 sigma reaches furthest, which is
+80 °C in every row. The worst draw is the draw and temperature of largest error. The PTAT part is T_A1's
+error carried to 80 °C. The last column counts the draws that the engine's separations refuse. The
+range check refused none.
+
+| corner | T1/T2 | draws | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst draw | PTAT part, mean ± 3 sigma | refused |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 40/80 | 20 | +0.550 | 0.103 | +0.24 | +0.86 | +0.74 (seed303) | +0.27 ± 0.30 | 20 |
+| tt | 45/80 | 20 | +0.465 | 0.101 | +0.16 | +0.77 | +0.65 (seed303) | +0.22 ± 0.30 | 20 |
+| tt | 50/80 | 20 | +0.381 | 0.099 | +0.08 | +0.68 | +0.56 (seed303) | +0.17 ± 0.29 | 20 |
+| tt | 60/80 | 20 | +0.219 | 0.095 | -0.07 | +0.50 | +0.40 (seed303) | +0.08 ± 0.28 | 20 |
+| tt | 70/80 | 20 | +0.073 | 0.091 | -0.20 | +0.35 | +0.25 (seed303) | +0.00 ± 0.27 | 0 |
+| tt | 50/75 | 20 | +0.381 | 0.099 | +0.08 | +0.68 | +0.56 (seed303) | +0.17 ± 0.29 | 20 |
+| ss | 40/80 | 8 | +0.982 | 0.042 | +0.86 | +1.11 | +1.03 (ss_seed325) | +0.49 ± 0.13 | 8 |
+| ss | 45/80 | 8 | +0.843 | 0.042 | +0.72 | +0.97 | +0.89 (ss_seed325) | +0.41 ± 0.13 | 8 |
+| ss | 50/80 | 8 | +0.697 | 0.042 | +0.57 | +0.82 | +0.75 (ss_seed325) | +0.32 ± 0.13 | 8 |
+| ss | 60/80 | 8 | +0.396 | 0.041 | +0.27 | +0.52 | +0.44 (ss_seed325) | +0.13 ± 0.13 | 8 |
+| ss | 70/80 | 8 | +0.086 | 0.040 | -0.03 | +0.21 | -0.16 (ss_seed328, 55 °C) | -0.05 ± 0.12 | 0 |
+| ss | 50/75 | 8 | +0.697 | 0.042 | +0.57 | +0.82 | +0.75 (ss_seed325) | +0.32 ± 0.13 | 8 |
+| ff | 40/80 | 8 | -0.101 | 0.148 | -0.54 | +0.34 | -0.28 (ff_seed345) | -0.08 ± 0.45 | 8 |
+| ff | 45/80 | 8 | -0.127 | 0.147 | -0.57 | +0.31 | -0.30 (ff_seed345) | -0.10 ± 0.44 | 8 |
+| ff | 50/80 | 8 | -0.143 | 0.146 | -0.58 | +0.30 | -0.32 (ff_seed345) | -0.12 ± 0.44 | 8 |
+| ff | 60/80 | 8 | -0.141 | 0.144 | -0.57 | +0.29 | -0.32 (ff_seed345) | -0.12 ± 0.43 | 8 |
+| ff | 70/80 | 8 | -0.089 | 0.143 | -0.52 | +0.34 | -0.26 (ff_seed345) | -0.07 ± 0.43 | 0 |
+| ff | 50/75 | 8 | -0.143 | 0.146 | -0.58 | +0.30 | -0.32 (ff_seed345) | -0.12 ± 0.44 | 8 |
+| sf | 40/80 | 8 | +0.502 | 0.080 | +0.26 | +0.74 | +0.66 (sf_seed363) | +0.00 ± 0.25 | 8 |
+| sf | 45/80 | 8 | +0.474 | 0.080 | +0.23 | +0.71 | +0.63 (sf_seed363) | +0.03 ± 0.25 | 8 |
+| sf | 50/80 | 8 | +0.441 | 0.081 | +0.20 | +0.68 | +0.60 (sf_seed363) | +0.06 ± 0.25 | 8 |
+| sf | 60/80 | 8 | +0.360 | 0.082 | +0.12 | +0.60 | +0.52 (sf_seed363) | +0.10 ± 0.25 | 8 |
+| sf | 70/80 | 8 | +0.255 | 0.081 | +0.01 | +0.50 | +0.41 (sf_seed363) | +0.12 ± 0.24 | 0 |
+| sf | 50/75 | 8 | +0.441 | 0.081 | +0.20 | +0.68 | +0.60 (sf_seed363) | +0.06 ± 0.25 | 8 |
+| fs | 40/80 | 20 | -0.695 | 0.170 | -1.20 | -0.19 | -1.05 (fs_seed390) | -0.57 ± 0.51 | 20 |
+| fs | 45/80 | 20 | -0.634 | 0.172 | -1.15 | -0.12 | -0.99 (fs_seed390) | -0.52 ± 0.52 | 20 |
+| fs | 50/80 | 20 | -0.564 | 0.175 | -1.09 | -0.04 | -0.93 (fs_seed390) | -0.46 ± 0.53 | 20 |
+| fs | 60/80 | 20 | -0.392 | 0.181 | -0.94 | +0.15 | -0.78 (fs_seed390) | -0.32 ± 0.55 | 20 |
+| fs | 70/80 | 20 | -0.178 | 0.188 | -0.74 | +0.39 | -0.58 (fs_seed390) | -0.14 ± 0.57 | 0 |
+| fs | 50/75 | 20 | -0.564 | 0.175 | -1.09 | -0.04 | -0.93 (fs_seed390) | -0.46 ± 0.53 | 20 |
+
+Errors are in °C and at 80 °C unless the worst draw names another temperature.
+
+- At the accepted T1/T2 of 70/80 °C the whole reading stays within ±0.74 °C at 3 sigma at every corner,
+  and the worst of the 64 draws reads 0.58 °C low, fs_seed390 at 80 °C.
+- The worst T1 is 40 °C, where fs reaches 1.20 °C at 3 sigma and fs_seed390 reads 1.05 °C low.
+- One draw, fs_seed390, leaves more than the PTAT line's 0.5 °C at T1 = 70 °C, with a PTAT part of
+  -0.54 °C. Its test stays in as a listed miss.
+- The unseen draws' PTAT part at T1 = 40 °C averages +0.49 °C at ss and -0.57 °C at fs and falls towards
+  zero as T1 rises, so a constant g fits the corners' bends only on average.
+
+### The extracted rings
+
+The extracted rings at tt and fs, calibrated with the same rule.
+
+| die | T1/T2 | T_A1 - T1, K | worst error, °C | PTAT part, °C |
+|---|---|---|---|---|
+| extracted, tt | 40/80 | +0.367 | +1.441 at 80 | +1.346 |
+| extracted, tt | 60/80 | +0.787 | +1.293 at 80 | +1.237 |
+| extracted, tt | 70/80 | +0.989 | +1.239 at 80 | +1.209 |
+| extracted, fs | 40/80 | -0.146 | -0.727 at 80 | -0.537 |
+| extracted, fs | 60/80 | -0.218 | -0.446 at 80 | -0.342 |
+| extracted, fs | 70/80 | -0.163 | -0.253 at 80 | -0.199 |
+
+| die | MHz at code 96, 25 °C | between | far |
+|---|---|---|---|
+| tt | 9.8802 | 0.12854 | 0.62133 |
+| extracted, tt | 8.7866 | 0.12678 | 0.61677 |
+| fs | 10.1742 | 0.14426 | 0.72768 |
+| extracted, fs | 9.0333 | 0.14539 | 0.73912 |
+
+The report gives every T1. The extracted ring at tt reads 1.21 °C high in its PTAT part at T1 = 70 °C,
+more than twice the line. Extraction adds wiring capacitance, which slows the ring by 11 % and moves the
+between feature by -0.0018, six times its sigma within a corner. The rule reads that move as process. It
+was fitted on schematic draws only, and a feature with a large weight turns any move that is not process
+into error, here extraction.
+
+### The budget
+
+At 80 °C with T0 = 25 °C and T1/T2 70/80 °C. The PTAT line here is the leave-one-corner-out residual at
+T1 = 70 °C plus 3 sigma of the unseen draws' PTAT part, worst over the corners. The lines without a
+figure keep their allocation, and the bounds below say what the later blocks must meet to hold them.
+
+| source | allocation, °C | attempt 1, °C | attempt 2, °C |
+|---|---|---|---|
+| main code's curvature, period | 0.3 | 0.27 | 0.14 (ss_seed217) |
+| PTAT quantity after the rule | 0.5 | 1.17 (fs_seed11) | 0.66 (fs) |
+| VREG's drift and curvature | 0.2 | bound | bound |
+| bias noise, VIN movement and temperature drift during a reading | 0.2 | bound | bound |
+| quantisation of the calibration readings | 0.15 | bound | bound |
+| quantisation of M in a reading | 0.1 | not computed | not computed |
+| VREG moving between calibration and use | 0.2 | bound | bound |
+| ring jitter and LDO noise in a normal reading | 0.25 | not computed | not computed |
+| margin | 0.1 | | |
+| sum | 2.0 | 2.64 | 2.00 |
+
+- On the schematic draws the lines sum to 2.00 °C, at the row and with no room. The PTAT line misses its
+  0.5 °C by 0.16 °C, and the main code's line leaves 0.16 °C of its allocation unused.
+- On the extracted ring at tt the PTAT part alone is 1.21 °C, and with the tt draws' 3 sigma of 0.27 °C it
+  comes to about 1.5 °C. The budget would then sum to about 2.8 °C.
+- The cause at fs is the between feature's mismatch, and at tt after extraction its move with the wiring.
+  Both are moves of a feature that the rule reads as process.
+
+Attempt 2 misses. The PTAT line stays above 0.5 °C on the schematic draws and far above it after
+extraction. The next step is attempt 3 of the architecture, which takes the absolute scale from the
+difference of two pnp_05v5 base-emitter voltages in the LDO's bipolar core and leaves the DAC to trim only
+what remains. Any later rule must be fitted on the extracted view.
+
+### Bounds for the later blocks
+
+Each bound comes from the sensitivities of the chosen rule's reading at 80 °C at each nominal corner,
+calibrated at 70/80 °C, and is the worst over the corners. Each takes a share of its budget line. The line
+for bias noise, VIN movement and temperature drift has five items, and each takes a fifth of it, 0.04 °C.
+The VREG slope and curvature take half of their line each.
+
+| bound | figure | comes from | worst corner | block |
+|---|---|---|---|---|
+| T_cal | 5.51 ms or more | 827 mK at 1 ms for one count in every reading, for 0.15 °C | ss | `ember_core` counter |
+| K | 23 bits | the main ring at up to 384 MHz (ff_seed344, 20 °C), 2.1e6 counts in 5.51 ms, and one bit of margin | ff | `ember_core` counter |
+| DAC pair | codes 96 and 116, V_BIASP 0.783 and 0.733 V, V_BIASN 0.816 and 0.866 V | the matched ring's pair search | | `ember_core` DAC |
+| DAC range and feature codes | codes 56 to 116, V_BIASP 0.883 to 0.733 V, with codes 56 and 104 counted once at T0 | the rule's features | | `ember_core` DAC |
+| DAC step | 2.5 mV within 0.075 % | 53.2 °C per unit of relative step error | sf | `ember_core` DAC |
+| bias held between the T0 and T1 readings | 0.022 mV | 1.84 °C per mV at step 1 | fs | `ember_core` DAC and `ember_ldo` |
+| noise on each calibration count | 2.8e-6 rms, relative, at 3 sigma | 4747 °C per unit of relative error on every count | ff | `ember_ldo` and the main ring search |
+| VREG within one step, any shape | a band of 3 ppm | 26400 °C per unit of ln VREG, each count at its worst | ff | `ember_ldo` |
+| VREG within one step, a linear ramp | 95 ppm over the step | the main count half the ramp from the pair's centre | sf | `ember_ldo` |
+| temperature within one step, any shape | a band of 4.4 mK | 18.1 °C per K, each count at its worst | sf | datasheet |
+| temperature within one step, a linear ramp | 55 mK over the step | the main count half the ramp from the pair's centre | sf | datasheet |
+| VREG slope over 20 to 80 °C | 2.66 ppm/K | 0.0376 °C per ppm/K | fs | `ember_ldo` |
+| VREG curvature over 20 to 80 °C | 0.073 ppm/K² | 1.38 °C per ppm/K² | fs | `ember_ldo` |
+| VREG moved between calibration and use | 337 ppm, 0.61 mV | 0.59 °C per 1000 ppm, through the main count | sf | `ember_ldo` |
+| main code's curvature | 0.3 °C at 80 °C as period | its budget line, 0.14 °C now | ss_seed217 | main ring search |
+
+- A step counts the pair as code 96, 116, 116, 96 and then the main ring, one T_cal window each. A linear
+  drift then leaves the pair's ratio alone to first order. `ember_core` may also put the main count between
+  the two 116 counts, which cancels a linear drift of the main count as well.
+- VIN moves VREG through the LDO's line regulation, so the VIN allowed during one step is the VREG figure
+  over that regulation, which `ember_ldo` sets.
+- VREG off nominal at every reading moves the reading by at most 1.1e-4 °C per ppm (ff) and needs no bound.
+- The first half scaled attempt 1's 2.3 ms to 7.1 ms by the pair's frequency. Taken on the matched ring
+  at T1 = 70 °C, T_cal is 5.51 ms.
+
+### The starver slip on the matched ring
+
+`embers characterise calibration-draws --set slipped` runs the slip of the planted starver fault on the
+matched ring at tt. The fault draws the NMOS starver at a tenth of its width, which the kit raises to its
+least, so the slip as drawn is the NMOS starver at 0.42 by 2 um in one finger, about a fifth of its
+2.16 um in two fingers. It runs at the good bench's pair and feature codes with no code search.
+
+| T1, °C | the engine | T_A1 - T1 without the range check, K | worst error without it, °C |
+|---|---|---|---|
+| 40 | refused, between is 0.15672 against 0.12034 to 0.14453 | -4.10 | -14.83 at 80 |
+| 50 | refused, the same | -6.94 | -15.12 at 80 |
+| 70 | refused, the same | -12.92 | -15.74 at 80 |
+
+The report gives every T1. The range check refuses the slipped die at every T1, and without it the die
+would read about 15 °C low at 80 °C.
+
+### What the kit's statistics cannot show
+
+- The kit varies process only through its five corners. Leaving a corner out judges the rule on a process
+  point it never saw, but each such point is one of five, and a die between or beyond the corners is not
+  tested.
+- The mismatch sections vary thresholds only. The kit varies neither mobility nor the devices'
+  temperature coefficients between dies, so a drift that comes from those is outside the training.
+- The extracted view holds one wiring. A layout change moves the features as extraction did here.
+- A rule that passes here is a simulation result.
+
+### Run time
+
+The ngspice logs of this half's committed runs add up to 8.55 CPU-hours. The training draws took 2.85,
+the unseen draws 4.67, the extracted rings 0.63, the supply runs 0.32 and the slip 0.08. The extracted auxiliary runs took twice their share, because the schematic periods
+left their first window too short and every one ran again with a longer window. The aim was 6 CPU-hours.
+
+### Misses of the second half
+
+- No T1 brings the PTAT line within 0.5 °C. The least is 0.79 °C at T1 = 70 °C on the training draws and
+  0.66 °C on the unseen draws.
+- The extracted ring at tt reads 1.21 °C high in its PTAT part. The rule was fitted on schematic draws.
+- fs_seed390 leaves 0.54 °C at T1 = 70 °C.
+- The separations are set on a grid of five T1, so the least T1 may lie between 60 and 70 °C.
+- The bias sensitivities at T1 = 70 and 80 °C take the local slope of ln f in code from the grids at 25
+  and 60 °C, scaled by the pair's own slope, because the corner runs hold only the pair there.
+- Part one's and part two's data were measured with the old edge finder. Their raw files are gone, so they
+  were not measured again. Of the third part's 1763 raw files still in the work folders, the landed ring's
+  draws among them, one held a double edge.
+- The runs took 8.55 CPU-hours against the aim of 6.
