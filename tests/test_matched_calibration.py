@@ -172,21 +172,27 @@ def test_the_least_t1_whose_line_fits(line, expected):
     assert (min_t1, fits) == expected and min_t2 == 10.0
 
 
-def _separated(t1, t2):
-    rule = dataclasses.replace(_fitted(), min_t1=20.0, min_t2=10.0)
+def _separated(first, second):
+    """A synthetic die read exactly, calibrated with T_A1 and T_M2 at these distances past the committed
+    rule's separations."""
+    committed = calibrate.read_rule(ROOT / "design" / "matched_calibration" / "rule.toml")
+    rule = dataclasses.replace(_fitted(), min_t1=committed.min_t1, min_t2=committed.min_t2)
+    t1 = mc.T0 + committed.min_t1 + first
+    t2 = t1 + committed.min_t2 + second
     die = synthetic_die("seed201", slope_of(FAR), BEND, temps=(mc.T0, t1, t2), main_temps=(20, 80))
-    return calibrate.ENGINES["corrected"].calibrate(mc.readings(die, rule, t1, t2), "period", rule=rule)
+    return t1, calibrate.ENGINES["corrected"].calibrate(mc.readings(die, rule, t1, t2), "period", rule=rule)
 
 
-@pytest.mark.parametrize("t1, t2", [(45.01, 80), (45.01, 55.02)])
-def test_a_calibration_just_inside_the_separations_is_accepted(t1, t2):
-    assert _separated(t1, t2).t_a1 - KELVIN == pytest.approx(t1, abs=1e-6)
+@pytest.mark.parametrize("first, second", [(0.01, 10.0), (0.01, 0.01)])
+def test_a_calibration_just_inside_the_separations_is_accepted(first, second):
+    t1, result = _separated(first, second)
+    assert result.t_a1 - KELVIN == pytest.approx(t1, abs=1e-6)
 
 
-@pytest.mark.parametrize("t1, t2, message", [(44.99, 80, "T1 lies"), (45.01, 55.0, "T2 lies")])
-def test_a_calibration_just_past_a_separation_is_refused(t1, t2, message):
+@pytest.mark.parametrize("first, second, message", [(-0.01, 10.0, "T1 lies"), (0.01, -0.01, "T2 lies")])
+def test_a_calibration_just_past_a_separation_is_refused(first, second, message):
     with pytest.raises(CalibrationError, match=message):
-        _separated(t1, t2)
+        _separated(first, second)
 
 
 # STATISTICS

@@ -736,8 +736,8 @@ the PTAT line on the training draws, fs.
   draws of the third part, their ln counts correlate by -0.11 to 0.0 at tt and fs, which is within the
   sampling error of zero for 24 draws.
 
-The first training run showed a double edge. Two sf draws at 40 °C read T ln R 0.5 % low. A longer
-transient of sf_seed238 showed the cause. The starved output rises through 0.9 V, dips by 0.7 mV as the
+The first fit showed a double edge. Two sf training draws stood out at T1 = 40 °C, and a longer
+transient of sf_seed238 at 40 °C and code 96 showed the cause. The starved output rises through 0.9 V, dips by 0.7 mV as the
 next stage switches, and rises through 0.9 V again, so the old edge finder counted two edges 0.12 ns
 apart. A rising edge now counts only after the wave has fallen below a quarter of VREG. The fix moved 5 of
 the 1280 training runs, all at sf, by up to 1.4e-3. Of the 1763 kept runs of the third part it moved one,
