@@ -139,15 +139,15 @@ stands.
 |---|---|---|
 | installs | 2 | 0.3 |
 | netlists, layouts, LEF | 4 | 0.1, no LEF yet |
-| tests, including short ngspice runs on schematic netlists | 5 | 0.7, with five ngspice runs of single devices and a divider, one ring transient and a mismatch draw of the main ring at two temperatures |
+| tests, including short ngspice runs on schematic netlists | 5 | 0.8, with five ngspice runs of single devices and a divider, one ring transient and a mismatch draw of the main ring at two temperatures |
 | drc, lvs, pex | 6 | 0.1 |
-| `ring_freq`, 3 corners at 20 and 80 °C, 6 runs two at a time | none | 3.5 |
+| `ring_freq`, 3 corners at 20 and 80 °C, 6 runs two at a time | none | 3.7 |
 | LDO benches | 3 | not built |
 | `sensor_energy` at three corners | 8 | not built |
 | `sensor_cal` at three corners and three samples | 12 | not built |
 | two faults | 10 | not built |
-| whole `.ci/run` | 50 | 4.6 |
+| whole `.ci/run` | 50 | 4.9 |
 
 These minutes come from `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with taskset, on
-2026-12-24, with the venv from Python 3.11.7, after attempt 2's rule with curvature landed. The `ring_freq`
+2026-12-25, with the venv from Python 3.11.7, after attempt 2's rule with curvature landed. The `ring_freq`
 minutes grew from 2.1 when the matched ring landed, because it runs slower and its transient is twice as long. The signoff steps are the seconds that signoff's `report.json` gives for each check.
