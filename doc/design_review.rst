@@ -249,8 +249,7 @@ keeps some margin.
        the between ratio's mismatch at fs as process, which spreads the fs draws five times as far as no
        feature does.
    * - R24
-     - Matching leaves the corner residual, and the plan for attempt 2 did not judge it on a corner left
-       out of training.
+     - Matching leaves the corner residual, and nothing judged it on a corner left out of training.
      - blocks cal_error
      - Train on draws at every corner and judge process by leaving each corner out.
      - Judged, not fixed. The rule is trained on eight draws at each corner and chosen by leaving each

@@ -58,23 +58,26 @@ def netlist(sizes, folder, cell="ember_ring_aux"):
 
 
 # TRANSIENT
-def deck(path, corner, temp, vbp, vbn, stop=STOP, kit="sky130A"):
+def circuit(title, path, corner, temp, vbp, vbn, enable, kit="sky130A"):
+    """The lines of a deck that hold the auxiliary ring at fixed biases, with enable as EN's source."""
     nodes = " ".join(f"a{k}" for k in range(14, -1, -1))
-    return "\n".join([
-        f"ember_ring_aux at {corner}, {temp} C, VBP {vbp:.4f} V, VBN {vbn:.4f} V",
+    return [
+        title,
         spice.models(kit, corner),
         f".include {Path(path).resolve()}",
         f".temp {temp}",
         f"vreg vreg 0 {VREG}",
         f"vbp vbp 0 {vbp}",
         f"vbn vbn 0 {vbn}",
-        f"ven en 0 pulse(0 {VREG} 1n 100p 100p 1 2)",
+        f"ven en 0 {enable}",
         f"xaux en vbp vbn {nodes} vreg 0 ember_ring_aux",
-        ".save v(a14) i(vreg)",
-        f".tran {STEP} {stop}",
-        ".end",
-        "",
-    ])
+    ]
+
+
+def deck(path, corner, temp, vbp, vbn, stop=STOP, kit="sky130A"):
+    title = f"ember_ring_aux at {corner}, {temp} C, VBP {vbp:.4f} V, VBN {vbn:.4f} V"
+    return "\n".join(circuit(title, path, corner, temp, vbp, vbn, f"pulse(0 {VREG} 1n 100p 100p 1 2)", kit)
+                     + [".save v(a14) i(vreg)", f".tran {STEP} {stop}", ".end", ""])
 
 
 def rising(time, wave, level=VREG / 2, rearm=VREG / 4):

@@ -766,7 +766,7 @@ def extracted_lines(dies, rule, nominal):
     corners = {d.name: d for d in nominal}
     rows = []
     for die in dies:
-        corner = corners[die.name.removeprefix("extracted_") if "_" in die.name else "tt"]
+        corner = corners[corner_of(die.name)]
         for found in (corner, die):
             values = die_features(found, rule.pair)
             rows.append((found.name, f"{found.a(0, T0, rule.pair[0]) / (calibration_study.T_CAL * 1e6):.4f}",

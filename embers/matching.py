@@ -707,25 +707,9 @@ def pair_temperature_runs(netlist, biases, estimates, pair, folder, threads=None
 
 
 def leakage_deck(netlist, corner, temp, vbp, vbn, kit="sky130A"):
-    nodes = " ".join(f"a{k}" for k in range(14, -1, -1))
-    return "\n".join([
-        f"ember_ring_aux stopped at {corner}, {temp} C",
-        spice.models(kit, corner),
-        f".include {Path(netlist).resolve()}",
-        f".temp {temp}",
-        f"vreg vreg 0 {ring_data.VREG}",
-        f"vbp vbp 0 {vbp}",
-        f"vbn vbn 0 {vbn}",
-        "ven en 0 0",
-        f"xaux en vbp vbn {nodes} vreg 0 ember_ring_aux",
-        ".control",
-        "op",
-        "let leakage = -i(vreg)",
-        "write run0.raw leakage",
-        ".endc",
-        ".end",
-        "",
-    ])
+    title = f"ember_ring_aux stopped at {corner}, {temp} C"
+    return "\n".join(auxiliary.circuit(title, netlist, corner, temp, vbp, vbn, "0", kit)
+                     + [".control", "op", "let leakage = -i(vreg)", "write run0.raw leakage", ".endc", ".end", ""])
 
 
 def leakage(netlist, biases, code, folder, temp=80, threads=None):
