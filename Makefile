@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 RINGS := ember_ring_main ember_ring_aux
 CELLS := ember_stage_main ember_stage_aux ember_nand_en $(RINGS)
-NETLISTS := $(RINGS:%=build/netlist/%.spice)
+NETLISTS := $(RINGS:%=build/netlist/%.spice) build/netlist/ember_ldo.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all install netlists layouts signoff test characterise calibration matching matched-calibration sizes clean

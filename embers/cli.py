@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from embers import (auxiliary, bias, calibrate, calibration_study, correction, devices, matched_calibration, matching,
-                    report, ring_data, sizing, spice, study)
+from embers import (auxiliary, bias, calibrate, calibration_study, correction, devices, ldo, matched_calibration,
+                    matching, report, ring_data, sizing, spice, study)
 
 
 def write_tcl(args):
@@ -51,6 +51,34 @@ def characterise(args):
         matched_data(args)
     elif args.what == "calibration-draws":
         calibration_draws(args)
+    elif args.what == "ldo":
+        ldo.write(Path(args.ldo) / "devices.csv", ldo.characterise(Path(args.work) / "ldo", args.jobs))
+    elif args.what == "ldo-reference":
+        sizes = sizing.read(args.sizing)
+        start = ldo.design(ldo.read(Path(args.ldo) / "devices.csv"), _ldo_sizes(sizes)).sizes
+
+        def netlister(ldo_sizes, folder):
+            return auxiliary.netlist({**sizes, "ldo": ldo_sizes}, folder, "ember_ldo")
+
+        rows = ldo.trim(start, netlister, Path(args.work) / "ldo_reference", args.jobs)
+        ldo.write_trim(Path(args.ldo) / "reference.csv", rows)
+
+
+def _ldo_sizes(sizes):
+    if "ldo" not in sizes:
+        raise ldo.LdoError("the sizing file has no [ldo] table")
+    return sizes["ldo"]
+
+
+def ldo_design(args):
+    """The LDO's sizes from the committed sweeps and reference trim."""
+    folder = Path(args.ldo)
+    return ldo.design(ldo.read(folder / "devices.csv"), _ldo_sizes(sizing.read(args.sizing)),
+                      ldo.read_trim(folder / "reference.csv"))
+
+
+def ldo_report(args):
+    print(report.ldo(ldo_design(args)))
 
 
 def supply_data(args):
@@ -358,7 +386,8 @@ def size(args):
     row = matching.read_candidates(Path(args.matching) / "candidates.csv")[matching.chosen(args.matching, pair)]
     devices_ = matching.candidate_devices(sizes, row)
     vbp, vbn = matching.candidate_biases(sizes, devices_, args.devices)
-    text = study.size(args.sizing, args.devices, {**devices_, "bias": {"vbiasp": vbp, "vbiasn": vbn}})
+    text = study.size(args.sizing, args.devices, {**devices_, "bias": {"vbiasp": vbp, "vbiasn": vbn}},
+                      ldo_design(args).sizes)
     if args.check:
         if Path(args.sizing).read_text() != text:
             print(f"embers: {args.sizing} differs from a fresh embers size", file=sys.stderr)
@@ -382,11 +411,12 @@ def main(argv=None):
     common.add_argument("--sizing", default="design/sizing.toml")
     common.add_argument("--devices", default="design/devices", help="folder of the committed device sweeps")
     common.add_argument("--rings", default="design/aux_ring", help="folder of the committed ring records")
+    common.add_argument("--ldo", default="design/ldo", help="folder of the LDO's sweeps and reference trim")
 
     run = commands.add_parser("characterise", parents=[common], help="ngspice sweeps of the starvers or the auxiliary ring")
     run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply", "midpoints",
                                       "unseen", "searched", "starvers", "slipped", "draws", "matched",
-                                      "calibration-draws"])
+                                      "calibration-draws", "ldo", "ldo-reference"])
     run.add_argument("--set", choices=["training", "unseen", "extracted", "supply", "slipped"], default="training",
                      help="which runs of the matched ring's calibration data the calibration-draws take")
     run.add_argument("--matched-calibration", default="design/matched_calibration",
@@ -459,7 +489,10 @@ def main(argv=None):
     table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
     table.set_defaults(run=compare)
 
-    sizes = commands.add_parser("size", parents=[common], help="write the auxiliary ring's sizes and biases")
+    regulator = commands.add_parser("ldo", parents=[common], help="the LDO's sizes, poles, zeros and quiescent budget")
+    regulator.set_defaults(run=ldo_report)
+
+    sizes = commands.add_parser("size", parents=[common], help="write the auxiliary ring's and the LDO's sizes")
     sizes.add_argument("--check", action="store_true", help="fail when the committed file differs from a fresh run")
     sizes.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
     sizes.add_argument("--matching", default="design/matching", help="folder of the matching search")
@@ -471,6 +504,6 @@ def main(argv=None):
     except (sizing.SizingError, devices.DeviceError, bias.BiasError, auxiliary.RingError,
             spice.SpiceError, study.StudyError, calibrate.CalibrationError, ring_data.DataError,
             calibration_study.StudyError, correction.RuleError, matching.MatchingError,
-            matched_calibration.DrawError) as error:
+            matched_calibration.DrawError, ldo.LdoError) as error:
         print(f"embers: {error}", file=sys.stderr)
         return 1

@@ -8,6 +8,11 @@ DEVICES = {
     "aux": ("inverter_n", "inverter_p", "starver_n", "starver_p"),
 }
 RINGS = ("main", "aux")
+LDO_TRANSISTORS = ("mirror", "cascode", "core", "native", "cascode_bias_p", "cascode_bias_n", "start", "start_sense",
+                   "sink", "tail", "bleeder", "copy", "input", "load", "pullup", "follower", "pass", "decoupling")
+LDO_RESISTORS = ("ptat", "output_xhigh", "output_high", "divider_top", "divider_bottom")
+LDO_CAPACITORS = ("feedforward", "miller")
+RESISTOR_MODELS = ("res_xhigh_po_0p35", "res_high_po_0p35")
 VREG = 1.8
 
 
@@ -33,13 +38,13 @@ def kit_models(kit, root=None):
     return names
 
 
-def _device(section, key, entry, models):
+def _device(section, key, entry, models, extra=()):
     where = f"[{section}] {key}"
     if entry is None:
         raise SizingError(f"{where} is missing")
     if not isinstance(entry, dict):
         raise SizingError(f"{where} is not a table")
-    unknown = set(entry) - {"model", "w", "l", "nf"}
+    unknown = set(entry) - {"model", "w", "l", "nf", *extra}
     if unknown:
         raise SizingError(f"{where} has unknown keys {sorted(unknown)}")
     model = entry.get("model")
@@ -86,7 +91,49 @@ def read(path, root=None):
             raise SizingError(f"[{ring}] stages must be an odd whole number of 3 or more")
         sizing[ring]["stages"] = stages
     sizing["aux"]["bias"] = _bias(data["aux"].get("bias"), path)
+    if "ldo" in data:
+        sizing["ldo"] = _ldo(data["ldo"], models)
     return sizing
+
+
+def _positive(where, value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise SizingError(f"{where} needs a positive {name} in um")
+    return float(value)
+
+
+def _ldo(table, models):
+    if not isinstance(table, dict):
+        raise SizingError("[ldo] is not a table")
+    known = set(LDO_TRANSISTORS) | set(LDO_RESISTORS) | set(LDO_CAPACITORS) | {"pnp_ratio"}
+    if set(table) - known:
+        raise SizingError(f"[ldo] has unknown keys {sorted(set(table) - known)}")
+    ldo = {}
+    for key in LDO_TRANSISTORS:
+        extra = ("count",) if key == "decoupling" else ()
+        ldo[key] = _device("ldo", key, table.get(key), models, extra)
+        if extra:
+            count = table[key].get("count")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise SizingError("[ldo] decoupling needs a whole count of 1 or more")
+            ldo[key]["count"] = count
+    for key in LDO_RESISTORS:
+        entry = table.get(key)
+        if not isinstance(entry, dict) or set(entry) != {"model", "l"}:
+            raise SizingError(f"[ldo] {key} needs exactly a model and a length")
+        if entry["model"] not in RESISTOR_MODELS or entry["model"] not in models:
+            raise SizingError(f"[ldo] {key}: {entry['model']} is not a high-resistance poly of the kit")
+        ldo[key] = {"model": entry["model"], "l": _positive(f"[ldo] {key}", entry["l"], "l")}
+    for key in LDO_CAPACITORS:
+        entry = table.get(key)
+        if not isinstance(entry, dict) or set(entry) != {"w", "l"}:
+            raise SizingError(f"[ldo] {key} needs exactly a width and a length")
+        ldo[key] = {side: _positive(f"[ldo] {key}", entry[side], side) for side in ("w", "l")}
+    ratio = table.get("pnp_ratio")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
+        raise SizingError("[ldo] pnp_ratio must be a whole number of 2 or more")
+    ldo["pnp_ratio"] = ratio
+    return ldo
 
 
 def _bias(table, path):
@@ -103,6 +150,11 @@ def _bias(table, path):
 
 def tcl(sizing):
     lines = []
+    for key, value in sizing.get("ldo", {}).items():
+        if isinstance(value, dict):
+            lines += [f"set ember(ldo,{key},{field}) {number}" for field, number in value.items()]
+        else:
+            lines.append(f"set ember(ldo,{key}) {value}")
     for section in DEVICES:
         for key, value in sizing[section].items():
             if key == "stages":
