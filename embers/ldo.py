@@ -21,7 +21,7 @@ PASS_LENGTH = 0.5
 PASS_FINGER = 10.0
 LEAST_WIDTH = 0.42
 COPY_RATIO = 0.05
-PTAT_RATIO = 8
+REFERENCE_CURRENT = 100e-9
 RESISTOR_WIDTH = 0.35
 
 # The OTA output stops a few thermal voltages above the tail, where the input device leaves
@@ -40,8 +40,9 @@ UNITY_BELOW_POLE = 2.0
 BLEEDER = 0.3e-6
 TAIL_IDLE = 40e-9
 
-# In weak inversion the divider tap sees about half of the input gate's oxide capacitance.
-INPUT_GATE_SHARE = 0.5
+# Share of the input gate's oxide capacitance that the divider tap sees. Step runs at tt settled
+# fastest with the divider's capacitor at 0.8 pF, which this share gives.
+INPUT_GATE_SHARE = 0.8
 
 # Cascode bias branch current as a share of a reference branch, from the W/L of xmnc against xmn1.
 CASCODE_BIAS_SHARE = 0.5
@@ -53,7 +54,9 @@ SWEEPS = {
     "input": ("nfet_g5v0d10v5", 20.0, 8.0, (1.0,)),
 }
 GATE_STOP, GATE_STEP = 2.5, 0.01
-EMITTER_CURRENTS = np.round(np.arange(5, 2001, 5) * 1e-9, 12)
+EMITTER_RANGES = ((1e-9, 100e-9, 1e-9), (120e-9, 2e-6, 20e-9))
+EMITTER_CURRENTS = np.concatenate([np.round(np.arange(round((stop - start) / step) + 1) * step + start, 12)
+                                   for start, stop, step in EMITTER_RANGES])
 RESISTOR_LENGTHS = (100.0, 1000.0)
 RESISTORS = ("res_xhigh_po_0p35", "res_high_po_0p35")
 
@@ -88,16 +91,17 @@ def sweep_netlist(name, corner):
     ])
 
 
-def pnp_netlist(corner):
+def pnp_netlist(corner, span):
     process, temp = CORNERS[corner]
+    start, stop, step = EMITTER_RANGES[span]
     return "\n".join([
         f"pnp_05v5 W3p40L3p40 at {corner}",
         spice.models(KIT, process),
         f".temp {temp}",
-        f"ie 0 e {EMITTER_CURRENTS[0]}",
+        f"ie 0 e {start}",
         "xq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40",
         ".save v(e)",
-        f".dc ie {EMITTER_CURRENTS[0]} {EMITTER_CURRENTS[-1]} {EMITTER_CURRENTS[1] - EMITTER_CURRENTS[0]}",
+        f".dc ie {start} {stop} {step}",
         ".end",
         "",
     ])
@@ -122,7 +126,8 @@ def characterise(folder, threads=None):
     for corner in CORNERS:
         for name in SWEEPS:
             jobs[f"{name}_{corner}"] = sweep_netlist(name, corner)
-        jobs[f"pnp_{corner}"] = pnp_netlist(corner)
+        for span in range(len(EMITTER_RANGES)):
+            jobs[f"pnp_{corner}_{span}"] = pnp_netlist(corner, span)
         jobs[f"resistors_{corner}"] = resistor_netlist(corner)
     raws = spice.run_all(jobs, folder, threads)
 
@@ -136,7 +141,8 @@ def characterise(folder, threads=None):
             for k, drain in enumerate(drains):
                 for v, i in zip(grid, current[k * grid.size:(k + 1) * grid.size]):
                     rows.append((corner, name, drain, v, i / width))
-        vbe = np.real(np.asarray(raws[f"pnp_{corner}"].get_trace("v(e)").get_wave()))
+        vbe = np.concatenate([np.real(np.asarray(raws[f"pnp_{corner}_{span}"].get_trace("v(e)").get_wave()))
+                              for span in range(len(EMITTER_RANGES))])
         if vbe.size != EMITTER_CURRENTS.size:
             raise LdoError(f"pnp at {corner} returned {vbe.size} points")
         rows += [(corner, "pnp", 0.0, i, v) for i, v in zip(EMITTER_CURRENTS, vbe)]
@@ -330,6 +336,13 @@ def reference_current(data, sizes, corner):
     return current
 
 
+def ptat_resistor(data, sizes):
+    """PTAT resistor length for the target branch current at tt, 27 C."""
+    ratio = sizes["pnp_ratio"]
+    resistance = (data.vbe("tt", REFERENCE_CURRENT) - data.vbe("tt", REFERENCE_CURRENT / ratio)) / REFERENCE_CURRENT
+    return {"ptat": {"model": "res_xhigh_po_0p35", "l": _length(data, "res_xhigh_po_0p35", "tt", resistance)}}
+
+
 def output_resistor(data, sizes):
     """Scale the two output resistors, keeping their share, so that VREF has no chord slope from 20 to 80 C at tt."""
     share = _resistance(data, sizes["output_high"], "tt") / (
@@ -516,6 +529,7 @@ def design(data, carried, trimmed=None):
     """Size the LDO's computed parts around the carried reference and bias devices. trimmed holds
     the output resistors that the tt temperature runs settled on, in place of the equation's."""
     sizes = {key: dict(value) if isinstance(value, dict) else value for key, value in carried.items()}
+    sizes.update(ptat_resistor(data, sizes))
     equation = output_resistor(data, sizes)
     sizes.update({key: dict(entry) for key, entry in equation.items()})
     if trimmed:

@@ -223,3 +223,19 @@ def test_pass_current_at_the_drive_within_10_percent_of_ngspice(design, tmp_path
     assert design.pass_current == pytest.approx(simulated, rel=0.1)
     assert simulated > ldo.LOAD
     assert math.isclose(ldo.MARGIN * ldo.LOAD, 62.5e-6)
+
+
+# SCHEMATIC
+def test_schematic_is_its_generator_output(tmp_path):
+    script = tmp_path / "ember_ldo.py"
+    script.write_text((ROOT / "xschem" / "ember_ldo.py").read_text())
+    subprocess.run(["python3", str(script)], check=True, capture_output=True)
+    assert (tmp_path / "ember_ldo.sch").read_text() == (ROOT / "xschem" / "ember_ldo.sch").read_text()
+
+
+def test_schematic_netlists_every_ldo_size(netlist):
+    text = Path(netlist).read_text()
+    sizes = sizing.read(SIZING)["ldo"]
+    assert f"sky130_fd_pr__pfet_g5v0d10v5 L={sizes['pass']['l']} W={sizes['pass']['w']} " in text
+    assert f"m={sizes['pnp_ratio']} " in text and f"m={sizes['decoupling']['count']}" in text
+    assert "tcleval" not in text and "?" not in text
