@@ -8,7 +8,7 @@ DEVICES = {
     "aux": ("inverter_n", "inverter_p", "starver_n", "starver_p"),
 }
 RINGS = ("main", "aux")
-LDO_TRANSISTORS = ("mirror", "cascode", "core", "native", "cascode_bias_p", "cascode_bias_n", "start", "start_sense",
+LDO_TRANSISTORS = ("mirror", "cascode", "core", "native", "cascode_bias_p", "cascode_bias_n", "start", "start_sense", "gate_hold",
                    "sink", "tail", "bleeder", "copy", "input", "load", "pullup", "follower", "pass", "decoupling")
 LDO_RESISTORS = ("ptat", "output_xhigh", "output_high", "divider_top", "divider_bottom")
 LDO_CAPACITORS = ("feedforward", "miller")

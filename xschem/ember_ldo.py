@@ -34,6 +34,7 @@ groups = [
     ("MS1", PFET, "start", 1500, -300, "n1 st VIN VIN"),
     ("MS2", PFET, "start_sense", 1500, -200, "st pg VIN VIN"),
     ("MS3", NVT, "native", 1500, -100, "st VSS e1 VSS"),
+    ("MSG", PFET, "gate_hold", 1500, 0, "gate st VIN VIN"),
   ]),
   ("amplifier bias", 0, 480, [
     ("MPA", PFET, "copy", 300, 600, "na gate VIN VIN"),
