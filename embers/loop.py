@@ -296,6 +296,7 @@ def deck(header, netlist, connections, vdd, iload):
         f"vin vin 0 {vdd:g}",
         f"iload vreg 0 {iload:g}",
         f"x1 {' '.join(connections)} {CELL}",
+        ".option noopiter",
         f".nodeset v(vreg)={VREG:g}",
         injection(f"x1.{NET}", f"x1.{SPLIT}", ["op", "print v(vreg)"]).rstrip(),
         ".end",

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from embers import auxiliary, ldo, sizing, spice
+from embers import auxiliary, ldo, loop, sizing, spice
 from embers.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -239,3 +239,13 @@ def test_schematic_netlists_every_ldo_size(netlist):
     assert f"sky130_fd_pr__pfet_g5v0d10v5 L={sizes['pass']['l']} W={sizes['pass']['w']} " in text
     assert f"m={sizes['pnp_ratio']} " in text and f"m={sizes['decoupling']['count']}" in text
     assert "tcleval" not in text and "?" not in text
+
+
+def test_unity_gain_within_half_and_double_of_ngspice(netlist, design, tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.models("sky130A", "tt") + "\n.temp 27\n")
+    for name, value in (("DIR", tmp_path), ("HEADER", header), ("NETLIST", netlist), ("VDD", "3.3"), ("ILOAD", "0")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    simulated = loop.bench()
+    assert 1 / 1.5 < design.loops[0.0].unity / simulated.ugf_hz < 1.5
+    assert simulated.pm_deg > 45
