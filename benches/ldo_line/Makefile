@@ -1,0 +1,13 @@
+ROOT := ../..
+SIM := cd $(ROOT) && signoff sim signoff/ember_monitor.toml ldo_line
+
+.PHONY: typical corners schematic
+
+typical:
+	$(SIM) --corner tt
+
+corners:
+	$(SIM)
+
+schematic:
+	$(SIM) --schematic
