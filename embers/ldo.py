@@ -390,6 +390,12 @@ def mirrored(sizes, key, current):
     return current * (entry["w"] / entry["l"]) / (diode["w"] / diode["l"])
 
 
+def follower_current(sizes, current):
+    """The pull-up's share of a reference branch, by its W/L against the reference mirror's."""
+    pullup, mirror = sizes["pullup"], sizes["mirror"]
+    return current * (pullup["w"] / pullup["l"]) / (mirror["w"] / mirror["l"])
+
+
 def sink_width(sizes, ratio):
     """Width at the sink's length that mirrors the given share of the diode's current, never under the kit's least."""
     return round(max(LEAST_WIDTH, sizes["sink"]["w"] * ratio), 2)
@@ -420,7 +426,7 @@ def gate_low(data, sizes, corner, pass_current):
     tail = tail_current(data, sizes, corner, pass_current)
     source = vref(data, sizes, corner) - data.drive("input", corner, tail / 2 / sizes["input"]["w"])
     amp_low = source + SATURATION_THERMAL_VOLTAGES * thermal_voltage(temp)
-    return amp_low + data.drive("follower", corner, current / sizes["follower"]["w"])
+    return amp_low + data.drive("follower", corner, follower_current(sizes, current) / sizes["follower"]["w"])
 
 
 def pass_device(data, sizes):
@@ -447,7 +453,7 @@ def budget(data, sizes, corner="tt"):
         "reference": 3 * current,
         "cascode bias": CASCODE_BIAS_SHARE * current,
         "amplifier": current + mirrored(sizes, "tail", current) + 2 * copy,
-        "follower": current,
+        "follower": follower_current(sizes, current),
         "bleeder": mirrored(sizes, "bleeder", current),
         "divider": divider,
     }
@@ -481,7 +487,8 @@ def loop(data, sizes, load, corner="tt"):
     gm_input = input_conductance(data, sizes, corner, tail_current(data, sizes, corner, pass_current))
     miller, feedforward = capacitance(sizes, "miller"), capacitance(sizes, "feedforward")
     load_capacitance = capacitance(sizes, "decoupling") + miller + feedforward
-    follower = sizes["follower"]["w"] * data.conductance("follower", corner, current / sizes["follower"]["w"])
+    bias = follower_current(sizes, current)
+    follower = sizes["follower"]["w"] * data.conductance("follower", corner, bias / sizes["follower"]["w"])
     gate = width * sizes["pass"]["l"] * THICK_OXIDE_DENSITY
 
     output_pole = g_out / (2 * math.pi * load_capacitance)
