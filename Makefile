@@ -9,7 +9,7 @@ CELLS := ember_stage_main ember_stage_aux ember_nand_en $(RINGS)
 NETLISTS := $(RINGS:%=build/netlist/%.spice) build/netlist/ember_ldo.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install netlists layouts signoff test characterise calibration matching matched-calibration sizes clean
+.PHONY: all install netlists layouts signoff test characterise calibration matching matched-calibration sizes ldo-benches clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -54,6 +54,12 @@ signoff: $(NETLISTS) $(LAYOUTS)
 	signoff run signoff/ember_monitor.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# LDO BENCHES WITHOUT ROWS
+# The temperature, line, noise and start-up benches feed the calibration's bounds, which no
+# specification row holds, so signoff run leaves them out. They run here on the schematic.
+ldo-benches: $(NETLISTS)
+	signoff sim signoff/ember_monitor.toml ldo_temp ldo_line ldo_noise ldo_start --schematic
+
 # CHARACTERISATION
 # These runs take about two hours on eight cores and stay out of CI. Their results are
 # committed under design/ and checked by the tests.
@@ -62,6 +68,8 @@ EXTRACTED_MAIN := build/signoff/ember_monitor/netlists/ember_ring_main.spice
 
 sizes: build/venv/installed
 	$(PYTHON) -m embers characterise devices
+	$(PYTHON) -m embers characterise ldo
+	$(PYTHON) -m embers characterise ldo-reference
 	$(PYTHON) -m embers size
 
 characterise: build/venv/installed $(NETLISTS) $(LAYOUTS)

@@ -44,8 +44,10 @@ keeps some margin.
      - blocks energy, degrades cal_error
      - Adaptive biasing from a copy of the pass current, a small standby bleeder and a compensation
        capacitor counted in the area.
-     - Not covered yet. ``ember_ldo`` and its ``ldo_step`` bench will carry it, and t_s is then set from
-       the measured settling.
+     - ``ldo_step`` on the schematic of ``ember_ldo`` (``signoff sim signoff/ember_monitor.toml ldo_step
+       --schematic``) settles to 1 mV in 3.3 to 7.8 us, which sets t_s. With the current main ring's
+       extracted current the energy reaches 1.67 nJ at ff_hot, so ``energy`` stays open (``doc/ldo.md``).
+       The extracted LDO's step comes with its layout.
    * - R4
      - The trim check A2/T_M2 is badly conditioned. An error e in T_M2 moves T_A1 by about 15.5 e for
        T0 = 25, T1 = 60 and T2 = 75 °C.
@@ -100,7 +102,12 @@ keeps some margin.
      - degrades margin
      - A noise line of 0.25 °C in the budget, a filtered reference, averaged calibration readings and a
        ``.noise`` run of ``ember_ldo`` with no fully-on nfet_g5v0d10v5 in its path.
-     - Not covered yet. The ``.noise`` run of ``ember_ldo`` will carry it.
+     - ``ldo_noise`` on the schematic of ``ember_ldo`` integrates VREG's noise over T_w and T_cal at the
+       three corners, with no fully-on nfet_g5v0d10v5 in its path. It reads 1.8 to 4.0 mV rms over 1 us,
+       nearly all flicker noise of the reference's pnp core, so the noise line is far from met. It is not
+       yet weighted through equation (7), which needs the main ring's supply sensitivity from the ring
+       search. ``ldo_temp``, ``ldo_line`` and ``ldo_noise`` give the bias figures for the calibration,
+       against the calibration method's bounds in ``doc/ldo.md``.
    * - R10
      - Whole windows at hundreds of MHz on the extracted netlist would take about 91 minutes of CI.
      - blocks the 60-minute CI limit

@@ -16,18 +16,21 @@ benches' sources are ideal.
 
 The two ring oscillators are drawn, laid out and extracted. Embers has characterised the candidate
 starvers, solved for the flat bias of equation (3) and sized the auxiliary ring's starvers and biases. The
-main ring still has the architecture's provisional sizes. The LDO, the counter and latches, the bias DAC and
-the macro itself are not built yet, and every binding row of the specification is still open.
+main ring still has the architecture's provisional sizes. The LDO is drawn and sized and runs its
+benches on the schematic. Its layout, the counter and latches, the bias DAC and the macro itself are not
+built yet, and every binding row of the specification is still open.
 `signoff/pending` lists each open item with its reason, and CI prints it.
 
 | cell | schematic | layout | drc | lvs | pex |
 |---|---|---|---|---|---|
 | `ember_ring_main` | xschem | Magic Tcl | pass | pass | pass |
 | `ember_ring_aux` | xschem | Magic Tcl | pass | pass | pass |
+| `ember_ldo` | xschem, typed out by `xschem/ember_ldo.py` | not yet | | | |
 
 The rings' frequency, current and kHz/°C at each corner, extracted beside schematic, are in
 `doc/ring_first_look.md`. The starver study, the flat biases and the sized auxiliary ring are in
-`doc/aux_bias.md`.
+`doc/aux_bias.md`. The LDO's circuit, Embers' model of it and its figures at each corner are in
+`doc/ldo.md`. `embers ldo` prints the model's sizes, poles and zeros and quiescent budget.
 
 `embers calibrate READINGS.csv` runs the self-calibration on one die's readings with one of three engines,
 the printed check of section II.C, the two-code ratio, or the ratio corrected by a rule on the die's own T0
@@ -48,8 +51,8 @@ high in it. `doc/calibration_study.md` gives the figures.
 | cal_error | 2.0 °C | not yet, no `sensor_cal` bench |
 | resolution | 0.5 °C | not yet, no `sensor_cal` bench |
 | energy | 1.0 nJ | not yet, no `sensor_energy` bench |
-| ldo_vout | 1.746 to 1.854 V | not yet, no LDO |
-| ldo_iq | 2.0 uA | not yet, no LDO |
+| ldo_vout | 1.746 to 1.854 V | 1.7667 to 1.8149 V on the schematic over ten samples, no layout yet |
+| ldo_iq | 2.0 uA | 1.517 uA at ff_hot on the schematic, no layout yet |
 | area | 20000 um² | not yet, no macro layout. The rings take 155 and 739 um² |
 
 The design review's findings and what covers each are in `doc/design_review.rst`.
@@ -73,7 +76,7 @@ Five longer targets stay out of CI. Their results are committed as generated fil
 tree to them.
 
 ```
-make sizes          # starver sweeps into design/devices, then embers size
+make sizes          # starver and LDO device sweeps, the LDO's reference trim, then embers size
 make characterise   # the auxiliary ring's split, schematic, extracted and slip runs into design/aux_ring
 make calibration    # ring runs, the correction rule and its unseen dies into design/calibration
 make matching       # mismatch draws, the matching search and the matched ring into design/matching
@@ -116,6 +119,7 @@ Eight tests are expected failures that we keep as listed misses, and pytest prin
 |---|---|
 | `design/sizing.toml` | the one source of sizes for every view, written by `embers size` |
 | `design/devices/` | ngspice sweeps of the candidate starvers, written by `embers characterise devices` |
+| `design/ldo/` | ngspice sweeps of the LDO's devices and the runs of its reference trim, written by `embers characterise ldo` and `embers characterise ldo-reference` |
 | `design/aux_ring/` | ngspice runs of the auxiliary ring, written by `embers characterise` |
 | `design/calibration/` | ngspice runs of both rings for the calibration study, written by `embers characterise`, and the correction rule from `embers fit-rule` |
 | `design/matching/` | mismatch draws by device group, the matching search and the matched ring's runs, written by `embers characterise` and `embers match` |
