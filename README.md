@@ -70,7 +70,7 @@ make test   # the tests
 ```
 
 `.ci/run` runs `make install` and `make test`, then the steps of `make` one at a time so that it can time
-each, and fails when any of them fails.
+each, then `make ldo-benches`, and fails when any of them fails.
 
 Five longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
 tree to them.
@@ -141,17 +141,20 @@ stands.
 
 | step | budget, minutes | measured, minutes |
 |---|---|---|
-| installs | 2 | 0.3 |
+| installs | 2 | 0.4 |
 | netlists, layouts, LEF | 4 | 0.1, no LEF yet |
-| tests, including short ngspice runs on schematic netlists | 5 | 0.8, with five ngspice runs of single devices and a divider, one ring transient and a mismatch draw of the main ring at two temperatures |
+| tests, including short ngspice runs on schematic netlists | 5 | 1.4, with ngspice runs of single devices and a divider, one ring transient, a mismatch draw of the main ring at two temperatures, and the LDO's operating point, held-gate AC, pass device and loop gain at tt |
 | drc, lvs, pex | 6 | 0.1 |
 | `ring_freq`, 3 corners at 20 and 80 °C, 6 runs two at a time | none | 3.7 |
-| LDO benches | 3 | not built |
+| LDO benches | 3 | 3.0: 1.9 of the spec check for `ldo_dc`, `ldo_iq`, `ldo_ac` and `ldo_step`, and 1.1 for `make ldo-benches` |
 | `sensor_energy` at three corners | 8 | not built |
 | `sensor_cal` at three corners and three samples | 12 | not built |
 | two faults | 10 | not built |
-| whole `.ci/run` | 50 | 4.9 |
+| whole `.ci/run` | 50 | 8.5 |
 
 These minutes come from `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with taskset, on
-2026-12-25, with the venv from Python 3.11.7, after attempt 2's rule with curvature landed. The `ring_freq`
-minutes grew from 2.1 when the matched ring landed, because it runs slower and its transient is twice as long. The signoff steps are the seconds that signoff's `report.json` gives for each check.
+2026-12-25, with the venv from Python 3.11.7, after the LDO's schematic and benches landed. The spec
+check took 5.6 minutes. Its LDO share is that less the `ring_freq` minutes of the run before the LDO, which
+are unchanged, because signoff does not time each bench. The `ring_freq` minutes grew from 2.1 when the
+matched ring landed, because it runs slower and its transient is twice as long. The signoff steps are the
+seconds that signoff's `report.json` gives for each check.
