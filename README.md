@@ -91,7 +91,7 @@ replace those runs rather than repeat them.
 ### Python and packages
 
 Embers runs on Python 3.11, 3.12 and 3.13. `make install` builds `build/venv` from `python3`, or from the
-interpreter that `PYTHON3` names, and stops with a message on any other version. On 2026-12-24 `.ci/run`
+interpreter that `PYTHON3` names, and stops with a message on any other version. On 2026-12-25 `.ci/run`
 passed on clean clones with venvs from Python 3.11.7 and 3.13.5, and `make install test` passed with 3.12.1. Every clone installs the
 same packages. `pyproject.toml` pins the ones Embers imports and the test tools, and `constraints.txt` pins
 their dependencies.
