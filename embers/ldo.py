@@ -26,7 +26,6 @@ PASS_FINGER = 10.0
 LEAST_WIDTH = 0.42
 COPY_RATIO = 0.05
 REFERENCE_CURRENT = 100e-9
-RESISTOR_WIDTH = 0.35
 
 # The OTA output stops a few thermal voltages above the tail, where the input device leaves
 # saturation in weak inversion.
@@ -412,10 +411,13 @@ def tail_current(data, sizes, corner, pass_current):
     return mirrored(sizes, "tail", current) + COPY_RATIO * pass_current
 
 
+def divider_current(data, sizes, corner):
+    return VREG / (_resistance(data, sizes["divider_top"], corner) + _resistance(data, sizes["divider_bottom"], corner))
+
+
 def standby_current(data, sizes, corner):
     """Pass current at no load, the divider and the bleeder."""
-    divider = VREG / (_resistance(data, sizes["divider_top"], corner) + _resistance(data, sizes["divider_bottom"], corner))
-    return divider + mirrored(sizes, "bleeder", reference_current(data, sizes, corner))
+    return divider_current(data, sizes, corner) + mirrored(sizes, "bleeder", reference_current(data, sizes, corner))
 
 
 def gate_low(data, sizes, corner, pass_current):
@@ -447,7 +449,6 @@ def pass_device(data, sizes):
 def budget(data, sizes, corner="tt"):
     """Quiescent current by part at no load, from the reference current and the divider."""
     current = reference_current(data, sizes, corner)
-    divider = VREG / (_resistance(data, sizes["divider_top"], corner) + _resistance(data, sizes["divider_bottom"], corner))
     copy = COPY_RATIO * standby_current(data, sizes, corner)
     return {
         "reference": 3 * current,
@@ -455,7 +456,7 @@ def budget(data, sizes, corner="tt"):
         "amplifier": current + mirrored(sizes, "tail", current) + 2 * copy,
         "follower": follower_current(sizes, current),
         "bleeder": mirrored(sizes, "bleeder", current),
-        "divider": divider,
+        "divider": divider_current(data, sizes, corner),
     }
 
 
@@ -550,21 +551,19 @@ def design(data, carried, trimmed=None):
         sizes[key] = {**sizes["sink"], "w": sink_width(sizes, target / current)}
     reference = {corner: vref(data, sizes, corner) for corner in ("tt", "ss", "ff")}
     sizes.update(divider(data, reference["tt"]))
-    drive, low, current, devices = pass_device(data, sizes)
+    drive, low, pass_current, devices = pass_device(data, sizes)
     sizes.update(devices)
     decoupling = dict(sizes["decoupling"])
     decoupling["count"] = round(DECOUPLING_TARGET / (decoupling["w"] * decoupling["l"] * DECOUPLING_DENSITY))
     sizes["decoupling"] = decoupling
     sizes.update(compensation(data, sizes))
-    top = _resistance(data, sizes["divider_top"], "tt")
-    bottom = _resistance(data, sizes["divider_bottom"], "tt")
     return Design(sizes, equation, {c: reference_current(data, sizes, c) for c in ("tt", "ss", "ff")}, reference, drive,
-                  low, current, VREG / (top + bottom), budget(data, sizes),
+                  low, pass_current, divider_current(data, sizes, "tt"), budget(data, sizes),
                   {load: loop(data, sizes, load) for load in (0.0, LOAD)})
 
 
 # REFERENCE TRIM
-TRIM_STEPS = {"output_xhigh": 10.0, "output_high": 50.0}
+TRIM_STEPS = (10.0, 50.0)
 TRIM_SLOPE = 0.25
 TRIM_CURVATURE = 0.01
 TRIM_ITERATIONS = 4
@@ -591,7 +590,6 @@ def temperature_deck(netlist, temp, corner="tt", vin=3.3):
         f"vin vin 0 {vin}",
         "x1 vin vreg 0 ember_ldo",
         ".control",
-        "set num_threads=1",
         "optran 0 0 0 1u 1m 0",
         f"dc vin {vin - 0.01:g} {vin:g} 0.01",
         "print v(vreg)[1]",
@@ -648,7 +646,7 @@ def trim(sizes, netlister, folder, threads=None):
     folder = Path(folder)
     rows = []
     point = np.array([sizes["output_xhigh"]["l"], sizes["output_high"]["l"]])
-    steps = np.array(list(TRIM_STEPS.values()))
+    steps = np.array(TRIM_STEPS)
     for iteration in range(TRIM_ITERATIONS):
         trial = {"base": point, "xhigh": point + [steps[0], 0], "high": point + [0, steps[1]]}
         jobs = {}
@@ -672,7 +670,7 @@ def trim(sizes, netlister, folder, threads=None):
         point = np.round(point - np.linalg.solve(jacobian, figures["base"]), 1)
         if np.any(point <= 0):
             raise LdoError("the trim asks for a resistor of no length")
-    raise LdoError(f"VREF's slope and curvature did not vanish in {TRIM_ITERATIONS} iterations")
+    raise LdoError(f"VREG's slope and curvature did not vanish in {TRIM_ITERATIONS} iterations")
 
 
 def write_trim(path, rows):

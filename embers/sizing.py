@@ -38,6 +38,12 @@ def kit_models(kit, root=None):
     return names
 
 
+def _positive(where, value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise SizingError(f"{where} needs a positive {name} in um")
+    return float(value)
+
+
 def _device(section, key, entry, models, extra=()):
     where = f"[{section}] {key}"
     if entry is None:
@@ -54,10 +60,7 @@ def _device(section, key, entry, models, extra=()):
         raise SizingError(f"{where}: the kit has no device {model}")
     device = {"model": model, "nf": entry.get("nf", 1)}
     for size in ("w", "l"):
-        value = entry.get(size)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise SizingError(f"{where} needs a positive {size} in um")
-        device[size] = float(value)
+        device[size] = _positive(where, entry.get(size), size)
     if isinstance(device["nf"], bool) or not isinstance(device["nf"], int) or device["nf"] < 1:
         raise SizingError(f"{where} needs a whole number of fingers")
     return device
@@ -94,12 +97,6 @@ def read(path, root=None):
     if "ldo" in data:
         sizing["ldo"] = _ldo(data["ldo"], models)
     return sizing
-
-
-def _positive(where, value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-        raise SizingError(f"{where} needs a positive {name} in um")
-    return float(value)
 
 
 def _ldo(table, models):
