@@ -1,0 +1,167 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from embers import ring
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "main_ring"
+DESIGN = ROOT / "design" / "main_ring"
+
+
+# CANDIDATES
+@pytest.mark.parametrize("fields, message", [
+    (("nofl", "starved", 0.42, 0.5, 15), "flavour"),
+    (("lvt", "starving", 0.42, 0.5, 15), "cell"),
+    (("lvt", "starved", 0.41, 0.5, 15), "width"),
+    (("lvt", "starved", 0.42, 0.3, 15), "length"),
+    (("lvt", "starved", 0.42, 0.5, 14), "odd"),
+    (("lvt", "starved", 0.42, 0.5, 1), "odd"),
+])
+def test_a_ring_outside_the_kit_fails(fields, message):
+    with pytest.raises(ring.RingError, match=message):
+        ring.Ring(*fields)
+
+
+def test_shortest_standard_length_is_allowed():
+    assert ring.Ring("svt", "inverter", 0.42, 0.15, 15).name == "svt_inverter_w0.42_l0.15_n15"
+
+
+@pytest.mark.parametrize("cell, devices", [("starved", 4), ("inverter", 2)])
+def test_netlist_holds_the_cell_and_the_nand(cell, devices):
+    text = ring.netlist(ring.Ring("lvt", cell, 0.42, 0.5, 9))
+    stage = text.split(".subckt ring_stage")[1].split(".ends")[0]
+    assert stage.count("sky130_fd_pr__") == devices
+    assert text.startswith(".subckt ember_ring_main EN T8 T7 T6 T5 T4 T3 T2 T1 T0 VREG VSS")
+    assert text.count("ring_stage\n") == 8
+    assert "x0 EN T8 T0 VREG VSS ring_nand" in text
+    assert "W=0.84" in stage and "W=0.42" in stage
+
+
+def test_grid_holds_both_flavours_cells_and_stage_counts():
+    rings = ring.grid()
+    assert {r.flavour for r in rings} == set(ring.FLAVOURS)
+    assert {r.cell for r in rings} == set(ring.CELLS)
+    assert {r.stages for r in rings} == {9, 15, 21}
+    assert len(set(rings)) == len(rings)
+
+
+# DRIVE SWEEPS
+def test_one_drive_sweep_reads():
+    tables = ring.read_drive(CASES / "drive_one.csv")
+    assert list(tables) == [("nfet_01v8", "single", 0.15, 0.9)]
+    assert tables[("nfet_01v8", "single", 0.15, 0.9)].shape == (len(ring.DRIVE_GATES), len(ring.DRIVE_TEMPS))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.csv", "cannot read"),
+    ("drive_incomplete.csv", "incomplete"),
+    ("drive_negative.csv", "not positive"),
+    ("drive_garbled.csv", "not numeric"),
+    ("drive_no_header.csv", "not a drive sweep file"),
+    ("drive_unknown_device.csv", "no swept device"),
+])
+def test_bad_drive_sweep_fails(case, message):
+    with pytest.raises(ring.RingError, match=message):
+        ring.read_drive(CASES / case)
+
+
+def test_drive_law_returns_the_swept_currents():
+    tables = ring.read_drive(DESIGN / "drive.csv")
+    drive = ring.Drive(tables, "nfet_01v8_lvt", "stack", 0.5)
+    table = tables[("nfet_01v8_lvt", "stack", 0.5, 0.9)]
+    row = ring.DRIVE_GATES.index(1.8)
+    for column, temp in enumerate(ring.DRIVE_TEMPS):
+        assert drive.current(1.8, 0.9, temp) == pytest.approx(table[row, column], rel=0.01)
+    assert drive.worst < 0.02
+
+
+def test_drive_outside_the_sweeps_fails():
+    drive = ring.Drive(ring.read_drive(DESIGN / "drive.csv"), "pfet_01v8", "single", 0.5)
+    with pytest.raises(ring.RingError, match="outside"):
+        drive.current(2.5, 0.9, 50)
+
+
+# PERIOD BEND
+def quadratic(kappa, temps=ring.GRID_TEMPS, slope=1e-3):
+    return {t: 1 / (1 + slope * ((t - ring.T0) + kappa * (t - ring.T0) ** 2)) for t in temps}
+
+
+@pytest.mark.parametrize("kappa", [2e-4, -1e-4])
+def test_bend_of_a_quadratic_period(kappa):
+    errors = ring.bend(quadratic(kappa))
+    for t, error in errors.items():
+        d, d1 = t - ring.T0, ring.T1 - ring.T0
+        assert error == pytest.approx(kappa * d * (d - d1) / (1 + kappa * d1), abs=1e-9)
+    assert ring.kappa(errors) == pytest.approx(kappa, rel=1e-6)
+
+
+def test_a_straight_period_has_no_bend():
+    assert all(abs(e) < 1e-9 for e in ring.bend(quadratic(0.0)).values())
+
+
+def test_bend_needs_t0_and_t1():
+    with pytest.raises(ring.RingError, match="70"):
+        ring.bend(quadratic(1e-4, temps=(20, 25, 40, 80)))
+
+
+@pytest.mark.parametrize("errors", [{20: 0.1, 80: -0.2}, {20: -0.2, 80: 0.1}])
+def test_worst_takes_the_larger_size_in_either_order(errors):
+    assert ring.worst(errors) == -0.2
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ring.RingError):
+        ring.worst({})
+
+
+# RUN FILES
+def test_one_ring_reads():
+    runs = ring.read_runs(CASES / "grid_one.csv")
+    assert len(runs) == 7
+    assert {r.ring for r in runs} == {ring.Ring("lvt", "inverter", 0.42, 0.35, 15)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.csv", "cannot read"),
+    ("grid_garbled.csv", "garbled"),
+    ("grid_negative.csv", "no usable"),
+    ("grid_no_header.csv", "not a ring run file"),
+    ("grid_repeated.csv", "repeats"),
+    ("grid_truncated.csv", "fields"),
+    ("grid_unknown_flavour.csv", "garbled"),
+])
+def test_bad_run_file_fails(case, message):
+    with pytest.raises(ring.RingError, match=message):
+        ring.read_runs(CASES / case)
+
+
+def test_write_then_read_round_trip(tmp_path):
+    runs = ring.read_runs(CASES / "grid_one.csv")
+    ring.write_runs(tmp_path / "runs.csv", runs, "a test")
+    assert ring.read_runs(tmp_path / "runs.csv") == sorted(runs, key=lambda r: r.temp)
+
+
+# SURROGATE
+def test_surrogate_returns_the_grid_at_its_own_points():
+    runs = ring.read_runs(DESIGN / "grid.csv")
+    surrogate = ring.Surrogate(runs)
+    table = ring.bends(runs)
+    for candidate in (ring.Ring("lvt", "starved", 0.42, 0.7, 15), ring.Ring("svt", "inverter", 0.84, 1.4, 15)):
+        for corner, errors in surrogate.errors(candidate).items():
+            for temp, error in errors.items():
+                assert error == pytest.approx(table[(candidate, corner)][temp], abs=1e-9)
+
+
+def test_surrogate_without_enough_rings_fails():
+    runs = [r for r in ring.read_runs(DESIGN / "grid.csv") if not (r.ring.flavour == "svt" and r.ring.cell == "starved")]
+    with pytest.raises(ring.RingError, match="too few"):
+        ring.Surrogate(runs)
+
+
+def test_surrogate_with_a_corner_missing_fails():
+    runs = [r for r in ring.read_runs(DESIGN / "grid.csv") if not (r.ring.length == 0.5 and r.variant == "sf")]
+    with pytest.raises(ring.RingError, match="at sf"):
+        ring.Surrogate(runs)
