@@ -9,7 +9,7 @@ CELLS := ember_stage_main ember_stage_aux ember_nand_en $(RINGS)
 NETLISTS := $(RINGS:%=build/netlist/%.spice) build/netlist/ember_ldo.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install netlists layouts signoff test characterise calibration matching matched-calibration sizes ldo-benches clean
+.PHONY: all install netlists layouts signoff test characterise calibration matching matched-calibration main-ring sizes ldo-benches ring-baseline clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -60,6 +60,11 @@ signoff: $(NETLISTS) $(LAYOUTS)
 ldo-benches: $(NETLISTS)
 	signoff sim signoff/ember_monitor.toml ldo_temp ldo_line ldo_noise ldo_start --schematic
 
+# The baseline ring draws about three times the LDO's load limit, so both rings run from a 1.8 V
+# source and the bench compares them without a row.
+ring-baseline: $(NETLISTS)
+	signoff sim signoff/ember_monitor.toml ring_baseline --schematic --corner tt
+
 # CHARACTERISATION
 # These runs take about two hours on eight cores and stay out of CI. Their results are
 # committed under design/ and checked by the tests.
@@ -93,6 +98,20 @@ calibration: build/venv/installed $(NETLISTS) $(LAYOUTS)
 	$(PYTHON) -m embers characterise slipped
 	$(PYTHON) -m embers calibration-study > build/calibration_study.md
 	$(PYTHON) -m embers correction-study > build/correction_study.md
+
+# The main ring search. The grid and the drive sweeps feed the model and the surrogate, embers size
+# writes the optimum into the sizing file, and the chosen ring then runs at the corners and on
+# draws that chose nothing, as schematic and after extraction.
+main-ring: build/venv/installed
+	$(PYTHON) -m embers characterise ring-drive
+	$(PYTHON) -m embers characterise ring-grid
+	$(PYTHON) -m embers size
+	$(MAKE) netlists layouts
+	signoff run signoff/ember_monitor.toml --only lvs,pex
+	$(PYTHON) -m embers characterise main-ring
+	$(PYTHON) -m embers characterise main-ring --view extracted --netlist $(EXTRACTED_MAIN)
+	$(PYTHON) -m embers optimise --benchmark > build/optimise.md
+	$(PYTHON) -m embers main-ring-study > build/main_ring_study.md
 
 # The draws of the landed ring run on its own sizes, which the search then replaces.
 LANDED := design/matching/landed_sizing.toml

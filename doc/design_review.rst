@@ -35,9 +35,13 @@ keeps some margin.
      - blocks energy
      - Energy per conversion is VIN (I_ring + I_q)(t_s + T_w) plus the counter, latch and short-circuit
        charges, and the ring current is bounded with 20 uA as the first target.
-     - Not covered yet. The ``ring_freq`` bench measures each ring's current (stretch row
-       ``ring_main_current``). The energy model comes with the ``ring`` module and is compared with
-       ``sensor_energy`` in ngspice.
+     - Partly. ``embers.energy`` computes the energy equation with the settle term, the ring search
+       minimises it under the 20 uA bound, and ``tests/test_energy.py`` holds its terms.
+       ``test_energy_per_conversion_within_20_percent_of_ngspice`` in ``tests/test_main_ring.py`` holds
+       Embers' energy of the chosen ring within 20 % of the same equation on ngspice's frequency, TC and
+       current at tt. The ``ring_freq`` bench measures the ring's current (stretch row
+       ``ring_main_current``). The whole conversion is judged by ``sensor_energy``, which needs
+       ``ember_monitor``.
    * - R3
      - The LDO cannot settle within t_s after the EN load step. At no load its output pole sits at tens of
        kHz and a plain Miller loop takes 17 to 40 us to settle to 1 mV.
@@ -45,8 +49,9 @@ keeps some margin.
      - Adaptive biasing from a copy of the pass current, a small standby bleeder and a compensation
        capacitor counted in the area.
      - ``ldo_step`` on the schematic of ``ember_ldo`` (``signoff sim signoff/ember_monitor.toml ldo_step
-       --schematic``) settles to 1 mV in 3.3 to 7.8 us, which sets t_s. With the current main ring's
-       extracted current the energy reaches 1.67 nJ at ff_hot, so ``energy`` stays open (``doc/ldo.md``).
+       --schematic``) settles to 1 mV in 3.3 to 7.8 us, which sets t_s. With the provisional main ring's
+       extracted current the energy reached 1.67 nJ at ff_hot (``doc/ldo.md``), and with the chosen ring
+       0.73 nJ (``doc/main_ring.md``). ``energy`` stays open until ``sensor_energy`` runs the macro.
        The extracted LDO's step comes with its layout.
    * - R4
      - The trim check A2/T_M2 is badly conditioned. An error e in T_M2 moves T_A1 by about 15.5 e for
@@ -76,7 +81,13 @@ keeps some margin.
      - blocks cal_error
      - The optimiser bounds curvature against the calibration line, and the correction uses the
        characterised coefficient.
-     - Not covered yet. The ``ring`` model and the optimiser will carry it. R12 tightens the bound.
+     - The ring search bounds the period's error with T_A1 exact at 0.3 °C over the five corners, the
+       calibration study's line, through a surrogate of ngspice runs of 38 candidate rings.
+       ``test_chosen_ring_bend_over_the_corners_within_the_bound`` and
+       ``test_chosen_ring_bend_over_the_draws_within_the_bound`` in ``tests/test_main_ring.py`` hold the
+       chosen ring within it at the five corners, schematic and extracted, and at 3 sigma over 40 draws
+       that chose nothing. ``test_surrogate_at_a_grid_point_it_was_not_fitted_on`` checks the surrogate
+       against a fresh ngspice run. ``doc/main_ring.md`` gives the figures.
    * - R7
      - With one window shared by both rings, the slow auxiliary ring gives about 200 codes, and one code
        moves the reading at 80 °C by 2.6 °C.
@@ -105,8 +116,8 @@ keeps some margin.
      - ``ldo_noise`` on the schematic of ``ember_ldo`` integrates VREG's noise over T_w and T_cal at the
        three corners, with no fully-on nfet_g5v0d10v5 in its path. It reads 1.8 to 4.0 mV rms over 1 us,
        nearly all flicker noise of the reference's pnp core, so the noise line is far from met. It is not
-       yet weighted through equation (7), which needs the main ring's supply sensitivity from the ring
-       search. ``ldo_temp``, ``ldo_line`` and ``ldo_noise`` give the bias figures for the calibration,
+       yet weighted through equation (7). The ring search now gives the main ring's supply gain, 71 %/V
+       on the schematic at tt (``doc/main_ring.md``), which that weighting needs. ``ldo_temp``, ``ldo_line`` and ``ldo_noise`` give the bias figures for the calibration,
        against the calibration method's bounds in ``doc/ldo.md``.
    * - R10
      - Whole windows at hundreds of MHz on the extracted netlist would take about 91 minutes of CI.
@@ -118,8 +129,10 @@ keeps some margin.
        limit.
      - blocks the baseline comparison
      - The comparison bench feeds both rings from a 1.8 V source and says so.
-     - Not covered yet. The baseline bench comes with the optimiser. ``ring_freq`` already feeds the rings
-       from its own 1.8 V source and its rows say why.
+     - The ``ring_baseline`` bench runs the baseline beside the chosen main ring from 1.8 V sources and
+       prints why, and ``make ring-baseline`` runs it in CI. ``test_optimised_ring_beats_the_baseline_at_half_a_degree``
+       in ``tests/test_main_ring.py`` fails unless the chosen ring's energy per conversion at 0.5 °C, from
+       ngspice at tt, is below the baseline's.
    * - R12
      - The trim check amplifies errors the budget allows. With T0 = 25, T1 = 60 and T2 = 75 °C, the
        0.3 °C of residual main-ring curvature allotted at 80 °C moves T_A1 by 3.5 K and the reading at

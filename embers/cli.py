@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from embers import (auxiliary, bias, calibrate, calibration_study, correction, devices, ldo, matched_calibration,
-                    matching, report, ring_data, sizing, spice, study)
+from embers import (auxiliary, bias, calibrate, calibration_study, correction, devices, energy, ldo, main_ring,
+                    matched_calibration, matching, optimise, report, ring, ring_data, sizing, spice, study, tdc)
 
 
 def write_tcl(args):
@@ -51,6 +51,21 @@ def characterise(args):
         matched_data(args)
     elif args.what == "calibration-draws":
         calibration_draws(args)
+    elif args.what == "ring-grid":
+        runs = ring.run(ring.grid(), devices.CORNERS, Path(args.work) / "ring_grid", threads=args.jobs, steps=ring.GRID_STEPS)
+        ring.write_runs(Path(args.main_ring) / "grid.csv", runs, "embers characterise ring-grid")
+    elif args.what == "main-ring":
+        candidate = main_ring.chosen_ring(sizing.read(args.sizing))
+        netlist = args.netlist or "build/netlist/ember_ring_main.spice"
+        runs = main_ring.check_runs(candidate, netlist, Path(args.work) / f"main_ring_{args.view}", args.jobs,
+                                    draws=args.view == "schematic")
+        if args.view == "schematic":
+            runs += main_ring.reference_runs(Path(args.work) / "main_ring_references", args.jobs)
+        ring.write_runs(Path(args.main_ring) / f"chosen_{args.view}.csv", runs,
+                        f"embers characterise main-ring --view {args.view} from {netlist}")
+    elif args.what == "ring-drive":
+        tables = ring.drive_sweeps(Path(args.work) / "ring_drive", args.jobs)
+        ring.write_drive(Path(args.main_ring) / "drive.csv", tables, "embers characterise ring-drive")
     elif args.what == "ldo":
         ldo.write(Path(args.ldo) / "devices.csv", ldo.characterise(Path(args.work) / "ldo", args.jobs))
     elif args.what == "ldo-reference":
@@ -376,6 +391,14 @@ def run_calibration(args):
     print(f"gain {gain:.6g} K a code unit, offset {result.t0 - gain * result.m0 - calibrate.KELVIN:.6g} C")
 
 
+def optimise_ring(args):
+    print(main_ring.report(args.main_ring, args.benchmark))
+
+
+def study_main_ring(args):
+    print(main_ring.study(args.main_ring, sizing.read(args.sizing)))
+
+
 def compare(args):
     print(report.compare(args.sizing, args.devices, args.rings))
 
@@ -386,8 +409,10 @@ def size(args):
     row = matching.read_candidates(Path(args.matching) / "candidates.csv")[matching.chosen(args.matching, pair)]
     devices_ = matching.candidate_devices(sizes, row)
     vbp, vbn = matching.candidate_biases(sizes, devices_, args.devices)
+    problem, result, _ = main_ring.searched(str(Path(args.main_ring).resolve()))
+    chosen = problem.ring_of(main_ring.drawn(problem, result.point))
     text = study.size(args.sizing, args.devices, {**devices_, "bias": {"vbiasp": vbp, "vbiasn": vbn}},
-                      ldo_design(args).sizes)
+                      ldo_design(args).sizes, main_ring.sizes_of(chosen))
     if args.check:
         if Path(args.sizing).read_text() != text:
             print(f"embers: {args.sizing} differs from a fresh embers size", file=sys.stderr)
@@ -412,21 +437,22 @@ def main(argv=None):
     common.add_argument("--devices", default="design/devices", help="folder of the committed device sweeps")
     common.add_argument("--rings", default="design/aux_ring", help="folder of the committed ring records")
     common.add_argument("--ldo", default="design/ldo", help="folder of the LDO's sweeps and reference trim")
+    common.add_argument("--main-ring", default="design/main_ring", help="folder of the main ring search's runs")
 
     run = commands.add_parser("characterise", parents=[common], help="ngspice sweeps of the starvers or the auxiliary ring")
     run.add_argument("what", choices=["devices", "ring", "split", "slips", "calibration", "supply", "midpoints",
                                       "unseen", "searched", "starvers", "slipped", "draws", "matched",
-                                      "calibration-draws", "ldo", "ldo-reference"])
+                                      "calibration-draws", "ring-grid", "ring-drive", "main-ring", "ldo", "ldo-reference"])
     run.add_argument("--set", choices=["training", "unseen", "extracted", "supply", "slipped"], default="training",
                      help="which runs of the matched ring's calibration data the calibration-draws take")
     run.add_argument("--matched-calibration", default="design/matched_calibration",
                      help="folder of the matched ring's calibration data")
     run.add_argument("--view", default="schematic", help="name of the ring's netlist view")
-    run.add_argument("--netlist", help="ember_ring_aux netlist, by default the schematic's")
+    run.add_argument("--netlist", help="ember_ring_aux or, for main-ring, ember_ring_main netlist, by default the schematic's")
     run.add_argument("--work", default="build/characterise", help="run folders")
     run.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
-    for ring, cell in ring_data.CELLS.items():
-        run.add_argument(f"--extracted-{ring}", default=f"build/signoff/ember_monitor/netlists/{cell}.spice",
+    for which, cell in ring_data.CELLS.items():
+        run.add_argument(f"--extracted-{which}", default=f"build/signoff/ember_monitor/netlists/{cell}.spice",
                          help=f"extracted {cell} netlist")
     run.add_argument("--matching", default="design/matching", help="folder of the mismatch draws")
     run.add_argument("--label", default="landed", help="name of the ring in the draw files")
@@ -486,6 +512,14 @@ def main(argv=None):
                              help="folder of the matched ring's calibration data")
         command.set_defaults(run=run_it)
 
+    search = commands.add_parser("optimise", parents=[common], help="the main ring search on the ring model")
+    search.add_argument("--benchmark", action="store_true", help="also run a plain grid search of the same model")
+    search.set_defaults(run=optimise_ring)
+
+    chosen = commands.add_parser("main-ring-study", parents=[common],
+                                 help="the chosen main ring beside the baseline and prototypes, over corners and draws")
+    chosen.set_defaults(run=study_main_ring)
+
     table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
     table.set_defaults(run=compare)
 
@@ -504,6 +538,7 @@ def main(argv=None):
     except (sizing.SizingError, devices.DeviceError, bias.BiasError, auxiliary.RingError,
             spice.SpiceError, study.StudyError, calibrate.CalibrationError, ring_data.DataError,
             calibration_study.StudyError, correction.RuleError, matching.MatchingError,
-            matched_calibration.DrawError, ldo.LdoError) as error:
+            matched_calibration.DrawError, ldo.LdoError, ring.RingError, main_ring.SearchError,
+            optimise.OptimiseError, tdc.TdcError, energy.EnergyError) as error:
         print(f"embers: {error}", file=sys.stderr)
         return 1

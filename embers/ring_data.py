@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from embers.devices import CORNERS, KELVIN
 
 RINGS = ("main", "aux")
 CELLS = {"main": "ember_ring_main", "aux": "ember_ring_aux"}
-NODES = {"main": "m14", "aux": "a14"}
+PREFIXES = {"main": "m", "aux": "a"}
 VREG = auxiliary.VREG
 TEMPS = tuple(range(20, 85, 5))
 SEEDS = tuple(range(1, 9))
@@ -98,8 +99,9 @@ def session(ring, netlist, variant, temp, runs, precise=True, kit="sky130A", vre
     (vbp, vbn, step, stop, temp) at its own temperature. With ramp, VREG rises from 0 V at the start of
     each transient."""
     section, seed = library(variant)
-    saved = f"v({NODES[ring]}) i(vreg)" + (" v(en)" if ramp else "")
-    nodes = " ".join(f"{NODES[ring][0]}{k}" for k in range(14, -1, -1))
+    count = stages(netlist)
+    saved = f"v({PREFIXES[ring]}{count - 1}) i(vreg)" + (" v(en)" if ramp else "")
+    nodes = " ".join(f"{PREFIXES[ring]}{k}" for k in range(count - 1, -1, -1))
     ports = f"en vbp vbn {nodes}" if ring == "aux" else f"en {nodes}"
     lines = [
         f"{CELLS[ring]} {variant} at {temp} C",
@@ -148,6 +150,27 @@ def measure(raw, node):
     window = (time >= start) & (time <= stop)
     current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
     return 1e-6 / (stop - start), current * 1e6
+
+
+def stages(netlist):
+    """Stage count of a ring netlist, from the taps T[k] on its .subckt line."""
+    lines = Path(netlist).read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.lower().startswith(".subckt ember_ring_")), None)
+    if start is None:
+        raise DataError(f"{netlist} holds no ember_ring subcircuit")
+    header = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        header += line[1:].split()
+    count = sum(1 for port in header if re.fullmatch(r"T\[?\d+\]?", port))
+    if count < 3:
+        raise DataError(f"{netlist} gives its ring {count} taps")
+    return count
+
+
+def _last_node(raw):
+    return next(name for name in raw.get_trace_names() if name.startswith("v(") and name != "v(en)")[2:-1]
 
 
 def _printed(seconds):
@@ -203,7 +226,7 @@ def run_points(ring, netlists, points, periods, folder, threads=None, precise=Tr
             jobs[name] = session(ring, netlists[variant], variant, temp, runs, precise, vreg=vreg, ramp=attempt > 0)
             plans[name] = list(zip(group, runs))
         outputs = spice.run_sessions(jobs, folder / f"window{attempt}", {n: len(p) for n, p in plans.items()},
-                                     lambda raw: _measured(raw, NODES[ring]), threads)
+                                     lambda raw: _measured(raw, _last_node(raw)), threads)
         again, aborted = [], []
         for name, plan in plans.items():
             for (point, run), (measured, end) in zip(plan, outputs[name]):

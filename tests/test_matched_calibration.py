@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from embers import auxiliary, calibrate, calibration_study, matched_calibration as mc, ring_data, sizing
+from embers import auxiliary, calibrate, calibration_study, main_ring, matched_calibration as mc, ring, ring_data, sizing
 from embers.calibrate import KELVIN, CalibrationError
 from embers.cli import main
 from embers.ring_data import Record
@@ -250,8 +250,8 @@ def test_a_session_over_temperatures_gives_each_run_of_its_own(tmp_path):
     temperatures in one session matches one session a temperature to the last digit."""
     sizes = sizing.read(ROOT / "design" / "sizing.toml")
     netlist = auxiliary.netlist(sizes, tmp_path / "netlist", ring_data.CELLS["main"])
-    nominal = {r.temp: r.mhz for r in ring_data.read_records(ROOT / "design" / "calibration" / "rings.csv")
-               if r.ring == "main" and r.variant == "tt"}
+    nominal = {r.temp: r.mhz for r in ring.read_runs(ROOT / "design" / "main_ring" / "chosen_schematic.csv")
+               if r.ring == main_ring.chosen_ring(sizes) and r.variant == "tt" and r.vreg == ring.VREG}
     points = [ring_data.Point("main", "seed201", t, None, *sizing.aux_biases(sizes)) for t in (25, 80)]
     periods = {p: 1e-6 / nominal[p.temp] for p in points}
     found = {}

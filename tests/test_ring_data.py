@@ -76,22 +76,37 @@ def test_unknown_variants_fail(variant):
 
 
 # DECKS
+def ring_file(folder, cell="ember_ring_aux", stages=15):
+    taps = " ".join(f"T[{k}]" for k in range(stages - 1, -1, -1))
+    path = folder / "ring.spice"
+    path.write_text(f".subckt {cell} EN {taps}\n+ VREG VSS\n.ends\n")
+    return path
+
+
 def test_mismatch_deck_carries_its_seed_and_tolerances(tmp_path, monkeypatch):
     library = tmp_path / "kits" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     library.parent.mkdir(parents=True)
     library.touch()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
     runs = [(0.8, 0.8, 1e-11, 2e-7), (0.79, 0.81, 2e-11, 3e-7)]
-    deck = ring_data.session("aux", tmp_path / "ring.spice", "seed5", 40, runs)
+    deck = ring_data.session("aux", ring_file(tmp_path), "seed5", 40, runs)
     assert ".options seed=5" in deck and ring_data.TOLERANCES in deck and "tt_mm" in deck
     assert deck.count("tran ") == 2 and "write run1.raw v(a14) i(vreg)" in deck
     assert "alter vbp dc=0.79" in deck and "tran 2.0000e-11 3.0000e-07 0 2.0000e-11" in deck
 
 
 def test_corner_deck_has_no_seed_and_estimates_have_no_tight_tolerances(tmp_path):
-    deck = ring_data.session("main", tmp_path / "ring.spice", "ff", 20, [(0.8, 0.8, None, 4e-8)], precise=False)
+    netlist = ring_file(tmp_path, "ember_ring_main", 21)
+    deck = ring_data.session("main", netlist, "ff", 20, [(0.8, 0.8, None, 4e-8)], precise=False)
     assert ".options seed" not in deck and ring_data.TOLERANCES not in deck
-    assert "xmain en m14 m13" in deck
+    assert "xmain en m20 m19" in deck and ".save v(m20) i(vreg)" in deck
+
+
+@pytest.mark.parametrize("text", ["* no ring here\n", ".subckt ember_ring_main EN T[1] T[0] VREG VSS\n"])
+def test_a_netlist_without_a_ring_of_three_taps_fails(tmp_path, text):
+    (tmp_path / "ring.spice").write_text(text)
+    with pytest.raises(ring_data.DataError):
+        ring_data.stages(tmp_path / "ring.spice")
 
 
 # MEASUREMENT
@@ -116,11 +131,11 @@ def test_edges_before_a_saved_en_do_not_count():
 
 
 def test_a_ramped_start_powers_up_before_en(tmp_path):
-    deck = ring_data.session("aux", tmp_path / "ring.spice", "tt", 25, [(0.8, 0.8, 1e-11, 2e-7)], ramp=True)
+    deck = ring_data.session("aux", ring_file(tmp_path), "tt", 25, [(0.8, 0.8, 1e-11, 2e-7)], ramp=True)
     assert "vreg vreg 0 pwl(0 0 500p 1.8)" in deck
     assert "ven en 0 pulse(0 1.8 20n 100p 100p 1 2)" in deck
     assert ".save v(a14) i(vreg) v(en)" in deck and "write run0.raw v(a14) i(vreg) v(en)" in deck
-    plain = ring_data.session("aux", tmp_path / "ring.spice", "tt", 25, [(0.8, 0.8, 1e-11, 2e-7)])
+    plain = ring_data.session("aux", ring_file(tmp_path), "tt", 25, [(0.8, 0.8, 1e-11, 2e-7)])
     assert "vreg vreg 0 1.8" in plain and "pulse(0 1.8 1n 100p" in plain and "v(en)" not in plain
 
 

@@ -16,7 +16,7 @@ SIZING = ROOT / "design" / "sizing.toml"
 def test_committed_sizes_read():
     sizes = sizing.read(SIZING)
     assert sizes["kit"] == "sky130A"
-    assert sizes["main"]["stages"] == 15
+    assert sizes["main"]["stages"] == 21
     assert sizes["aux"]["starver_p"]["model"] == "pfet_01v8_lvt"
     assert 0 < sizes["aux"]["bias"]["vbiasn"] < sizes["aux"]["bias"]["vbiasp"] < 1.8
 
@@ -51,7 +51,7 @@ def test_tcl_carries_every_size():
     assert f"set ember(aux,starver_n,w) {sizes['aux']['starver_n']['w']}" in text
     assert f"set ember(aux,starver_n,nf) {sizes['aux']['starver_n']['nf']}" in text
     assert f"set ember(aux,bias,vbiasn) {sizes['aux']['bias']['vbiasn']}" in text
-    assert "set ember(main,stages) 15" in text
+    assert "set ember(main,stages) 21" in text
 
 
 def test_netlist_has_numeric_sizes(tmp_path):

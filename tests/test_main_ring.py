@@ -1,0 +1,173 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from embers import energy, main_ring, ring, ring_data, sizing, tdc
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "main_ring"
+SCHEMATIC = ROOT / "build" / "netlist" / "ember_ring_main.spice"
+HELD_OUT = ring.Ring("lvt", "starved", 0.42, 0.7, 15)
+
+
+@pytest.fixture(scope="module")
+def search():
+    problem, result, _ = main_ring.searched(str(DESIGN.resolve()))
+    return problem, result, ring.read_runs(DESIGN / "grid.csv")
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return main_ring.chosen_ring(sizing.read(ROOT / "design" / "sizing.toml"))
+
+
+@pytest.fixture(scope="module")
+def ngspice(chosen, tmp_path_factory):
+    """The chosen ring's schematic netlist and the baseline at tt, 20, 50 and 80 C."""
+    if not SCHEMATIC.exists():
+        pytest.fail(f"{SCHEMATIC} is missing, run make netlists")
+    runs = ring.run([chosen, main_ring.BASELINE], ("tt",), tmp_path_factory.mktemp("main_ring"), temps=(20, 50, 80),
+                    steps=ring.GRID_STEPS, netlists={chosen: SCHEMATIC})
+    return {(r.ring, r.temp): r for r in runs}
+
+
+# SEARCH
+def test_drawn_ring_meets_every_constraint(search):
+    problem, result, _ = search
+    drawn = main_ring.drawn(problem, result.point)
+    assert all(slack >= 0 for slack in problem.constraints(drawn).values())
+    assert all(slack >= 0 for slack in problem.constraints(result.point).values())
+
+
+def test_committed_sizing_holds_the_drawn_ring(search, chosen):
+    problem, result, _ = search
+    assert problem.ring_of(main_ring.drawn(problem, result.point)) == chosen
+
+
+def test_supply_allowance_is_the_budget_line_over_the_ldo_bound():
+    assert main_ring.SUPPLY_ALLOWED == pytest.approx(0.328, abs=0.001)
+
+
+def run_of(candidate, variant, temp, ua):
+    return ring.Run(candidate, variant, temp, ring.VREG, 30.0, ua)
+
+
+@pytest.mark.parametrize("currents", [(12.0, 15.0), (15.0, 12.0)])
+def test_corner_factor_takes_the_larger_excess_in_either_order(currents):
+    first = ring.Ring("lvt", "starved", 0.42, 0.7, 15)
+    second = ring.Ring("lvt", "starved", 0.42, 1.0, 15)
+    runs = [run_of(first, "tt", 20, 10.0), run_of(first, "ff", 20, currents[0]),
+            run_of(second, "tt", 20, 10.0), run_of(second, "ff", 20, currents[1])]
+    assert main_ring.corner_factors(runs)[("lvt", "starved")] == pytest.approx(1.5)
+
+
+def test_corner_factor_without_tt_fails():
+    candidate = ring.Ring("lvt", "starved", 0.42, 0.7, 15)
+    with pytest.raises(main_ring.SearchError, match="no tt run"):
+        main_ring.corner_factors([run_of(candidate, "ff", 20, 12.0)])
+
+
+def test_main_table_of_another_shape_fails(chosen):
+    sizes = sizing.read(ROOT / "design" / "sizing.toml")
+    sizes["main"]["starver_p"] = {**sizes["main"]["starver_p"], "l": 2 * chosen.length}
+    with pytest.raises(main_ring.SearchError, match="starved ring of one length"):
+        main_ring.chosen_ring(sizes)
+
+
+def test_main_table_of_mixed_flavours_fails():
+    sizes = sizing.read(ROOT / "design" / "sizing.toml")
+    sizes["main"]["inverter_p"] = {**sizes["main"]["inverter_p"], "model": "pfet_01v8"}
+    with pytest.raises(main_ring.SearchError, match="does not hold"):
+        main_ring.chosen_ring(sizes)
+
+
+# MODEL AGAINST NGSPICE
+def test_khz_per_c_within_15_percent_of_ngspice(search, chosen, ngspice):
+    model = search[0].model
+    measured = (ngspice[(chosen, 80)].mhz - ngspice[(chosen, 20)].mhz) / 60 * 1e3
+    predicted = model.figures(chosen).khz_per_c
+    assert predicted == pytest.approx(measured, rel=0.15)
+
+
+def ngspice_conversion(runs, candidate, resolution):
+    low, middle, high = (runs[(candidate, t)] for t in (20, 50, 80))
+    tc = (high.mhz - low.mhz) / 60 / middle.mhz
+    window = tdc.window(candidate.stages, tc, min(low.mhz, high.mhz), resolution)
+    return energy.conversion(candidate.stages, middle.mhz, tc, middle.ua * 1e-6, 0.0, resolution, window=window,
+                             vin=energy.VIN)
+
+
+def test_energy_per_conversion_within_20_percent_of_ngspice(search, chosen, ngspice):
+    model = search[0].model
+    figures = model.figures(chosen)
+    dynamic, short, leak = model.energy(chosen, 50)
+    period = 1 / (figures.mhz * 1e6)
+    low = min(model.mhz(chosen, t) for t in (20, 80))
+    predicted = energy.conversion(chosen.stages, figures.mhz, figures.tc, (dynamic + leak) * 1e-15 / ring.VREG / period,
+                                  short * 1e-15 / ring.VREG, window=tdc.window(chosen.stages, figures.tc, low),
+                                  vin=energy.VIN)
+    assert predicted.nj == pytest.approx(ngspice_conversion(ngspice, chosen, tdc.DESIGN_LSB).nj, rel=0.20)
+
+
+def test_optimised_ring_beats_the_baseline_at_half_a_degree(chosen, ngspice):
+    optimised = ngspice_conversion(ngspice, chosen, tdc.LIMIT_LSB)
+    baseline = ngspice_conversion(ngspice, main_ring.BASELINE, tdc.LIMIT_LSB)
+    assert optimised.nj < baseline.nj
+
+
+def test_surrogate_at_a_grid_point_it_was_not_fitted_on(search, tmp_path):
+    runs = search[2]
+    surrogate = ring.Surrogate(runs, leave_out=(HELD_OUT,))
+    fresh = ring.bends(ring.run([HELD_OUT], ("ss",), tmp_path, steps=ring.GRID_STEPS))[(HELD_OUT, "ss")]
+    predicted = surrogate.errors(HELD_OUT)["ss"]
+    assert ring.worst(predicted) == pytest.approx(ring.worst(fresh), abs=0.05)
+    assert ring.kappa(predicted) == pytest.approx(ring.kappa(fresh), abs=1e-4)
+
+
+# CHOSEN RING IN NGSPICE
+def chosen_runs(view):
+    return ring.read_runs(DESIGN / f"chosen_{view}.csv")
+
+
+@pytest.mark.parametrize("view", [
+    "schematic",
+    pytest.param("extracted", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the chosen ring bends 0.318 C at ss after extraction against 0.3 C")),
+])
+def test_chosen_ring_bend_over_the_corners_within_the_bound(chosen, view):
+    bends = main_ring.corner_bends(chosen_runs(view), chosen)
+    assert max(abs(ring.worst(errors)) for errors in bends.values()) <= main_ring.CURVATURE_LIMIT
+
+
+def test_chosen_ring_bend_over_the_draws_within_the_bound(chosen):
+    runs = chosen_runs("schematic")
+    variants = sorted({r.variant for r in runs if r.ring == chosen and "_seed" in r.variant})
+    for corner in {v.split("_seed")[0] for v in variants}:
+        members = [v for v in variants if v.startswith(f"{corner}_seed")]
+        assert len(members) == 20
+        assert main_ring.draw_spread(runs, chosen, members)["reach"] <= main_ring.CURVATURE_LIMIT
+
+
+@pytest.mark.parametrize("errors, reach", [
+    ([{20: 0.1}, {20: 0.3}, {20: 0.2}], 0.2 + 3 * 0.1),
+    ([{20: -0.1}, {20: -0.3}, {20: -0.2}], 0.2 + 3 * 0.1),
+])
+def test_draw_spread_reaches_either_side(errors, reach):
+    candidate = ring.Ring("lvt", "starved", 0.42, 0.7, 15)
+    runs, names = [], []
+    for k, error in enumerate(errors):
+        name = f"tt_seed{k + 1}"
+        names.append(name)
+        # A period straight through 25 and 70 C, bent at 20 C by the error.
+        for temp in (20, 25, 70):
+            shift = error[20] if temp == 20 else 0.0
+            runs.append(ring.Run(candidate, name, temp, ring.VREG, 1 / (1 + 1e-3 * (temp - 25 + shift)), 10.0))
+    spread = main_ring.draw_spread(runs, candidate, names)
+    assert spread["reach"] == pytest.approx(reach, rel=1e-3)
+
+
+def test_schematic_holds_the_sized_stage_count(chosen):
+    if not SCHEMATIC.exists():
+        pytest.fail(f"{SCHEMATIC} is missing, run make netlists")
+    assert ring_data.stages(SCHEMATIC) == chosen.stages

@@ -15,9 +15,10 @@ benches' sources are ideal.
 ## Status
 
 The two ring oscillators are drawn, laid out and extracted. Embers has characterised the candidate
-starvers, solved for the flat bias of equation (3) and sized the auxiliary ring's starvers and biases. The
-main ring still has the architecture's provisional sizes. The LDO is drawn and sized and runs its
-benches on the schematic. Its layout, the counter and latches, the bias DAC and the macro itself are not
+starvers, solved for the flat bias of equation (3) and sized the auxiliary ring's starvers and biases. Its
+ring search has sized the main ring, 21 starved low-Vt stages at L 1.2 um, for the least energy per
+conversion within the ring current, the design LSB, the bend and the supply sensitivity. The LDO is drawn
+and sized and runs its benches on the schematic. Its layout, the counter and latches, the bias DAC and the macro itself are not
 built yet, and every binding row of the specification is still open.
 `signoff/pending` lists each open item with its reason, and CI prints it.
 
@@ -30,7 +31,10 @@ built yet, and every binding row of the specification is still open.
 The rings' frequency, current and kHz/°C at each corner, extracted beside schematic, are in
 `doc/ring_first_look.md`. The starver study, the flat biases and the sized auxiliary ring are in
 `doc/aux_bias.md`. The LDO's circuit, Embers' model of it and its figures at each corner are in
-`doc/ldo.md`. `embers ldo` prints the model's sizes, poles and zeros and quiescent budget.
+`doc/ldo.md`. `embers ldo` prints the model's sizes, poles and zeros and quiescent budget. `embers optimise`
+runs the main ring search on Embers' ring and energy models, and `doc/optimiser.md` describes it with a
+benchmark against a plain grid search. `doc/main_ring.md` sets the chosen ring beside the standard-Vt
+baseline and the prototype rings in ngspice, over the corners and mismatch draws, schematic and extracted.
 
 `embers calibrate READINGS.csv` runs the self-calibration on one die's readings with one of three engines,
 the printed check of section II.C, the two-code ratio, or the ratio corrected by a rule on the die's own T0
@@ -53,7 +57,7 @@ high in it. `doc/calibration_study.md` gives the figures.
 | energy | 1.0 nJ | not yet, no `sensor_energy` bench |
 | ldo_vout | 1.746 to 1.854 V | 1.7667 to 1.8149 V on the schematic over ten samples, no layout yet |
 | ldo_iq | 2.0 uA | 1.517 uA at ff_hot on the schematic, no layout yet |
-| area | 20000 um² | not yet, no macro layout. The rings take 155 and 739 um² |
+| area | 20000 um² | not yet, no macro layout. The rings take 365 and 739 um² |
 
 The design review's findings and what covers each are in `doc/design_review.rst`.
 
@@ -70,9 +74,9 @@ make test   # the tests
 ```
 
 `.ci/run` runs `make install` and `make test`, then the steps of `make` one at a time so that it can time
-each, then `make ldo-benches`, and fails when any of them fails.
+each, then `make ldo-benches` and `make ring-baseline`, and fails when any of them fails.
 
-Five longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
+Six longer targets stay out of CI. Their results are committed as generated files, and the tests hold the
 tree to them.
 
 ```
@@ -81,12 +85,14 @@ make characterise   # the auxiliary ring's split, schematic, extracted and slip 
 make calibration    # ring runs, the correction rule and its unseen dies into design/calibration
 make matching       # mismatch draws, the matching search and the matched ring into design/matching
 make matched-calibration  # draws of the matched ring and the rule with curvature into design/matched_calibration
+make main-ring      # the ring grid and drive sweeps, embers size, and the chosen ring's runs into design/main_ring
 ```
 
 The committed runs of `design/aux_ring` and `design/calibration` belong to the landed auxiliary ring of
 attempt 1, whose sizes `design/matching/landed_sizing.toml` keeps. `make characterise` and
 `make calibration` run whatever `design/sizing.toml` holds, which is now the matched ring, so they would
-replace those runs rather than repeat them.
+replace those runs rather than repeat them. Their main-ring runs, and those of `design/matched_calibration`, are of the
+provisional main ring of 15 stages at L 0.35 um, which the ring search has since replaced.
 
 ### Python and packages
 
@@ -103,7 +109,7 @@ to 10 nm and biases to 1 mV.
 
 ### Expected failures
 
-Eight tests are expected failures that we keep as listed misses, and pytest prints them.
+Nine tests are expected failures that we keep as listed misses, and pytest prints them.
 
 - Two show that the trim check of the self-calibration turns the error budget's allowance for residual
   main-ring curvature and for auxiliary count truncation into errors of 5.8 and 2.1 °C at 80 °C (finding
@@ -112,6 +118,8 @@ Eight tests are expected failures that we keep as listed misses, and pytest prin
   error through the corrected ratio, carried to 80 °C, is larger than the 0.5 °C of the budget's PTAT line.
 - One is the unseen draw fs_seed390 of attempt 2, whose T_A1 error at T1 = 70 °C, carried to 80 °C, is
   also larger than 0.5 °C.
+- One is the chosen main ring after extraction, whose period bends 0.318 °C at ss against the
+  calibration's 0.3 °C bound (`doc/main_ring.md`).
 
 ## Layout of the tree
 
@@ -123,6 +131,7 @@ Eight tests are expected failures that we keep as listed misses, and pytest prin
 | `design/aux_ring/` | ngspice runs of the auxiliary ring, written by `embers characterise` |
 | `design/calibration/` | ngspice runs of both rings for the calibration study, written by `embers characterise`, and the correction rule from `embers fit-rule` |
 | `design/matching/` | mismatch draws by device group, the matching search and the matched ring's runs, written by `embers characterise` and `embers match` |
+| `design/main_ring/` | ngspice drive sweeps and the grid of candidate rings behind the ring search, written by `embers characterise ring-drive` and `ring-grid`, and the chosen ring's corner, draw and supply runs, schematic and extracted, written by `embers characterise main-ring` |
 | `design/matched_calibration/` | the matched ring's training, unseen, extracted, supply and slip runs, written by `embers characterise calibration-draws`, and the rule with curvature from `embers fit-matched-rule` |
 | `embers/` | the Python package |
 | `xschem/` | schematics and symbols, one cell each |

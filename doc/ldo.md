@@ -176,9 +176,10 @@ without the counter, latch and short-circuit charges, with the main ring's extra
 | ss_cold | 3.0 | 37.3 | 7.76 | 0.71 | 0.98 |
 | ff_hot | 3.6 | 58.2 | 7.27 | 0.50 | 1.67 |
 
-The current main ring misses the 1 nJ row at ff_hot, and at 58.2 uA it also draws more than the LDO's
-50 uA. At the ring search's first target of 20 uA, with the same t_s and T_w, the worst corner gives
-0.60 nJ.
+The provisional main ring of that note misses the 1 nJ row at ff_hot, and at 58.2 uA it also draws more
+than the LDO's 50 uA. At the ring search's first target of 20 uA, with the same t_s and T_w, the worst
+corner gives 0.60 nJ. The ring search has since replaced that ring, and `doc/main_ring.md` gives the
+chosen ring's energy at each corner with these t_s and I_q, 0.73 nJ at most after extraction.
 
 ## Figures for the calibration
 

@@ -4,7 +4,8 @@ We built `ember_ring_main` and `ember_ring_aux` from the provisional sizes in `d
 architecture's starting point, and measured them with the `ring_freq` bench. These figures describe that
 starting point. The main ring's sizes come from the ring search and the auxiliary ring's from the bias
 solution, so none of them is a design result yet. Embers has since sized the auxiliary starvers and their
-biases, and `doc/aux_bias.md` reports the sized ring. The auxiliary figures below are for the provisional
+biases, and `doc/aux_bias.md` reports the sized ring. The ring search has sized the main ring, and
+`doc/main_ring.md` reports it. The auxiliary figures below are for the provisional
 starvers and biases in the table.
 
 ## The rings
