@@ -60,8 +60,8 @@ signoff: $(NETLISTS) $(LAYOUTS)
 ldo-benches: $(NETLISTS)
 	signoff sim signoff/ember_monitor.toml ldo_temp ldo_line ldo_noise ldo_start --schematic
 
-# The baseline ring draws about three times the LDO's load limit, so both rings run from a 1.8 V
-# source and the bench compares them without a row.
+# The baseline ring draws well over the LDO's load limit, so both rings run from 1.8 V sources and
+# the bench compares them without a row.
 ring-baseline: $(NETLISTS)
 	signoff sim signoff/ember_monitor.toml ring_baseline --schematic --corner tt
 
@@ -100,14 +100,14 @@ calibration: build/venv/installed $(NETLISTS) $(LAYOUTS)
 	$(PYTHON) -m embers correction-study > build/correction_study.md
 
 # The main ring search. The grid and the drive sweeps feed the model and the surrogate, embers size
-# writes the optimum into the sizing file, and the chosen ring then runs at the corners and on
-# draws that chose nothing, as schematic and after extraction.
+# writes the optimum into the sizing file, and the chosen ring then runs at the corners as schematic
+# and after extraction, and on draws that chose nothing as schematic.
 main-ring: build/venv/installed
 	$(PYTHON) -m embers characterise ring-drive
 	$(PYTHON) -m embers characterise ring-grid
 	$(PYTHON) -m embers size
 	$(MAKE) netlists layouts
-	signoff run signoff/ember_monitor.toml --only lvs,pex
+	signoff run signoff/ember_monitor.toml --only drc,lvs,pex
 	$(PYTHON) -m embers characterise main-ring
 	$(PYTHON) -m embers characterise main-ring --view extracted --netlist $(EXTRACTED_MAIN)
 	$(PYTHON) -m embers optimise --benchmark > build/optimise.md

@@ -81,12 +81,12 @@ keeps some margin.
      - blocks cal_error
      - The optimiser bounds curvature against the calibration line, and the correction uses the
        characterised coefficient.
-     - The ring search bounds the period's error with T_A1 exact at 0.3 °C over the five corners, the
-       calibration study's line, through a surrogate of ngspice runs of 38 candidate rings.
+     - Partly. The ring search bounds the period's error with T_A1 exact at 0.3 °C over the five corners,
+       the calibration study's line, through a surrogate of ngspice runs of 43 candidate rings.
        ``test_chosen_ring_bend_over_the_corners_within_the_bound`` and
        ``test_chosen_ring_bend_over_the_draws_within_the_bound`` in ``tests/test_main_ring.py`` hold the
-       chosen ring within it at the five corners, schematic and extracted, and at 3 sigma over 40 draws
-       that chose nothing. ``test_surrogate_at_a_grid_point_it_was_not_fitted_on`` checks the surrogate
+       chosen schematic within it at the five corners and at 3 sigma over 40 draws that chose nothing.
+       After extraction it bends 0.318 °C at ss, and that case is a listed expected failure. ``test_surrogate_at_a_grid_point_it_was_not_fitted_on`` checks the surrogate
        against a fresh ngspice run. ``doc/main_ring.md`` gives the figures.
    * - R7
      - With one window shared by both rings, the slow auxiliary ring gives about 200 codes, and one code
@@ -130,8 +130,9 @@ keeps some margin.
      - blocks the baseline comparison
      - The comparison bench feeds both rings from a 1.8 V source and says so.
      - The ``ring_baseline`` bench runs the baseline beside the chosen main ring from 1.8 V sources and
-       prints why, and ``make ring-baseline`` runs it in CI. ``test_optimised_ring_beats_the_baseline_at_half_a_degree``
-       in ``tests/test_main_ring.py`` fails unless the chosen ring's energy per conversion at 0.5 °C, from
+       prints why. It measures the baseline at about 86 uA at tt, well over the LDO's load limit, and
+       ``make ring-baseline`` runs it in CI. ``test_optimised_ring_beats_the_baseline_at_half_a_degree`` in
+       ``tests/test_main_ring.py`` fails unless the chosen ring's energy per conversion at 0.5 °C, from
        ngspice at tt, is below the baseline's.
    * - R12
      - The trim check amplifies errors the budget allows. With T0 = 25, T1 = 60 and T2 = 75 °C, the

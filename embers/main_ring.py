@@ -9,7 +9,7 @@ from embers import energy, optimise, ring, tdc
 
 # LIMITS
 # The budget gives 0.2 C to VREG moving between calibration and use, and the calibration study bounds that
-# move at 0.61 mV (bound vreg_step), so the ring may read at most 0.2 / 0.61 C per mV of VREG.
+# move at 0.61 mV, so the ring may read at most 0.2 / 0.61 C per mV of VREG.
 SUPPLY_ALLOWED = 0.2 / 0.61
 CURRENT_LIMIT = 20.0
 CURVATURE_LIMIT = 0.3
@@ -21,6 +21,7 @@ CURVATURE_LIMIT = 0.3
 MISMATCH_SIGMA = 0.003
 MISMATCH_AREA = 0.42 * 0.35
 
+# SEARCH SETTINGS
 SEARCH_SEED = 11
 RESTARTS = 20
 ITERATIONS = 60
@@ -48,11 +49,13 @@ class Evaluated:
 
 
 class Search:
-    """The main ring search: energy per conversion from 3.3 V at tt over flavour, cell, W, L, N and T_w,
-    within the design LSB, the ring current, the bend bound and the supply sensitivity."""
+    """The main ring search, the least energy per conversion from 3.3 V at tt over flavour, cell, W, L, N and
+    T_w, within the design LSB, the ring current, the bend bound and the supply sensitivity. extraction adds
+    to the bend constraint an allowance for what extraction adds to the bend."""
 
-    def __init__(self, model, surrogate, corner_factors, load=energy.NODE_LOAD):
+    def __init__(self, model, surrogate, corner_factors, load=energy.NODE_LOAD_FF, extraction=0.0):
         self.model, self.surrogate, self.corner_factors, self.load = model, surrogate, corner_factors, load
+        self.extraction = extraction
         self.seen = {}
         lengths = [length for flavour in ring.FLAVOURS for length in ring.drive_lengths(flavour)]
         self.space = optimise.Space(
@@ -99,7 +102,7 @@ class Search:
         found = self.evaluate(point)
         return {"resolution": 1 - found.lsb / tdc.DESIGN_LSB,
                 "current": 1 - found.current_ua / CURRENT_LIMIT,
-                "bend": 1 - (found.bend + found.allowance) / CURVATURE_LIMIT,
+                "bend": 1 - (found.bend + found.allowance + self.extraction) / CURVATURE_LIMIT,
                 "supply": 1 - found.figures.c_per_mv / SUPPLY_ALLOWED,
                 "length": point["length"] / ring.SHORTEST[point["flavour"]] - 1}
 
@@ -130,8 +133,8 @@ def searched(folder):
     return search(*load(folder)[:3])
 
 
-def search(model, surrogate, factors, seed=SEARCH_SEED, restarts=RESTARTS, iterations=ITERATIONS):
-    problem = Search(model, surrogate, factors)
+def search(model, surrogate, factors, seed=SEARCH_SEED, restarts=RESTARTS, iterations=ITERATIONS, extraction=0.0):
+    problem = Search(model, surrogate, factors, extraction=extraction)
     started = time.process_time()
     result = optimise.optimise(problem.problem(), seed, restarts=restarts, iterations=iterations)
     return problem, result, time.process_time() - started
@@ -184,18 +187,18 @@ def _table(header, rows):
 
 
 def _ring_cells(found):
-    r = found.ring
-    return [r.flavour, r.cell, f"{r.width:g}", f"{r.length:g}", str(r.stages)]
+    candidate = found.ring
+    return [candidate.flavour, candidate.cell, f"{candidate.width:g}", f"{candidate.length:g}", str(candidate.stages)]
 
 
 def figure_rows(problem, points):
     rows = []
     for label, point in points:
         found = problem.evaluate(point)
-        f = found.figures
+        figures = found.figures
         rows.append([label] + _ring_cells(found) + [
-            f"{f.mhz:.1f}", f"{found.current_ua:.1f}", f"{f.tc * 100:+.3f}", f"{f.khz_per_c:+.0f}",
-            f"{f.c_per_mv:.3f}", f"{found.bend + found.allowance:.3f}", f"{found.window_us:.2f}", f"{found.lsb:.3f}",
+            f"{figures.mhz:.1f}", f"{found.current_ua:.1f}", f"{figures.tc * 100:+.3f}", f"{figures.khz_per_c:+.0f}",
+            f"{figures.c_per_mv:.3f}", f"{found.bend + found.allowance:.3f}", f"{found.window_us:.2f}", f"{found.lsb:.3f}",
             f"{found.conversion.nj:.3f}"])
     return rows
 
@@ -212,23 +215,31 @@ def report(folder, benchmark=False):
            f"{result.evaluations} model evaluations in {seconds:.1f} s of processor time.", ""]
     out += ["## Capacitance fit", "",
             _table(["flavour", "cell", "delay, fF/um2", "delay, fF/um", "delay TC, ppm/K", "charge, fF/um2", "charge, fF/um"],
-                   [[flavour, cell, f"{c.delay_gate:.2f}", f"{c.delay_drain:.2f}", f"{c.delay_tc * 1e6:+.0f}",
-                     f"{c.charge_gate:.2f}", f"{c.charge_drain:.2f}"]
-                    for (flavour, cell), c in model.capacitances.items()]), ""]
+                   [[flavour, cell, f"{fit.delay_gate:.2f}", f"{fit.delay_drain:.2f}", f"{fit.delay_tc * 1e6:+.0f}",
+                     f"{fit.charge_gate:.2f}", f"{fit.charge_drain:.2f}"]
+                    for (flavour, cell), fit in model.capacitances.items()]), ""]
     out += ["## Optimum and drawn ring", "",
             _table(FIGURE_HEADER, figure_rows(problem, [("optimum", result.point), ("drawn", chosen)])), ""]
     found = problem.evaluate(chosen)
-    c = found.conversion
+    parts = found.conversion
+    periods = found.figures.mhz * found.window_us
+    truncation = tdc.truncations(found.ring.stages, periods, found.figures.tc)
     out += ["## Energy of the drawn ring at tt, 3.3 V", "",
-            _table(["part", "nJ"], [["ring over t_s and T_w", f"{c.ring_nj:.3f}"], ["LDO quiescent", f"{c.ldo_nj:.3f}"],
-                                     ["short circuit, counter and latches", f"{c.core_nj:.3f}"], ["total", f"{c.nj:.3f}"]]), ""]
+            _table(["part", "nJ"], [["ring over t_s and T_w", f"{parts.ring_nj:.3f}"], ["LDO quiescent", f"{parts.ldo_nj:.3f}"],
+                                     ["short circuit, counter and latches", f"{parts.core_nj:.3f}"],
+                                     ["total", f"{parts.nj:.3f}"]]), "",
+            f"Its window holds {periods:.0f} periods at 50 C, {tdc.codes(found.ring.stages, periods):.0f} codes, a "
+            f"{tdc.counter_bits(periods)}-bit count with one bit of margin, and the two truncations leave "
+            f"{truncation['rms']:.3f} C rms. Over T_cal it counts {found.figures.mhz * 1e6 * tdc.T_CAL:.0f} periods, "
+            f"{tdc.counter_bits(found.figures.mhz * 1e6 * tdc.T_CAL)} bits.", ""]
     kappas = surrogate.kappas(found.ring)
     out += ["## Predicted bend of the drawn ring", "",
             _table(["corner", "kappa, 1/K", "worst error, C"],
                    [[corner, f"{kappas[corner]:+.2e}", f"{ring.worst(errors):+.3f}"]
                     for corner, errors in surrogate.errors(found.ring).items()]), ""]
     out += ["## Local minima", "",
-            _table(FIGURE_HEADER, figure_rows(problem, [(f"restart {k + 1}", p) for k, (p, _) in enumerate(result.minima)]))]
+            _table(FIGURE_HEADER, figure_rows(problem, [(f"restart {k + 1}", point)
+                                                        for k, (point, _) in enumerate(result.minima)]))]
     if benchmark:
         grid_problem = Search(model, surrogate, factors)
         started = time.process_time()
@@ -239,7 +250,6 @@ def report(folder, benchmark=False):
                 f"evaluations in {spent:.1f} s of processor time.", "",
                 _table(FIGURE_HEADER, figure_rows(grid_problem, [("grid optimum", plain.point)]))]
     return "\n".join(out) + "\n"
-
 
 
 # CHECK RUNS
@@ -254,14 +264,15 @@ SUPPLY_STEP = 0.01
 def chosen_ring(sizes):
     """The Ring that a sizing file's [main] holds, which must be the starved cell at one length and a PMOS twice
     the NMOS width."""
-    main = sizes["main"]
+    main = sizes.get("main", {})
+    if any(key not in main for key in ("stages", "inverter_n", "inverter_p", "starver_n", "starver_p")):
+        raise SearchError("the sizing file's [main] lacks the stage count or a device")
     nmos, pmos = main["inverter_n"], main["inverter_p"]
     flavour = next((f for f, models in ring.FLAVOURS.items() if models == (nmos["model"], pmos["model"])), None)
     if flavour is None:
         raise SearchError(f"[main] pairs {nmos['model']} with {pmos['model']}, which the ring model does not hold")
     expected = sizes_of(ring.Ring(flavour, "starved", nmos["w"], nmos["l"], main["stages"]))
-    drawn = {key: {k: v for k, v in main[key].items()} for key in expected["main"] if key != "stages"}
-    if any(drawn[key] != expected["main"][key] for key in drawn):
+    if any(main[key] != expected["main"][key] for key in expected["main"] if key != "stages"):
         raise SearchError("[main] is not a starved ring of one length with the PMOS twice the NMOS width")
     return ring.Ring(flavour, "starved", nmos["w"], nmos["l"], main["stages"])
 
@@ -272,15 +283,21 @@ def check_runs(candidate, netlist, folder, threads=None, draws=True):
     folder = Path(folder)
     netlists = {candidate: netlist}
     corners = ring.run([candidate], ring.CORNERS, folder / "corners", threads=threads, netlists=netlists)
-    table = ring.bends(corners)
-    worst_corner = max(ring.CORNERS, key=lambda c: (abs(ring.worst(table[(candidate, c)])), c))
     drawn = []
     if draws:
-        variants = [f"tt_seed{s}" for s in TYPICAL_SEEDS] + [f"{worst_corner}_seed{s}" for s in WORST_SEEDS]
+        corner = worst_corner(corner_bends(corners, candidate))
+        variants = [f"tt_seed{s}" for s in TYPICAL_SEEDS] + [f"{corner}_seed{s}" for s in WORST_SEEDS]
         drawn = ring.run([candidate], variants, folder / "draws", threads=threads, netlists=netlists)
     supply = ring.run([candidate], ring.CORNERS, folder / "supply", temps=SUPPLY_TEMPS,
                       vregs=(ring.VREG - SUPPLY_STEP, ring.VREG + SUPPLY_STEP), threads=threads, netlists=netlists)
     return corners + drawn + supply
+
+
+def worst_corner(bends):
+    """The corner of the largest bend, the first in CORNERS on a tie."""
+    if not bends:
+        raise SearchError("no corner to take the worst of")
+    return max(sorted(bends, key=ring.CORNERS.index), key=lambda corner: abs(ring.worst(bends[corner])))
 
 
 def reference_runs(folder, threads=None):
@@ -301,16 +318,20 @@ def _by(runs):
     return {(r.ring, r.variant, r.temp, r.vreg): r for r in runs}
 
 
+def run_at(table, candidate, variant, temp, vreg=ring.VREG):
+    found = table.get((candidate, variant, temp, vreg))
+    if found is None:
+        raise SearchError(f"no run of {candidate.name} at {variant}, {temp:g} C, {vreg:g} V")
+    return found
+
+
 def measured(runs, candidate, variant="tt"):
     """ngspice figures of a ring at a variant: frequency and current at 20, 50 and 80 C, the chord's TC and
     kHz/C, the supply gain at 50 C and its C per mV."""
     table = _by(runs)
 
     def at(temp, vreg=ring.VREG):
-        found = table.get((candidate, variant, temp, vreg))
-        if found is None:
-            raise SearchError(f"no run of {candidate.name} at {variant}, {temp:g} C, {vreg:g} V")
-        return found
+        return run_at(table, candidate, variant, temp, vreg)
 
     khz = (at(80).mhz - at(20).mhz) / 60 * 1e3
     tc = khz / 1e3 / at(50).mhz
@@ -335,6 +356,8 @@ def draw_spread(runs, candidate, variants):
     errors = [table[(candidate, v)] for v in variants if (candidate, v) in table]
     if len(errors) < 2:
         raise SearchError(f"{len(errors)} draws of {candidate.name} give no spread")
+    if any(set(e) != set(errors[0]) for e in errors):
+        raise SearchError(f"the draws of {candidate.name} were not run at the same temperatures")
     rows = []
     for temp in sorted(errors[0]):
         values = [e[temp] for e in errors]
@@ -344,6 +367,13 @@ def draw_spread(runs, candidate, variants):
     largest = max((abs(error), variant, temp) for (_, variant), errors in table.items() for temp, error in errors.items())
     return {"reach": reach, "temp": temp, "mean": mean, "sigma": sigma, "count": len(errors),
             "worst_draw": largest[1], "worst_temp": largest[2], "worst": largest[0]}
+
+
+def extraction_shift(schematic, extracted):
+    """The most extraction raises the bend's size at any corner, from {corner: errors} of both views."""
+    if set(schematic) != set(extracted) or not schematic:
+        raise SearchError("the schematic and extracted runs hold different corners")
+    return max(abs(ring.worst(extracted[c])) - abs(ring.worst(schematic[c])) for c in schematic)
 
 
 def corner_bends(runs, candidate):
@@ -392,10 +422,10 @@ def study(folder, sizes):
         bends = corner_bends(runs, candidate)
         table = _by(runs)
         for corner in ring.CORNERS:
-            f20, f80 = (table[(candidate, corner, t, ring.VREG)] for t in (20, 80))
+            low, high = (run_at(table, candidate, corner, t) for t in (20, 80))
             errors = bends[corner]
-            rows.append([view, corner, f"{f20.mhz:.2f}", f"{f80.mhz:.2f}", f"{f20.ua:.2f}", f"{f80.ua:.2f}",
-                         f"{(f80.mhz - f20.mhz) / 60 * 1e3:+.1f}", f"{ring.kappa(errors):+.2e}", f"{ring.worst(errors):+.3f}"])
+            rows.append([view, corner, f"{low.mhz:.2f}", f"{high.mhz:.2f}", f"{low.ua:.2f}", f"{high.ua:.2f}",
+                         f"{(high.mhz - low.mhz) / 60 * 1e3:+.1f}", f"{ring.kappa(errors):+.2e}", f"{ring.worst(errors):+.3f}"])
     out += ["## The chosen ring at each corner", "",
             _table(["netlist", "corner", "MHz at 20 C", "MHz at 80 C", "uA at 20 C", "uA at 80 C", "kHz/C", "kappa, 1/K",
                     "bend, C"], rows), ""]
@@ -418,7 +448,7 @@ def study(folder, sizes):
     for view, runs in [("schematic", schematic)] + ([("extracted", extracted)] if extracted else []):
         table = _by(runs)
         for corner, (process, temp) in SIGNOFF_CORNERS.items():
-            low, high, here = (table[(candidate, process, t, ring.VREG)] for t in (20, 80, temp))
+            low, high, here = (run_at(table, candidate, process, t) for t in (20, 80, temp))
             tc = (high.mhz - low.mhz) / 60 / here.mhz
             window = tdc.window(candidate.stages, tc, min(low.mhz, high.mhz))
             found = energy.conversion(candidate.stages, here.mhz, tc, here.ua * 1e-6, 0.0, corner=corner, window=window)
@@ -428,6 +458,17 @@ def study(folder, sizes):
             "The ring's measured current and frequency at the corner's temperature, its own corner's chord for TC, "
             "T_w for the design LSB, and the LDO's t_s and I_q at that corner.", "",
             _table(["netlist", "corner", "VIN, V", "MHz", "uA", "t_s, us", "T_w, us", "E, nJ"], rows), ""]
+
+    if extracted:
+        shift = extraction_shift(corner_bends(schematic, candidate), corner_bends(extracted, candidate))
+        try:
+            _, result, _ = search(model, surrogate, factors, extraction=shift)
+            verdict = f"its optimum is {result.point}, at {result.value:.3f} nJ."
+        except optimise.OptimiseError as error:
+            verdict = f"{error}."
+        out += ["## The search with the extraction shift", "",
+                f"Extraction raises the chosen ring's bend by up to {shift:.3f} C over the five corners. Carried as an "
+                f"allowance in the bend constraint, with seed {SEARCH_SEED}, {verdict}", ""]
 
     problem = Search(model, surrogate, factors, load=0.0)
     predicted = problem.model.figures(candidate)

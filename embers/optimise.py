@@ -267,7 +267,7 @@ def _descend(space, counter, rng, coordinates, picks, settings):
             gradient[axis] = (probe.penalised(penalty) - current.penalised(penalty)) / step
 
         # The step follows the unit gradient, so its length in the normalised space is
-        # gamma / (1 + k) whatever the units of the objective and the size of the penalty.
+        # gamma / k whatever the units of the objective and the size of the penalty.
         norm = np.linalg.norm(gradient)
         if norm > 0:
             coordinates = np.clip(coordinates - gamma / iteration * gradient / norm, 0.0, 1.0)

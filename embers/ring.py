@@ -4,10 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from embers import auxiliary, devices, ring_data, spice
-from embers.devices import BOLTZMANN_OVER_Q, CORNERS, KELVIN
+from embers import auxiliary, devices, ring_data, sizing, spice
+from embers.devices import CORNERS, KELVIN
 
-VREG = 1.8
+VREG = sizing.VREG
+KIT = "sky130A"
 FLAVOURS = {"lvt": ("nfet_01v8_lvt", "pfet_01v8_lvt"), "svt": ("nfet_01v8", "pfet_01v8")}
 SHORTEST = {"lvt": 0.35, "svt": 0.15}
 CELLS = ("starved", "inverter")
@@ -70,8 +71,8 @@ def grid():
         for stages in (9, 21):
             rings.append(Ring(flavour, cell, 0.42, 0.7, stages))
 
-    # The search's first optimum lay at 1.2 um, where the low-Vt starved ring's bend changes sign
-    # between the kit's length bins, so the grid holds more lengths there.
+    # The search's first optimum lay at 1.2 um, where the low-Vt starved ring's bend grows fastest
+    # with length, so the grid holds more lengths there.
     for width, length in ((0.42, 1.1), (0.42, 1.2), (0.42, 1.3), (0.84, 1.0), (0.84, 1.2)):
         rings.append(Ring("lvt", "starved", width, length, 15))
     return rings
@@ -87,25 +88,25 @@ def _device(name, drain, gate, source, body, model, width, length):
 def netlist(ring):
     """The ring as the subcircuit ember_ring_main, ports EN, T[N-1] to T[0], VREG and VSS."""
     nmos, pmos = ring.models
-    wn, wp, length = ring.width, P_TO_N * ring.width, ring.length
+    nmos_width, pmos_width, length = ring.width, P_TO_N * ring.width, ring.length
     taps = [f"T{k}" for k in range(ring.stages)]
     lines = [f".subckt ember_ring_main EN {' '.join(reversed(taps))} VREG VSS",
              f"x0 EN T{ring.stages - 1} T0 VREG VSS ring_nand"]
     lines += [f"x{k} T{k - 1} T{k} VREG VSS ring_stage" for k in range(1, ring.stages)]
     lines += [".ends", "", ".subckt ring_nand EN A Y VREG VSS",
-              _device("M1", "Y", "EN", "VREG", "VREG", pmos, wp, length),
-              _device("M2", "Y", "A", "VREG", "VREG", pmos, wp, length),
-              _device("M3", "Y", "A", "mid", "VSS", nmos, 2 * wn, length),
-              _device("M4", "mid", "EN", "VSS", "VSS", nmos, 2 * wn, length),
+              _device("M1", "Y", "EN", "VREG", "VREG", pmos, pmos_width, length),
+              _device("M2", "Y", "A", "VREG", "VREG", pmos, pmos_width, length),
+              _device("M3", "Y", "A", "mid", "VSS", nmos, 2 * nmos_width, length),
+              _device("M4", "mid", "EN", "VSS", "VSS", nmos, 2 * nmos_width, length),
               ".ends", "", ".subckt ring_stage A Y VREG VSS"]
     if ring.cell == "starved":
-        lines += [_device("M1", "up", "VSS", "VREG", "VREG", pmos, wp, length),
-                  _device("M2", "Y", "A", "up", "VREG", pmos, wp, length),
-                  _device("M3", "Y", "A", "down", "VSS", nmos, wn, length),
-                  _device("M4", "down", "VREG", "VSS", "VSS", nmos, wn, length)]
+        lines += [_device("M1", "up", "VSS", "VREG", "VREG", pmos, pmos_width, length),
+                  _device("M2", "Y", "A", "up", "VREG", pmos, pmos_width, length),
+                  _device("M3", "Y", "A", "down", "VSS", nmos, nmos_width, length),
+                  _device("M4", "down", "VREG", "VSS", "VSS", nmos, nmos_width, length)]
     else:
-        lines += [_device("M1", "Y", "A", "VREG", "VREG", pmos, wp, length),
-                  _device("M2", "Y", "A", "VSS", "VSS", nmos, wn, length)]
+        lines += [_device("M1", "Y", "A", "VREG", "VREG", pmos, pmos_width, length),
+                  _device("M2", "Y", "A", "VSS", "VSS", nmos, nmos_width, length)]
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -119,7 +120,7 @@ GRID_STEPS = STEPS_PER_PERIOD // 2
 RUN_PERIODS = 3.6
 
 
-def session(ring, netlist_path, variant, runs, kit="sky130A"):
+def session(ring, netlist_path, variant, runs):
     """One ngspice session of a ring at a variant, a transient for each (temp, vreg, step, stop). A step of
     None runs a coarse estimate, and a session of estimates keeps the kit's tolerances."""
     section, seed = ring_data.library(variant)
@@ -127,7 +128,7 @@ def session(ring, netlist_path, variant, runs, kit="sky130A"):
     last = f"t{ring.stages - 1}"
     temp, vreg = runs[0][0], runs[0][1]
     lines = [f"{ring.name} at {variant}",
-             spice.models(kit, section),
+             spice.models(KIT, section),
              f".include {Path(netlist_path).resolve()}",
              f".temp {temp}",
              f"vreg vreg 0 {vreg}",
@@ -248,7 +249,7 @@ def read_runs(path):
             temp, vreg, mhz, ua = (float(v) for v in fields[6:])
         except (ValueError, RingError, ring_data.DataError):
             raise RingError(f"{path} line {number} is garbled") from None
-        if not all(math.isfinite(v) and v > 0 for v in (vreg, mhz, ua)):
+        if not math.isfinite(temp) or not all(math.isfinite(v) and v > 0 for v in (vreg, mhz, ua)):
             raise RingError(f"{path} line {number} holds no usable frequency or current")
         key = (ring, fields[5], temp, vreg)
         if key in seen:
@@ -266,18 +267,22 @@ DRIVE_GATES = (0.0,) + tuple(round(0.7 + 0.05 * k, 2) for k in range(25))
 DRIVE_DRAINS = (0.9, 1.8)
 DRIVE_TEMPS = (20, 30, 40, 50, 60, 70, 80)
 ARRANGEMENTS = ("single", "stack")
-FIT_FROM = 0.7
 
 
 def drive_lengths(flavour):
     return tuple(sorted({SHORTEST[flavour], 0.35, 0.5, 0.7, 1.0, 1.4}))
 
 
-def drive_netlist(model, arrangement, length, drain, kit="sky130A", corner="tt"):
-    """One device, or a device under a starver whose gate follows its own, swept over the gate and temperature
-    at a fixed drain voltage. The sweep runs from VG 0 in the kit's grid and keeps DRIVE_GATES."""
+def drive_netlist(model, arrangement, length, drain):
+    """One device, or a device in series with a starver of its own size between it and the source rail,
+    swept over VG and temperature at a fixed drain voltage at tt. The sweep runs from VG 0 in 50 mV steps,
+    and read_drive keeps DRIVE_GATES.
+
+    The starver's gate follows the swept gate. At full drive that is the cell's own bias, since the
+    starvers sit at VREG and VSS, but at half and zero drive the stack conducts less than the cell,
+    whose starver stays fully on."""
     sign = 1 if model.startswith("n") else -1
-    lines = [f"{model} {arrangement} L {length} at VDS {drain}", spice.models(kit, corner),
+    lines = [f"{model} {arrangement} L {length} at VDS {drain}", spice.models(KIT, "tt"),
              f"vd d 0 {sign * drain}", "vg g 0 0"]
     body = "0"
     if arrangement == "single":
@@ -356,9 +361,9 @@ def read_drive(path):
 
 # DRIVE MODEL
 class Drive:
-    """One device or stack at DRIVE_WIDTH: ln I at each swept gate and drain voltage carried over temperature by
-    a quadratic, fitted on the seven swept temperatures, and interpolated linearly in the gate and drain
-    voltage between the sweeps."""
+    """One device or stack at DRIVE_WIDTH: ln I at each swept gate and drain voltage carried over 20 to 80 C by
+    a quadratic fitted on the seven swept temperatures, linear in the gate voltage between the sweeps and in
+    the drain voltage between and up to 0.2 V past the two swept drain voltages."""
 
     def __init__(self, tables, model, arrangement, length):
         self.gates = np.array(DRIVE_GATES[1:])
@@ -369,12 +374,12 @@ class Drive:
             if table is None:
                 raise RingError(f"no drive sweep of {model} {arrangement} at L {length:g} um, VDS {drain:g} V")
             self.terms.append(np.array([np.polyfit(offsets, np.log(row), 2) for row in table]))
-        self.worst = max(float(np.max(np.abs(np.polyval(terms[k], offsets) - np.log(tables[(model, arrangement, length, d)][k]))))
-                         for terms, d in zip(self.terms, DRIVE_DRAINS) for k in range(len(DRIVE_GATES)))
 
     def current(self, gate, drain, temp):
         if not DRIVE_GATES[1] <= gate <= DRIVE_GATES[-1] or not DRIVE_DRAINS[0] - 0.2 <= drain <= DRIVE_DRAINS[-1] + 0.2:
             raise RingError(f"VG {gate:g} V and VD {drain:g} V lie outside the drive sweeps")
+        if not DRIVE_TEMPS[0] <= temp <= DRIVE_TEMPS[-1]:
+            raise RingError(f"{temp:g} C lies outside the drive sweeps' {DRIVE_TEMPS[0]} to {DRIVE_TEMPS[-1]} C")
         offset = temp - T0
         at_drains = [np.interp(gate, self.gates, terms[1:, 0] * offset * offset + terms[1:, 1] * offset + terms[1:, 2])
                      for terms in self.terms]
@@ -389,9 +394,11 @@ class Drive:
 # RING MODEL
 @dataclass(frozen=True)
 class Capacitance:
-    """Node capacitance of a flavour and stage cell: per um2 of the next stage's gate area and per um of drain
-    width on the node, in fF, one pair for the delay and one for the charge the supply delivers. The delay's
-    pair carries a temperature coefficient, the part of the ring's TC that the drive currents leave."""
+    """Effective node capacitance of a flavour and stage cell, per um2 of the next stage's gate area and per um of
+    drain width on the node, in fF. The charge pair is what the supply delivers a transition. The delay pair
+    also absorbs the delay constant of the full-drive current, so it exceeds the gate oxide's 8.3 fF/um2, and
+    its temperature coefficient is the part of the ring's TC that the drive currents leave, not a change of
+    any capacitor."""
 
     delay_gate: float
     delay_drain: float
@@ -426,10 +433,6 @@ class Figures:
     dynamic_fj: float
     short_fj: float
     leakage_fj: float
-
-    @property
-    def period_fj(self):
-        return self.dynamic_fj + self.short_fj + self.leakage_fj
 
 
 class Model:
@@ -471,9 +474,7 @@ class Model:
         return math.exp(log_i)
 
     def currents(self, ring, temp, vreg=VREG):
-        """Switching currents of the NMOS and PMOS side, each at full gate drive and half the supply across it,
-        in A. The usual mean with I(V/2, V) tracked the ring's TC worse, since V/2 lies near the devices' zero
-        temperature coefficient."""
+        """Switching currents of the NMOS and PMOS side, each at VG = VREG and VD = VREG/2, in A."""
         arrangement = "stack" if ring.cell == "starved" else "single"
         return [self._current(ring, model, arrangement, vreg, vreg / 2, temp) * width / DRIVE_WIDTH
                 for model, width in zip(ring.models, (ring.width, P_TO_N * ring.width))]
@@ -493,8 +494,9 @@ class Model:
         return self.capacitances[(ring.flavour, ring.cell)]
 
     def short_charge(self, ring, temp, delay, vreg=VREG):
-        """Short-circuit charge of one transition: half the peak current with both devices at VREG/2 over the
-        share of the input edge, taken as two stage delays, that lies between VTHN and VREG - |VTHP|."""
+        """Short-circuit charge of one transition, half the peak current with both devices at VREG/2 over the
+        share of the input edge, taken as two stage delays, that lies between VTHN and VREG - |VTHP|. For the
+        starved cell the peak comes from the stack sweep, whose starver is then only half on."""
         arrangement = "stack" if ring.cell == "starved" else "single"
         nmos, pmos = ring.models
         peak = min(self._current(ring, nmos, arrangement, vreg / 2, vreg / 2, temp) * ring.width,
@@ -504,7 +506,8 @@ class Model:
         return peak / 2 * 2 * delay * share
 
     def leakage_current(self, ring, temp):
-        """Half the stages leak through the NMOS side and half through the PMOS side."""
+        """Half the stages leak through the NMOS side and half through the PMOS side. For the starved cell the
+        off current comes from the stack sweep with its starver off too, which reads low."""
         arrangement = "stack" if ring.cell == "starved" else "single"
         nmos, pmos = ring.models
         length = _nearest(ring)
@@ -522,16 +525,16 @@ class Model:
     def figures(self, ring, vreg=VREG, load=0.0, low=20, high=80, step=0.01):
         """Figures at the middle of low to high: the chord's TC and kHz/C, and the supply gain per V."""
         middle = (low + high) / 2
-        f_low, f_mid, f_high = (self.mhz(ring, t, vreg, load) for t in (low, middle, high))
-        khz_per_c = (f_high - f_low) / (high - low) * 1e3
-        tc = khz_per_c / 1e3 / f_mid
-        supply = (self.mhz(ring, middle, vreg + step, load) - self.mhz(ring, middle, vreg - step, load)) / (2 * step * f_mid)
+        at_low, at_middle, at_high = (self.mhz(ring, t, vreg, load) for t in (low, middle, high))
+        khz_per_c = (at_high - at_low) / (high - low) * 1e3
+        tc = khz_per_c / 1e3 / at_middle
+        supply = (self.mhz(ring, middle, vreg + step, load) - self.mhz(ring, middle, vreg - step, load)) / (2 * step * at_middle)
         dynamic, short, leak = self.energy(ring, middle, vreg, load)
-        ua = (dynamic + short + leak) * 1e-15 * f_mid * 1e6 / vreg * 1e6
-        return Figures(f_mid, ua, tc, khz_per_c, supply, supply * 1e-3 / abs(tc), dynamic, short, leak)
+        ua = (dynamic + short + leak) * 1e-15 * at_middle * 1e6 / vreg * 1e6
+        return Figures(at_middle, ua, tc, khz_per_c, supply, supply * 1e-3 / abs(tc), dynamic, short, leak)
 
 
-# The constant-current threshold: the gate voltage at 100 nA per square, read from the devices sweeps.
+# The threshold is the gate voltage at 100 nA per square, read from the devices sweeps.
 THRESHOLD_CURRENT = 100e-9
 
 
@@ -586,7 +589,7 @@ def fit_capacitance(model, runs, flavour, cell, variant="tt", low=20, high=80):
     for ring, temps in chosen.items():
         at_t0, delay = delay_capacitance(temps[T0])
         delays.append(at_t0)
-        slopes.append((delay_capacitance(temps[high])[0] / delay_capacitance(temps[low])[0] - 1) / (high - low))
+        slopes.append((delay_capacitance(temps[high])[0] - delay_capacitance(temps[low])[0]) / at_t0 / (high - low))
         period = 1 / (temps[T0].mhz * 1e6)
         others = 2 * ring.stages * model.short_charge(ring, T0, delay) + model.leakage_current(ring, T0) * period
         charges.append((temps[T0].ua * 1e-6 * period - others) / (ring.stages * VREG) * 1e15)
@@ -610,6 +613,8 @@ def bend(mhz_by_temp, t1=T1):
 def kappa(errors, t1=T1):
     """Curvature of the period relative to its slope, per K, from the errors of bend."""
     temps = sorted(set(errors) | {T0, t1})
+    if len(temps) < 3:
+        raise RingError(f"{len(temps)} temperatures cannot place a curvature")
     shares = [(t - T0 + errors.get(t, 0.0)) / (t1 - T0) for t in temps]
     curve, slope, _ = np.polyfit(np.array(temps, dtype=float) - T0, shares, 2)
     return float(curve / slope)
@@ -636,8 +641,9 @@ class Surrogate:
     """The bend at each corner and temperature, interpolated over the grid of one flavour and cell: piecewise
     linear in ln L through the narrowest rings of 15 stages, plus the change to the wider rings, itself
     interpolated in ln L and taken linearly in ln W, plus a term in 1/N where the grid holds other stage
-    counts. The kit's models are binned in L and W, and the bend jumps between bins by more than a smooth fit
-    in L can follow, so the surrogate does not smooth across grid points."""
+    counts, which it takes at 0.7 um and applies at every length. The low-Vt starved ring's bend more than
+    triples between 0.7 and 1.0 um, more than a smooth fit in L can follow, so the surrogate does not
+    smooth across grid points. Its candidates carry a NAND of the stage's length."""
 
     def __init__(self, runs, leave_out=()):
         self.table = {key: errors for key, errors in bends(runs).items() if key[0] not in leave_out}
@@ -650,10 +656,13 @@ class Surrogate:
                 staged = sorted((r for r in members if r.stages != 15), key=lambda r: r.stages)
                 if len(narrow) < 2:
                     raise RingError(f"{len(narrow)} narrow {flavour} {cell} rings are too few for the surrogate")
+                temps = set(self.table.get((narrow[0], CORNERS[0]), {}))
                 for r in members:
                     missing = [c for c in CORNERS if (r, c) not in self.table]
                     if missing:
                         raise RingError(f"no runs of {r.name} at {missing[0]}")
+                    if any(set(self.table[(r, c)]) != temps for c in CORNERS):
+                        raise RingError(f"{r.name} was not run at the temperatures of {narrow[0].name}")
                 self.groups[(flavour, cell)] = (narrow, wide, staged)
 
     def _along(self, rings, length, corner, temp, less=None):

@@ -3,10 +3,8 @@ import math
 DESIGN_LSB = 0.1
 LIMIT_LSB = 0.5
 
-# The calibration's window and counter width, from attempt 2 of the calibration study on the matched
-# ring (embers matched-calibration-study).
+# The calibration's window, from attempt 2 of the calibration study on the matched ring.
 T_CAL = 5.51e-3
-K = 23
 
 
 class TdcError(Exception):
@@ -60,11 +58,3 @@ def counter_bits(periods):
     if not periods > 0:
         raise TdcError("a window needs a positive count of periods")
     return math.ceil(math.log2(math.floor(periods) + 1)) + 1
-
-
-def calibration_counts(mhz):
-    """Periods of a ring in T_cal, which K must hold."""
-    counts = mhz * 1e6 * T_CAL
-    if counts >= 2 ** K:
-        raise TdcError(f"{counts:.0f} periods in T_cal overflow a {K}-bit counter")
-    return counts

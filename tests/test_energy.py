@@ -13,7 +13,7 @@ def test_conversion_follows_the_energy_equation():
     assert found.nj == pytest.approx(3.3 * charge * 1e9)
 
 
-def test_settle_term_dominates_a_20_ua_ring():
+def test_a_20_ua_ring_outweighs_the_core_charges():
     found = energy.conversion(15, 60.0, -0.002, 20e-6, 1e-15)
     assert found.ring_nj > found.core_nj
     assert found.window == pytest.approx(tdc.window(15, -0.002, 60.0))
@@ -38,6 +38,13 @@ def test_each_corner_takes_its_own_settling_and_vin():
     dict(ring_amps=math.nan),
     dict(ring_amps=-1e-6),
     dict(window=0.0),
+    dict(window=math.inf),
+    dict(mhz=math.nan),
+    dict(short_per_period=-1e-15),
+    dict(vin=0.0),
+    dict(vin=math.nan),
+    dict(stages=14, window=2e-6),
+    dict(tc=0.0, window=2e-6),
 ])
 def test_garbled_input_fails(arguments):
     values = dict(stages=15, mhz=60.0, tc=-0.002, ring_amps=20e-6, short_per_period=0.0)

@@ -1,13 +1,12 @@
-import math
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from embers import energy, main_ring, ring, ring_data, sizing, tdc
+from embers import auxiliary, energy, main_ring, ring, ring_data, sizing, tdc
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "main_ring"
-SCHEMATIC = ROOT / "build" / "netlist" / "ember_ring_main.spice"
 HELD_OUT = ring.Ring("lvt", "starved", 0.42, 0.7, 15)
 
 
@@ -23,12 +22,16 @@ def chosen():
 
 
 @pytest.fixture(scope="module")
-def ngspice(chosen, tmp_path_factory):
+def schematic(tmp_path_factory):
+    sizes = sizing.read(ROOT / "design" / "sizing.toml")
+    return auxiliary.netlist(sizes, tmp_path_factory.mktemp("netlist"), "ember_ring_main")
+
+
+@pytest.fixture(scope="module")
+def ngspice(chosen, schematic, tmp_path_factory):
     """The chosen ring's schematic netlist and the baseline at tt, 20, 50 and 80 C."""
-    if not SCHEMATIC.exists():
-        pytest.fail(f"{SCHEMATIC} is missing, run make netlists")
     runs = ring.run([chosen, main_ring.BASELINE], ("tt",), tmp_path_factory.mktemp("main_ring"), temps=(20, 50, 80),
-                    steps=ring.GRID_STEPS, netlists={chosen: SCHEMATIC})
+                    steps=ring.GRID_STEPS, netlists={chosen: schematic})
     return {(r.ring, r.temp): r for r in runs}
 
 
@@ -46,7 +49,8 @@ def test_committed_sizing_holds_the_drawn_ring(search, chosen):
 
 
 def test_supply_allowance_is_the_budget_line_over_the_ldo_bound():
-    assert main_ring.SUPPLY_ALLOWED == pytest.approx(0.328, abs=0.001)
+    vreg_bound_mv = 337e-6 * ring.VREG * 1e3
+    assert main_ring.SUPPLY_ALLOWED == pytest.approx(0.2 / vreg_bound_mv, rel=0.01)
 
 
 def run_of(candidate, variant, temp, ua):
@@ -167,7 +171,110 @@ def test_draw_spread_reaches_either_side(errors, reach):
     assert spread["reach"] == pytest.approx(reach, rel=1e-3)
 
 
-def test_schematic_holds_the_sized_stage_count(chosen):
-    if not SCHEMATIC.exists():
-        pytest.fail(f"{SCHEMATIC} is missing, run make netlists")
-    assert ring_data.stages(SCHEMATIC) == chosen.stages
+def test_schematic_holds_the_sized_stage_count(chosen, schematic):
+    assert ring_data.stages(schematic) == chosen.stages
+
+
+# CONSTRAINT LIMITS
+@pytest.mark.parametrize("name, field, limit", [
+    ("current", "current_ua", main_ring.CURRENT_LIMIT),
+    ("resolution", "lsb", tdc.DESIGN_LSB),
+])
+def test_a_point_just_past_a_limit_breaks_it(search, monkeypatch, name, field, limit):
+    problem, result, _ = search
+    found = problem.evaluate(result.point)
+    for value, met in ((limit * 0.999, True), (limit * 1.001, False)):
+        monkeypatch.setattr(problem, "evaluate", lambda point, value=value: dataclasses.replace(found, **{field: value}))
+        assert (problem.constraints(result.point)[name] >= 0) is met
+
+
+def test_a_bend_just_past_the_bound_breaks_it(search, monkeypatch):
+    problem, result, _ = search
+    found = problem.evaluate(result.point)
+    for bend, met in ((main_ring.CURVATURE_LIMIT * 0.999, True), (main_ring.CURVATURE_LIMIT * 1.001, False)):
+        changed = dataclasses.replace(found, bend=bend - found.allowance)
+        monkeypatch.setattr(problem, "evaluate", lambda point, changed=changed: changed)
+        assert (problem.constraints(result.point)["bend"] >= 0) is met
+
+
+def test_a_supply_sensitivity_just_past_the_allowance_breaks_it(search, monkeypatch):
+    problem, result, _ = search
+    found = problem.evaluate(result.point)
+    for sensitivity, met in ((main_ring.SUPPLY_ALLOWED * 0.999, True), (main_ring.SUPPLY_ALLOWED * 1.001, False)):
+        changed = dataclasses.replace(found, figures=dataclasses.replace(found.figures, c_per_mv=sensitivity))
+        monkeypatch.setattr(problem, "evaluate", lambda point, changed=changed: changed)
+        assert (problem.constraints(result.point)["supply"] >= 0) is met
+
+
+def test_a_length_below_the_flavour_s_shortest_breaks_it(search):
+    problem, result, _ = search
+    assert problem.constraints({**result.point, "length": 0.3})["length"] < 0
+    assert problem.constraints({**result.point, "length": 0.35})["length"] >= 0
+
+
+
+# PICKS AND INPUTS
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_worst_corner_in_either_order(order):
+    bends = {order[0]: {80: 0.2}, order[1]: {80: -0.27}}
+    assert main_ring.worst_corner(bends) == order[1]
+
+
+def test_worst_corner_of_a_tie_is_the_first_corner():
+    assert main_ring.worst_corner({"ss": {80: 0.2}, "tt": {80: -0.2}}) == "tt"
+
+
+@pytest.mark.parametrize("order", [(0.30, 0.26), (0.26, 0.30)])
+def test_extraction_shift_takes_the_larger_rise_in_either_order(order):
+    schematic = {"tt": {80: 0.20}, "ss": {80: -0.20}}
+    extracted = {"tt": {80: order[0]}, "ss": {80: -order[1]}}
+    assert main_ring.extraction_shift(schematic, extracted) == pytest.approx(0.10)
+
+
+def test_extraction_shift_of_unlike_corners_fails():
+    with pytest.raises(main_ring.SearchError, match="different corners"):
+        main_ring.extraction_shift({"tt": {80: 0.2}}, {"ss": {80: 0.2}})
+
+
+def test_main_table_without_a_device_fails():
+    sizes = sizing.read(ROOT / "design" / "sizing.toml")
+    del sizes["main"]["starver_n"]
+    with pytest.raises(main_ring.SearchError, match="lacks"):
+        main_ring.chosen_ring(sizes)
+
+
+def test_an_inverter_ring_cannot_be_drawn():
+    with pytest.raises(main_ring.SearchError, match="starved cell only"):
+        main_ring.sizes_of(ring.Ring("lvt", "inverter", 0.42, 1.2, 21))
+
+
+def test_figures_of_a_ring_without_its_runs_fail(chosen):
+    runs = [r for r in chosen_runs("schematic") if not (r.ring == chosen and r.variant == "tt" and r.temp == 50)]
+    with pytest.raises(main_ring.SearchError, match="no run"):
+        main_ring.measured(runs, chosen)
+
+
+def test_bends_with_a_corner_missing_fail(chosen):
+    runs = [r for r in chosen_runs("schematic") if r.variant != "fs"]
+    with pytest.raises(main_ring.SearchError, match="at fs"):
+        main_ring.corner_bends(runs, chosen)
+
+
+def test_draw_spread_needs_two_draws_at_the_same_temperatures(chosen):
+    runs = chosen_runs("schematic")
+    with pytest.raises(main_ring.SearchError, match="no spread"):
+        main_ring.draw_spread(runs, chosen, ["tt_seed501"])
+    shorter = [r for r in runs if not (r.variant == "tt_seed502" and r.temp == 40)]
+    with pytest.raises(main_ring.SearchError, match="same temperatures"):
+        main_ring.draw_spread(shorter, chosen, ["tt_seed501", "tt_seed502"])
+
+
+def test_draw_spread_picks_the_furthest_temperature_and_the_largest_draw(chosen):
+    runs = chosen_runs("schematic")
+    members = [f"tt_seed{seed}" for seed in main_ring.TYPICAL_SEEDS]
+    spread = main_ring.draw_spread(runs, chosen, members)
+    table = ring.bends([r for r in runs if r.ring == chosen and r.variant in members])
+    largest = max(abs(e) for errors in table.values() for e in errors.values())
+    assert spread["worst"] == largest
+    assert spread["reach"] >= abs(spread["mean"])
+    assert spread["temp"] in (20, 40, 50, 60, 80)

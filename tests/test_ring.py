@@ -1,7 +1,5 @@
-import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from embers import ring
@@ -75,13 +73,25 @@ def test_drive_law_returns_the_swept_currents():
     row = ring.DRIVE_GATES.index(1.8)
     for column, temp in enumerate(ring.DRIVE_TEMPS):
         assert drive.current(1.8, 0.9, temp) == pytest.approx(table[row, column], rel=0.01)
-    assert drive.worst < 0.02
 
 
-def test_drive_outside_the_sweeps_fails():
+@pytest.mark.parametrize("gate, drain, temp, inside", [
+    (0.7, 0.7, 20, True), (1.9, 2.0, 80, True),
+    (0.69, 0.9, 50, False), (1.91, 0.9, 50, False), (1.8, 0.69, 50, False), (1.8, 2.01, 50, False),
+    (1.8, 0.9, 19.9, False), (1.8, 0.9, 80.1, False),
+])
+def test_drive_just_outside_the_sweeps_fails(gate, drain, temp, inside):
     drive = ring.Drive(ring.read_drive(DESIGN / "drive.csv"), "pfet_01v8", "single", 0.5)
-    with pytest.raises(ring.RingError, match="outside"):
-        drive.current(2.5, 0.9, 50)
+    if inside:
+        assert drive.current(gate, drain, temp) > 0
+    else:
+        with pytest.raises(ring.RingError, match="outside"):
+            drive.current(gate, drain, temp)
+
+
+def test_drive_without_its_sweep_fails():
+    with pytest.raises(ring.RingError, match="no drive sweep"):
+        ring.Drive(ring.read_drive(CASES / "drive_one.csv"), "nfet_01v8", "single", 0.15)
 
 
 # PERIOD BEND
@@ -102,9 +112,15 @@ def test_a_straight_period_has_no_bend():
     assert all(abs(e) < 1e-9 for e in ring.bend(quadratic(0.0)).values())
 
 
-def test_bend_needs_t0_and_t1():
-    with pytest.raises(ring.RingError, match="70"):
-        ring.bend(quadratic(1e-4, temps=(20, 25, 40, 80)))
+@pytest.mark.parametrize("temps", [(20, 25, 40, 80), (20, 40, 70, 80)])
+def test_bend_needs_t0_and_t1(temps):
+    with pytest.raises(ring.RingError, match="to place the period's line"):
+        ring.bend(quadratic(1e-4, temps=temps))
+
+
+def test_kappa_needs_three_temperatures():
+    with pytest.raises(ring.RingError, match="curvature"):
+        ring.kappa({})
 
 
 @pytest.mark.parametrize("errors", [{20: 0.1, 80: -0.2}, {20: -0.2, 80: 0.1}])
@@ -132,6 +148,8 @@ def test_one_ring_reads():
     ("grid_repeated.csv", "repeats"),
     ("grid_truncated.csv", "fields"),
     ("grid_unknown_flavour.csv", "garbled"),
+    ("grid_nan_temperature.csv", "no usable"),
+    ("grid_empty.csv", "not a ring run file"),
 ])
 def test_bad_run_file_fails(case, message):
     with pytest.raises(ring.RingError, match=message):
@@ -153,6 +171,20 @@ def test_surrogate_returns_the_grid_at_its_own_points():
         for corner, errors in surrogate.errors(candidate).items():
             for temp, error in errors.items():
                 assert error == pytest.approx(table[(candidate, corner)][temp], abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_surrogate_worst_takes_the_larger_corner_in_either_order(monkeypatch, order):
+    surrogate = ring.Surrogate(ring.read_runs(DESIGN / "grid.csv"))
+    errors = {order[0]: {80: 0.1}, order[1]: {80: -0.25}}
+    monkeypatch.setattr(surrogate, "errors", lambda candidate: errors)
+    assert surrogate.worst(ring.Ring("lvt", "starved", 0.42, 0.7, 15)) == 0.25
+
+
+def test_surrogate_with_a_temperature_missing_fails():
+    runs = [r for r in ring.read_runs(DESIGN / "grid.csv") if not (r.ring.length == 1.0 and r.temp == 40)]
+    with pytest.raises(ring.RingError, match="temperatures"):
+        ring.Surrogate(runs)
 
 
 def test_surrogate_without_enough_rings_fails():

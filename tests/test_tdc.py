@@ -39,20 +39,16 @@ def test_counter_bits_hold_the_window_and_a_margin(periods, bits):
     assert tdc.counter_bits(periods) == bits
 
 
-def test_calibration_counts_overflow_fails():
-    assert tdc.calibration_counts(384) == pytest.approx(384e6 * tdc.T_CAL)
-    with pytest.raises(tdc.TdcError, match="overflow"):
-        tdc.calibration_counts(2 ** tdc.K / tdc.T_CAL / 1e6 * 1.001)
-
-
 # INPUTS
 @pytest.mark.parametrize("call", [
     lambda: tdc.lsb(14, 100, 0.002),
+    lambda: tdc.lsb(1, 100, 0.002),
+    lambda: tdc.lsb(True, 100, 0.002),
     lambda: tdc.lsb(15, 100, 0.0),
     lambda: tdc.lsb(15, 100, math.nan),
     lambda: tdc.lsb(15, 0, 0.002),
     lambda: tdc.window(15, 0.002, 0.0),
-    lambda: tdc.periods_for(15, 0.002, -0.1),
+    lambda: tdc.periods_for(15, 0.002, 0.0),
     lambda: tdc.counter_bits(0),
 ])
 def test_garbled_input_fails(call):

@@ -3,9 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-from embers import energy, tdc
+from embers import energy, sizing, tdc
 
-RINGS = {"main": 21, "baseline": 15}
+BASELINE_STAGES = 15
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -20,16 +20,17 @@ def read(log):
 
 def main(folder):
     values = read(Path(folder) / "run.log")
-    for name, stages in RINGS.items():
+    stages = {"main": sizing.read("design/sizing.toml")["main"]["stages"], "baseline": BASELINE_STAGES}
+    for name, count in stages.items():
         try:
-            f20, f80 = values[f"{name}_mhz_20"], values[f"{name}_mhz_80"]
-            i20, i80 = values[f"{name}_ua_20"], values[f"{name}_ua_80"]
+            cold, hot = values[f"{name}_mhz_20"], values[f"{name}_mhz_80"]
+            current = (values[f"{name}_ua_20"] + values[f"{name}_ua_80"]) / 2
         except KeyError as missing:
             sys.exit(f"energy: the run printed no {missing.args[0]}")
-        tc = (f80 - f20) / 60 / ((f20 + f80) / 2)
-        conversion = energy.conversion(stages, min(f20, f80), tc, (i20 + i80) / 2 * 1e-6, 0.0,
+        tc = (hot - cold) / 60 / ((cold + hot) / 2)
+        conversion = energy.conversion(count, min(cold, hot), tc, current * 1e-6, 0.0,
                                        resolution=tdc.LIMIT_LSB, vin=energy.VIN)
-        print(f"{name}_khz_per_c = {(f80 - f20) / 60 * 1e3:.1f}")
+        print(f"{name}_khz_per_c = {(hot - cold) / 60 * 1e3:.1f}")
         print(f"{name}_window_us = {conversion.window * 1e6:.3f}")
         print(f"{name}_energy_nj = {conversion.nj:.4f}")
 

@@ -1,7 +1,7 @@
 ring_baseline: optimised main ring beside the standard-Vt baseline, both from 1.8 V sources
 
 * SOURCES
-* Both rings run from ideal 1.8 V sources, not from ember_ldo. The baseline draws about three times
+* Both rings run from ideal 1.8 V sources, not from ember_ldo. The baseline draws about 86 uA, well over
 * the LDO's 50 uA load limit, so this bench is a comparison and signs off neither ring.
 vmain vreg_main 0 1.8
 vbase vreg_base 0 1.8
@@ -75,6 +75,6 @@ let main_ua_80 = -main_i * 1e6
 let baseline_mhz_80 = 40 / (base_stop - base_start) / 1e6
 let baseline_ua_80 = -base_i * 1e6
 print main_mhz_80 main_ua_80 baseline_mhz_80 baseline_ua_80
-echo "both rings ran from ideal 1.8 V sources, since the baseline draws about three times the LDO's 50 uA load limit"
+echo "both rings ran from ideal 1.8 V sources, since the baseline draws well over the LDO's 50 uA load limit"
 .endc
 .end

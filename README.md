@@ -15,11 +15,11 @@ benches' sources are ideal.
 ## Status
 
 The two ring oscillators are drawn, laid out and extracted. Embers has characterised the candidate
-starvers, solved for the flat bias of equation (3) and sized the auxiliary ring's starvers and biases. Its
-ring search has sized the main ring, 21 starved low-Vt stages at L 1.2 um, for the least energy per
-conversion within the ring current, the design LSB, the bend and the supply sensitivity. The LDO is drawn
-and sized and runs its benches on the schematic. Its layout, the counter and latches, the bias DAC and the macro itself are not
-built yet, and every binding row of the specification is still open.
+starvers, solved for the flat bias of equation (3) and sized the auxiliary ring's starvers and biases.
+Embers' ring search has sized the main ring, 21 starved low-Vt stages at L 1.2 um, for the least energy
+per conversion within the ring current, the design LSB, the bend and the supply sensitivity. The LDO is
+drawn and sized and runs its benches on the schematic. Its layout, the counter and latches, the bias DAC
+and the macro itself are not built yet, and every binding row of the specification is still open.
 `signoff/pending` lists each open item with its reason, and CI prints it.
 
 | cell | schematic | layout | drc | lvs | pex |

@@ -16,13 +16,13 @@ another run.
 
 - The four-transistor cell keeps the main and auxiliary rings on one cell, and its period is straighter
   than a plain inverter's at the same current.
-- The length comes from the ring current. Longer rings draw less through the settle time, but their
-  gate area adds window charge, so the search shortens the ring until the 20 uA bound binds, at 1.2 um.
+- The length comes from the ring current. Longer devices draw less through the settle time, but their
+  gate area adds window charge, so the search shortens them until the 20 uA bound binds, at 1.2 um.
 - The enable NAND is shorter than the stages, so it switches faster and loads the last stage less. We kept
   it, because the auxiliary ring's calibration data were taken with that NAND. The search's candidates
-  carry a NAND of the stage's sizes.
+  carry a NAND of the stage's length.
 - `ember_ring_main` is laid out from the new sizes by `layout/ember_ring_main.tcl` and passes DRC, LVS and
-  extraction in `signoff run --only drc,lvs,pex`. It takes 365 um².
+  extraction in the whole `signoff run` of 2026-12-25. It takes 365 um².
 
 ## The rings at tt
 
@@ -39,11 +39,13 @@ the grid. E is the energy per conversion from 3.3 V at tt with the LDO's t_s and
 | provisional, starved low-Vt, L 0.35 um | schematic | 332.8 | 294.3 | 44.1 | 41.9 | -0.205 | -642 | 59 | 0.289 | 0.137 | 0.608 | 0.511 |
 | low-Vt inverters, L 0.35 um | schematic | 572.1 | 510.0 | 71.9 | 67.5 | -0.192 | -1034 | 56 | 0.294 | 0.228 | 0.905 | 0.807 |
 
-- At equal 0.5 °C resolution the chosen ring draws 0.21 nJ a conversion against the baseline's 1.18 nJ.
-  `make ring-baseline` runs both rings from 1.8 V sources in one deck (`benches/ring_baseline`), and on the
+- At equal 0.5 °C resolution the chosen ring takes about a fifth of the baseline's energy. `make
+  ring-baseline` runs both rings from 1.8 V sources in one deck (`benches/ring_baseline`), and on the
   schematic at tt it gave 0.214 and 1.173 nJ.
-- The baseline sits near its zero-temperature-coefficient point, so 1 mV of VREG reads as 5 °C.
-- The 5 V devices at 1.8 V of the architecture's first table were not run again.
+- The baseline sits near its zero-temperature-coefficient point, so a millivolt of VREG reads as several
+  degrees.
+- The ring of 5 V devices at 1.8 V in the table of "Embers architecture", section "Main ring", was not run
+  again.
 
 ## The chosen ring at each corner
 
@@ -80,12 +82,13 @@ Mismatch hardly moves the bend, with a sigma below 1 mK at both corners.
 
 The calibration study allows the main code's bend 0.3 °C at 80 °C.
 
-- On the schematic the ring holds it at every corner, 0.261 °C at ss, and over the draws at 3 sigma,
-  0.262 °C.
-- After extraction it misses, 0.318 °C at ss and 0.304 °C at sf. Extraction slows the ring by 10 to 12 %
-  and raises its bend by 0.04 to 0.06 °C at every corner.
+- On the schematic the ring holds it at every corner and over the draws at 3 sigma, with about 0.04 °C
+  to spare at ss.
+- After extraction it misses at ss and sf. Extraction slows the ring by about 10 % and raises its bend by
+  0.04 to 0.06 °C at every corner.
 - The search cannot meet both the bound after extraction and the 20 uA current. With this ring's
-  extraction shift of +0.057 °C carried as an allowance, no point of the search meets every constraint.
+  extraction shift of +0.057 °C carried as an allowance in the bend constraint, `embers main-ring-study`
+  runs the search again, and no point meets every constraint.
   The bend rises with length, 0.223 °C at 1.0 um and 0.268 °C at 1.2 um in the surrogate, while the current
   at the worst corner, with the core's 1.5 fF a node, falls from 23.3 to 19.6 uA.
 - `ember_core` will add latch and multiplexer inputs to every ring node, which move the bend again. The
@@ -124,12 +127,13 @@ kHz/°C and energy comparisons with fresh ngspice runs.
 - Embers runs 5 % slow here. On the grid's 15-stage ring of the same sizes, whose NAND has the stage's
   sizes, it is within 0.3 % at 20, 50 and 80 °C, but that ring is among those its capacitances were
   fitted on.
-- The model's supply gain is 19 % low. It takes each side's current at full gate drive only. The search
-  saw 0.233 °C per mV where ngspice gives 0.292, which is still within the 0.328 allowed, and 0.309 after
-  extraction.
+- The model's supply gain is 19 % low. It takes each side's current at full gate drive only. Without the
+  core's load the model gives 0.233 °C per mV where ngspice gives 0.292, which is still within the 0.328
+  allowed, and 0.309 after extraction.
 - The kHz/°C rests on a temperature coefficient of the delay capacitance fitted on the grid's tt runs, 255
-  ppm/K for this flavour and cell. The drive currents alone gave ring TCs 10 to 15 % short of ngspice's
-  on the grid's low-Vt starved rings at 0.35 and 1.4 um.
-- Fitted without the grid's low-Vt starved ring at 0.42/0.7 um, the surrogate reads that ring's bend
-  within 0.025 °C of its runs at every corner. `test_surrogate_at_a_grid_point_it_was_not_fitted_on` runs
-  that ring afresh at ss.
+  ppm/K for this flavour and cell. It stands for the part of the ring's TC that the full-drive currents
+  leave, not for a capacitor that changes with temperature.
+- Fitted without the grid's low-Vt starved ring at 0.42/0.7 um, the surrogate gives that ring's worst
+  error within 0.025 °C of its runs at every corner, and each temperature's error within 0.030 °C. Its
+  kappa at ss is half the runs' figure, -5.1e-5 against -10.5e-5 per K.
+  `test_surrogate_at_a_grid_point_it_was_not_fitted_on` runs that ring afresh at ss.

@@ -3,12 +3,12 @@
 `embers optimise` searches the main ring on Embers' ring and energy models and prints the optimum, the
 ring as drawn and each restart's local minimum. `embers size` runs the same search and writes the drawn
 ring into `[main]` of `design/sizing.toml`. This note gives the problem, the algorithm and a benchmark
-against a plain grid search. `doc/main_ring.md` proves the chosen ring in ngspice.
+against a plain grid search. `doc/main_ring.md` checks the chosen ring in ngspice.
 
 ## Problem
 
 We minimise the energy of one conversion drawn from VIN at 3.3 V, tt, with the LDO's settle time and
-quiescent current at tt from its schematic benches (3.35 us and 1.156 uA, `doc/ldo.md`). The energy is
+quiescent current at tt from its schematic benches (`doc/ldo.md`). The energy is
 
     E = VIN [(I_ring + I_q)(t_s + T_w) + Q_counter + Q_latch + Q_short]
 
@@ -38,8 +38,10 @@ corners (`design/main_ring/grid.csv`).
 
 ## Algorithm
 
-`embers.optimise` is Algorithm 1 of the SGD optimisation paper (section IV.B). Each restart draws a random
-start in a cell of the normalised space that no earlier descent passed through. Each step takes finite
+`embers.optimise` follows Algorithm 1 of "Design optimization flow with stochastic gradient descent,
+applied to a 45 nm thermal sensor", section IV-B. The step, the penalty and the cells are ours. Each
+restart draws a random start in a cell of the normalised space that no earlier descent passed through.
+Each step takes finite
 differences on a random half of the variables, tries the other values of any categorical variable among
 them, and moves by gamma / k along the unit gradient of the objective plus a penalty on every broken
 constraint. A descent stops after three quiet steps or 60 steps. The best point of each descent that meets
@@ -49,12 +51,12 @@ restarts.
 
 ## Result
 
-From `embers optimise --benchmark` on the committed grid, on 2026-12-25:
+The table comes from `embers optimise --benchmark` on the committed grid, on 2026-12-25.
 
 | point | flavour | cell | W, um | L, um | N | MHz at 50 °C | worst uA | TC, %/°C | °C per mV | T_w, us | E, nJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| optimum | low-Vt | starved | 0.42 | 1.1996 | 21 | 25.8 | 19.6 | -0.247 | 0.234 | 4.03 | 0.408 |
-| drawn | low-Vt | starved | 0.42 | 1.2 | 21 | 25.7 | 19.6 | -0.247 | 0.234 | 4.03 | 0.408 |
+| optimum | low-Vt | starved | 0.42 | 1.1996 | 21 | 25.8 | 19.6 | -0.246 | 0.235 | 4.03 | 0.408 |
+| drawn | low-Vt | starved | 0.42 | 1.2 | 21 | 25.7 | 19.6 | -0.246 | 0.235 | 4.03 | 0.408 |
 
 - The current bound sets the length. Below it the settle term grows with the ring current, and above it
   the window's charge grows with the gate area while |TC| barely moves.
@@ -74,8 +76,8 @@ ngspice runs held the other cores, so they compare the two searches but are not 
 
 | search | model evaluations | processor seconds | best energy, nJ | its L, um |
 |---|---|---|---|---|
-| SGD with restarts, seed 11 | 4082 | 13.8 | 0.408 | 1.1996 |
-| grid, 12 points a range | 48384 | 154.4 | 0.488 | 1.4 |
+| SGD with restarts, seed 11 | 4082 | 13.1 | 0.408 | 1.1996 |
+| grid, 12 points a range | 48384 | 133.2 | 0.488 | 1.4 |
 
 The grid's nearest lengths below 1.4 um break the current bound, so it lands on the longest length, 20 %
 above the optimum. A grid fine enough to place the optimum's length to 0.01 um would need about 270 points
