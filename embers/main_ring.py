@@ -396,6 +396,7 @@ def study(folder, sizes):
     out = [f"Chosen ring {candidate.name}, schematic runs in chosen_schematic.csv"
            + (", extracted runs in chosen_extracted.csv." if extracted else ", no extracted runs yet."), ""]
 
+    # rings side by side
     rows = []
     views = [("chosen", "schematic", candidate, schematic)]
     if extracted:
@@ -417,6 +418,7 @@ def study(folder, sizes):
                     "supply gain, %/V", "C per mV", "bend over five corners, C", "E at 0.1 C, nJ", "E at 0.5 C, nJ"],
                    rows), ""]
 
+    # chosen ring at the corners
     rows = []
     for view, runs in [("schematic", schematic)] + ([("extracted", extracted)] if extracted else []):
         bends = corner_bends(runs, candidate)
@@ -430,6 +432,7 @@ def study(folder, sizes):
             _table(["netlist", "corner", "MHz at 20 C", "MHz at 80 C", "uA at 20 C", "uA at 80 C", "kHz/C", "kappa, 1/K",
                     "bend, C"], rows), ""]
 
+    # draws
     variants = sorted({r.variant for r in schematic if "_seed" in r.variant})
     groups = {}
     for variant in variants:
@@ -444,6 +447,7 @@ def study(folder, sizes):
             f"{ring.T1} C, and mean plus or minus 3 sigma against the {CURVATURE_LIMIT} C bound.", "",
             _table(["corner", "draws", "mean, C", "sigma, C", "at, C", "3 sigma reach, C", "largest, C"], rows), ""]
 
+    # energy at the sign-off corners
     rows = []
     for view, runs in [("schematic", schematic)] + ([("extracted", extracted)] if extracted else []):
         table = _by(runs)
@@ -459,6 +463,7 @@ def study(folder, sizes):
             "T_w for the design LSB, and the LDO's t_s and I_q at that corner.", "",
             _table(["netlist", "corner", "VIN, V", "MHz", "uA", "t_s, us", "T_w, us", "E, nJ"], rows), ""]
 
+    # search with the extraction shift
     if extracted:
         shift = extraction_shift(corner_bends(schematic, candidate), corner_bends(extracted, candidate))
         try:
@@ -470,6 +475,7 @@ def study(folder, sizes):
                 f"Extraction raises the chosen ring's bend by up to {shift:.3f} C over the five corners. Carried as an "
                 f"allowance in the bend constraint, with seed {SEARCH_SEED}, {verdict}", ""]
 
+    # model against ngspice
     problem = Search(model, surrogate, factors, load=0.0)
     predicted = problem.model.figures(candidate)
     figures = measured(schematic, candidate)

@@ -183,6 +183,8 @@ def run(rings, variants, folder, temps=GRID_TEMPS, vregs=(VREG,), threads=None, 
     run at the lowest and highest temperature sets each fine run's step to a period over steps.
     netlists may give a ring's own netlist, schematic or extracted, in place of the one netlist() types."""
     folder = Path(folder)
+
+    # netlists
     paths = dict(netlists or {})
     for ring in rings:
         if ring not in paths:
@@ -192,6 +194,7 @@ def run(rings, variants, folder, temps=GRID_TEMPS, vregs=(VREG,), threads=None, 
             paths[ring] = path
     ends = (min(temps), max(temps))
 
+    # coarse periods
     jobs, counts = {}, {}
     for ring in rings:
         for variant in variants:
@@ -206,6 +209,7 @@ def run(rings, variants, folder, temps=GRID_TEMPS, vregs=(VREG,), threads=None, 
             raise RingError(f"{name} gave too few edges in {ESTIMATE[1] * 1e9:g} ns")
         periods[name] = [1e-6 / m[0] for m in measured]
 
+    # fine runs
     jobs, plans = {}, {}
     for ring in rings:
         for variant in variants:
@@ -584,6 +588,7 @@ def fit_capacitance(model, runs, flavour, cell, variant="tt", low=20, high=80):
         delay = 1 / (2 * r.ring.stages * r.mhz * 1e6)
         return delay / (VREG / 4 * (1 / nmos + 1 / pmos)) * 1e15, delay
 
+    # delay, TC and charge
     rows = np.array([[_gate_area(ring), _drain_width(ring)] for ring in chosen])
     delays, charges, slopes = [], [], []
     for ring, temps in chosen.items():
