@@ -60,6 +60,7 @@ def test_one_drive_sweep_reads():
     ("drive_garbled.csv", "not numeric"),
     ("drive_no_header.csv", "not a drive sweep file"),
     ("drive_unknown_device.csv", "no swept device"),
+    ("drive_empty.csv", "not a drive sweep file"),
 ])
 def test_bad_drive_sweep_fails(case, message):
     with pytest.raises(ring.RingError, match=message):
@@ -197,3 +198,35 @@ def test_surrogate_with_a_corner_missing_fails():
     runs = [r for r in ring.read_runs(DESIGN / "grid.csv") if not (r.ring.length == 0.5 and r.variant == "sf")]
     with pytest.raises(ring.RingError, match="at sf"):
         ring.Surrogate(runs)
+
+
+# RING MODEL
+@pytest.fixture(scope="module")
+def model():
+    return ring.Model(ring.read_drive(DESIGN / "drive.csv"), ring.thresholds(ROOT / "design" / "devices"))
+
+
+@pytest.mark.parametrize("length, inside", [(0.35, True), (1.4, True), (1.41, False)])
+def test_model_length_just_outside_the_sweeps_fails(model, length, inside):
+    candidate = ring.Ring("lvt", "starved", 0.42, length, 15)
+    if inside:
+        assert all(current > 0 for current in model.currents(candidate, 50))
+    else:
+        with pytest.raises(ring.RingError, match="outside"):
+            model.currents(candidate, 50)
+
+
+def test_model_without_a_capacitance_fit_fails(model):
+    with pytest.raises(ring.RingError, match="capacitance fit"):
+        model.mhz(ring.Ring("lvt", "starved", 0.42, 0.7, 15), 50)
+
+
+def test_capacitance_fit_needs_three_rings(model):
+    runs = [r for r in ring.read_runs(DESIGN / "grid.csv") if r.ring.length == 0.35]
+    with pytest.raises(ring.RingError, match="too few"):
+        ring.fit_capacitance(model, runs, "lvt", "starved")
+
+
+@pytest.mark.parametrize("length, nearest", [(0.7, 0.5), (0.75, 1.0), (1.4, 1.0), (1.45, 2.0)])
+def test_threshold_takes_the_nearest_swept_length_either_side(model, length, nearest):
+    assert model.threshold("nfet_01v8_lvt", length, 25) == model.thresholds[("nfet_01v8_lvt", nearest)].vth(25 + 273.15)
