@@ -191,10 +191,28 @@ def test_bad_constraints_fail(slacks, message):
     ({"iterations": 0}, "iterations"),
     ({"restarts": -3}, "restarts"),
     ({"iterations": 2.5}, "iterations"),
+    ({"gamma": 0.0}, "gamma"),
+    ({"penalty": 0.0}, "penalty"),
+    ({"tolerance": 0.0}, "tolerance"),
+    ({"patience": 0}, "patience"),
+    ({"cells": 0}, "cells"),
+    ({"draws": 0}, "draws"),
 ])
 def test_bad_counts_fail(arguments, message):
     with pytest.raises(OptimiseError, match=message):
         optimise.optimise(BOWL_PROBLEM, seed=0, **arguments)
+
+
+def test_grid_of_fewer_than_two_points_fails():
+    with pytest.raises(OptimiseError):
+        optimise.grid_search(BOWL_PROBLEM, 1)
+
+
+def test_a_search_without_a_problem_fails():
+    with pytest.raises(OptimiseError):
+        optimise.optimise(BOWL, seed=0)
+    with pytest.raises(OptimiseError):
+        optimise.grid_search(BOWL, 5)
 
 
 # GRID BENCHMARK
