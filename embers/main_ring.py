@@ -80,15 +80,9 @@ class Search:
         candidate = self.ring_of(point)
         figures = self.model.figures(candidate, load=self.load)
         low = min(self.model.mhz(candidate, t, load=self.load) for t in (20, 80))
+        worst_ua = max(self.model.supply_ua(candidate, t, load=self.load) for t in (20, 80))
         window = point["window_us"] * 1e-6
-        currents = [self.model.energy(candidate, t, load=self.load) for t in (20, 80)]
-        worst_ua = max((sum(e) * 1e-15 * self.model.mhz(candidate, t, load=self.load) * 1e6 / ring.VREG * 1e6)
-                       for e, t in zip(currents, (20, 80)))
-        dynamic, short, leak = self.model.energy(candidate, 50, load=self.load)
-        period = 1 / (figures.mhz * 1e6)
-        conversion = energy.conversion(candidate.stages, figures.mhz, figures.tc,
-                                       (dynamic + leak) * 1e-15 / ring.VREG / period, short * 1e-15 / ring.VREG,
-                                       window=window, vin=energy.VIN)
+        conversion = model_conversion(figures, candidate.stages, window)
         lsb = tdc.lsb(candidate.stages, low * 1e6 * window, figures.tc)
         allowance = 3 * MISMATCH_SIGMA * math.sqrt(MISMATCH_AREA / (candidate.width * candidate.length))
         return Evaluated(candidate, point["window_us"], figures, conversion, lsb,
@@ -108,6 +102,15 @@ class Search:
 
     def problem(self):
         return optimise.Problem(self.space, self.objective, self.constraints)
+
+
+def model_conversion(figures, stages, window):
+    """Energy per conversion at tt from 3.3 V on the model's figures, its short-circuit charge apart from the
+    ring current."""
+    period = 1 / (figures.mhz * 1e6)
+    return energy.conversion(stages, figures.mhz, figures.tc,
+                             (figures.dynamic_fj + figures.leakage_fj) * 1e-15 / ring.VREG / period,
+                             figures.short_fj * 1e-15 / ring.VREG, window=window, vin=energy.VIN)
 
 
 def corner_factors(runs):

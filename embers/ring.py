@@ -155,17 +155,10 @@ def session(ring, netlist_path, variant, runs):
 
 def _measure(raw):
     """Frequency in MHz and supply current in uA over the second period after EN rises, or None."""
-    node = next(n for n in raw.get_trace_names() if n.startswith("v("))
-    time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
-    wave = np.asarray(raw.get_trace(node).get_wave(), dtype=float)
-    supply = np.asarray(raw.get_trace("i(vreg)").get_wave(), dtype=float)
-    edges = auxiliary.rising(time, wave)
-    if edges.size < 3:
+    try:
+        return ring_data.measure(raw, ring_data.last_node(raw))
+    except auxiliary.TooFewEdges:
         return None
-    start, stop = edges[1], edges[2]
-    window = (time >= start) & (time <= stop)
-    current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
-    return 1e-6 / (stop - start), current * 1e6
 
 
 @dataclass(frozen=True)
@@ -201,8 +194,7 @@ def run(rings, variants, folder, temps=GRID_TEMPS, vregs=(VREG,), threads=None, 
             name = f"{ring.name}_{variant}"
             jobs[name] = session(ring, paths[ring], variant, [(t, VREG, None, ESTIMATE[1]) for t in ends])
             counts[name] = len(ends)
-    coarse = spice.run_sessions(jobs, folder / "coarse", counts,
-                                _measure, threads)
+    coarse = spice.run_sessions(jobs, folder / "coarse", counts, _measure, threads)
     periods = {}
     for name, measured in coarse.items():
         if any(m is None for m in measured):
@@ -222,8 +214,7 @@ def run(rings, variants, folder, temps=GRID_TEMPS, vregs=(VREG,), threads=None, 
                     step = float(f"{guess / steps:.4e}")
                     runs.append((temp, vreg, step, float(f"{RUN_PERIODS * guess + ring_data.EN_RISE:.4e}")))
             jobs[name], plans[name] = session(ring, paths[ring], variant, runs), (ring, variant, runs)
-    fine = spice.run_sessions(jobs, folder / "fine", {n: len(p[2]) for n, p in plans.items()},
-                              _measure, threads)
+    fine = spice.run_sessions(jobs, folder / "fine", {n: len(p[2]) for n, p in plans.items()}, _measure, threads)
     results = []
     for name, (ring, variant, runs) in plans.items():
         for (temp, vreg, _, _), measured in zip(runs, fine[name]):
@@ -525,6 +516,10 @@ class Model:
         short = 2 * ring.stages * self.short_charge(ring, temp, self.stage_delay(ring, temp, vreg, load), vreg) * vreg
         leak = self.leakage_current(ring, temp) * vreg / (self.mhz(ring, temp, vreg, load) * 1e6)
         return dynamic * 1e15, short * 1e15, leak * 1e15
+
+    def supply_ua(self, ring, temp, vreg=VREG, load=0.0):
+        """Mean supply current in uA, the energy of a period over the period and VREG."""
+        return sum(self.energy(ring, temp, vreg, load)) * 1e-15 * self.mhz(ring, temp, vreg, load) * 1e6 / vreg * 1e6
 
     def figures(self, ring, vreg=VREG, load=0.0, low=20, high=80, step=0.01):
         """Figures at the middle of low to high: the chord's TC and kHz/C, and the supply gain per V."""

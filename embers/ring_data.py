@@ -169,7 +169,8 @@ def stages(netlist):
     return count
 
 
-def _last_node(raw):
+def last_node(raw):
+    """The ring node a session saved, whatever its stage count."""
     return next(name for name in raw.get_trace_names() if name.startswith("v(") and name != "v(en)")[2:-1]
 
 
@@ -226,7 +227,7 @@ def run_points(ring, netlists, points, periods, folder, threads=None, precise=Tr
             jobs[name] = session(ring, netlists[variant], variant, temp, runs, precise, vreg=vreg, ramp=attempt > 0)
             plans[name] = list(zip(group, runs))
         outputs = spice.run_sessions(jobs, folder / f"window{attempt}", {n: len(p) for n, p in plans.items()},
-                                     lambda raw: _measured(raw, _last_node(raw)), threads)
+                                     lambda raw: _measured(raw, last_node(raw)), threads)
         again, aborted = [], []
         for name, plan in plans.items():
             for (point, run), (measured, end) in zip(plan, outputs[name]):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from embers import auxiliary, energy, main_ring, ring, ring_data, sizing, tdc
+from embers import auxiliary, main_ring, ring, ring_data, sizing, tdc
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "main_ring"
@@ -95,22 +95,17 @@ def test_khz_per_c_within_15_percent_of_ngspice(search, chosen, ngspice):
 
 
 def ngspice_conversion(runs, candidate, resolution):
-    low, middle, high = (runs[(candidate, t)] for t in (20, 50, 80))
-    tc = (high.mhz - low.mhz) / 60 / middle.mhz
-    window = tdc.window(candidate.stages, tc, min(low.mhz, high.mhz), resolution)
-    return energy.conversion(candidate.stages, middle.mhz, tc, middle.ua * 1e-6, 0.0, resolution, window=window,
-                             vin=energy.VIN)
+    temps = (20, 50, 80)
+    figures = {"mhz": {t: runs[(candidate, t)].mhz for t in temps}, "ua": {t: runs[(candidate, t)].ua for t in temps}}
+    figures["tc"] = (figures["mhz"][80] - figures["mhz"][20]) / 60 / figures["mhz"][50]
+    return main_ring.conversion_of(figures, candidate.stages, resolution)
 
 
 def test_energy_per_conversion_within_20_percent_of_ngspice(search, chosen, ngspice):
     model = search[0].model
     figures = model.figures(chosen)
-    dynamic, short, leak = model.energy(chosen, 50)
-    period = 1 / (figures.mhz * 1e6)
     low = min(model.mhz(chosen, t) for t in (20, 80))
-    predicted = energy.conversion(chosen.stages, figures.mhz, figures.tc, (dynamic + leak) * 1e-15 / ring.VREG / period,
-                                  short * 1e-15 / ring.VREG, window=tdc.window(chosen.stages, figures.tc, low),
-                                  vin=energy.VIN)
+    predicted = main_ring.model_conversion(figures, chosen.stages, tdc.window(chosen.stages, figures.tc, low))
     assert predicted.nj == pytest.approx(ngspice_conversion(ngspice, chosen, tdc.DESIGN_LSB).nj, rel=0.20)
 
 
