@@ -37,7 +37,7 @@ keeps some margin.
        charges, and the ring current is bounded with 20 uA as the first target.
      - Partly. ``embers.energy`` computes the energy equation with the settle term, the ring search
        minimises it under the 20 uA bound, and ``tests/test_energy.py`` holds its terms.
-       ``test_energy_per_conversion_within_20_percent_of_ngspice`` in ``tests/test_main_ring.py`` holds
+       ``test_energy_per_conversion_within_20_percent_of_ngspice`` in ``tests/test_ring_search.py`` holds
        Embers' energy of the chosen ring within 20 % of the same equation on ngspice's frequency, TC and
        current at tt. The ``ring_freq`` bench measures the ring's current (stretch row
        ``ring_main_current``). The whole conversion is judged by ``sensor_energy``, which needs
@@ -84,7 +84,7 @@ keeps some margin.
      - Partly. The ring search bounds the period's error with T_A1 exact at 0.3 °C over the five corners,
        the calibration study's line, through a surrogate of ngspice runs of 43 candidate rings.
        ``test_chosen_ring_bend_over_the_corners_within_the_bound`` and
-       ``test_chosen_ring_bend_over_the_draws_within_the_bound`` in ``tests/test_main_ring.py`` hold the
+       ``test_chosen_ring_bend_over_the_draws_within_the_bound`` in ``tests/test_ring_search.py`` hold the
        chosen schematic within it at the five corners and at 3 sigma over 40 draws that chose nothing.
        After extraction it bends 0.318 °C at ss, and that case is a listed expected failure. ``test_surrogate_at_a_grid_point_it_was_not_fitted_on`` checks the surrogate
        against a fresh ngspice run. ``doc/main_ring.md`` gives the figures.
@@ -132,7 +132,7 @@ keeps some margin.
      - The ``ring_baseline`` bench runs the baseline beside the chosen main ring from 1.8 V sources and
        prints why. It measures the baseline at about 86 uA at tt, well over the LDO's load limit, and
        ``make ring-baseline`` runs it in CI. ``test_optimised_ring_beats_the_baseline_at_half_a_degree`` in
-       ``tests/test_main_ring.py`` fails unless the chosen ring's energy per conversion at 0.5 °C, from
+       ``tests/test_ring_search.py`` fails unless the chosen ring's energy per conversion at 0.5 °C, from
        ngspice at tt, is below the baseline's.
    * - R12
      - The trim check amplifies errors the budget allows. With T0 = 25, T1 = 60 and T2 = 75 °C, the

@@ -1,5 +1,12 @@
 import sys
 
-from embers.cli import main
+from embers import cli
+from embers.studies import commands
 
-sys.exit(main())
+
+def main(argv=None):
+    return cli.main(argv, commands)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -713,3 +713,16 @@ def read_trim(path):
     if abs(slope) >= TRIM_SLOPE or abs(curvature) >= TRIM_CURVATURE:
         raise LdoError(f"{path} ends on a run whose slope or curvature is not trimmed")
     return xhigh, high
+
+
+def sized(sizes):
+    """The [ldo] table of a sizing file."""
+    if "ldo" not in sizes:
+        raise LdoError("the sizing file has no [ldo] table")
+    return sizes["ldo"]
+
+
+def committed_design(folder, sizes):
+    """The LDO's sizes from the committed sweeps and reference trim in folder."""
+    folder = Path(folder)
+    return design(read(folder / "devices.csv"), sized(sizes), read_trim(folder / "reference.csv"))

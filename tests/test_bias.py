@@ -1,12 +1,12 @@
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from embers import bias, devices, sizing, spice, study
-from embers.cli import main
+from embers import bias, devices, sizing, spice, starver_choice
+from embers.__main__ import main
+from embers.studies import die_tables, starver_flatness
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEEPS = ROOT / "design" / "devices"
@@ -149,7 +149,7 @@ def test_choice_skips_a_starver_that_failed_at_one_corner():
     (33e-6, 4e-6, True, 8.28, 4),
 ])
 def test_width_for_each_limit(current, per_um, even, width, fingers):
-    assert study.width_for(current, per_um, even) == (width, fingers)
+    assert starver_choice.width_for(current, per_um, even) == (width, fingers)
 
 
 # The check compares the file as text, so widths to 10 nm and biases to 1 mV as written. The
@@ -202,17 +202,17 @@ def test_predicted_biases_within_20_mv_of_ngspice(tmp_path):
 def test_slip_candidates():
     sizes = sizing.read(SIZING)
     p, n = sizes["aux"]["starver_p"], sizes["aux"]["starver_n"]
-    slips = study.slip_candidates(sizes)
+    slips = die_tables.slip_candidates(sizes)
     assert slips["drawn"] == {}
     assert slips["pmos_short"]["starver_p"]["l"] == devices.SHORTEST[p["model"]] < p["l"]
     assert slips["nmos_tenth"]["starver_n"]["w"] == pytest.approx(max(0.42, n["w"] / 10), abs=0.006)
     assert slips["nmos_tenfold"]["starver_n"]["w"] == pytest.approx(n["w"] * 10)
-    assert slips["nmos_tenfold"]["starver_n"]["w"] / slips["nmos_tenfold"]["starver_n"]["nf"] <= study.FINGER_WIDTH
+    assert slips["nmos_tenfold"]["starver_n"]["w"] / slips["nmos_tenfold"]["starver_n"]["nf"] <= starver_choice.FINGER_WIDTH
 
 
 def test_split_candidates_keep_the_pmos_starver():
     sizes = sizing.read(SIZING)
-    candidates = study.split_candidates(sizes)
+    candidates = starver_flatness.split_candidates(sizes)
     widths = [candidates[name]["starver_n"]["w"] for name in ("pmos_led_8", "pmos_led_4", "pmos_led_2", "balanced")]
     assert widths == sorted(widths, reverse=True)
     assert candidates["pmos_led_4"]["starver_p"] == sizes["aux"]["starver_p"]

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from embers import calibrate
+from embers.__main__ import main
 from embers.calibrate import KELVIN, CalibrationError, trim_check
-from embers.cli import main
 
 # Residual main-ring curvature of 0.3 C at 80 C against a 25/60 C calibration line
 BUDGET_CURVATURE = 0.3 / ((80 - 25) * (80 - 60))

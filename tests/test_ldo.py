@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from embers import auxiliary, ldo, loop, sizing, spice
-from embers.cli import main
+from embers.__main__ import main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ldo"

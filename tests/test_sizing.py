@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from embers import sizing
-from embers.cli import main
+from embers.__main__ import main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -1,0 +1,356 @@
+from pathlib import Path
+
+from embers import aux_search, auxiliary, calibrate, devices, ldo, ring_data, ring_model, ring_search, sizing
+from embers.studies import (aux_matching, correction_rule, curvature_rule, die_tables, engine_errors, regulator,
+                            ring_checks, starver_flatness)
+
+ERRORS = (die_tables.DieError, engine_errors.StudyError, correction_rule.RuleError, curvature_rule.DrawError)
+
+
+# STARVER AND RING RUNS
+def aux_ring_data(args):
+    netlist = args.netlist or "build/netlist/ember_ring_aux.spice"
+    records = starver_flatness.ring_runs(args.sizing, args.devices, netlist, Path(args.work) / f"ring_{args.view}",
+                                         args.jobs)
+    auxiliary.write_records(Path(args.rings) / f"{args.view}.csv", records,
+                            f"embers characterise ring --view {args.view} from {netlist}")
+    print(starver_flatness.ring_table(records, args.view))
+
+
+def split_data(args):
+    records = starver_flatness.split_runs(args.sizing, args.devices, Path(args.work) / "split", args.jobs)
+    auxiliary.write_records(Path(args.rings) / "split.csv", records, "embers characterise split")
+    print(starver_flatness.ring_table(records, "split"))
+
+
+def slip_data(args):
+    records = starver_flatness.slip_runs(args.sizing, args.devices, Path(args.work) / "slips", args.jobs)
+    auxiliary.write_records(Path(args.rings) / "slips.csv", records, "embers characterise slips")
+    print(starver_flatness.slip_table(records, args.sizing, args.devices))
+
+
+def main_ring_data(args):
+    candidate = ring_search.chosen_ring(sizing.read(args.sizing))
+    netlist = args.netlist or "build/netlist/ember_ring_main.spice"
+    runs = ring_checks.check_runs(candidate, netlist, Path(args.work) / f"main_ring_{args.view}", args.jobs,
+                                  draws=args.view == "schematic")
+    if args.view == "schematic":
+        runs += ring_checks.reference_runs(Path(args.work) / "main_ring_references", args.jobs)
+    ring_model.write_runs(Path(args.main_ring) / f"chosen_{args.view}.csv", runs,
+                          f"embers characterise main-ring --view {args.view} from {netlist}")
+
+
+# CALIBRATION DATA
+def calibration_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "calibration"
+    netlists = {}
+    for ring, cell in ring_data.CELLS.items():
+        extracted = Path(getattr(args, f"extracted_{ring}"))
+        if not extracted.is_file():
+            raise ring_data.DataError(f"no extracted {cell} at {extracted}")
+        schematic = auxiliary.netlist(sizes, work / "netlists", cell)
+        netlists[ring] = {variant: schematic for variant in ring_data.variants(extracted=False)}
+        netlists[ring]["extracted"] = extracted
+    biases = sizing.aux_biases(sizes)
+    data, checks, codes, stopped = ring_data.characterise(netlists, biases, work, args.jobs)
+    folder = Path(args.calibration)
+    generator = "embers characterise calibration"
+    ring_data.write_records(folder / "rings.csv", data, generator)
+    ring_data.write_records(folder / "convergence.csv", checks, f"{generator}, at half the time step")
+    ring_data.write_codes(folder / "codes.toml", codes, generator)
+    print(f"{len(data)} runs and {len(checks)} convergence runs written to {folder}")
+    for point in stopped:
+        print(f"stopped: {point.ring} {point.variant} {point.temp:g} C code {point.code}")
+    return 1 if stopped else 0
+
+
+def supply_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "supply"
+    folder = Path(args.calibration)
+    records = ring_data.read_records(folder / "rings.csv")
+    codes = ring_data.read_codes(folder / "codes.toml")
+    netlists = {}
+    for ring, cell in ring_data.CELLS.items():
+        schematic = auxiliary.netlist(sizes, work / "netlists", cell)
+        netlists[ring] = {corner: schematic for corner in devices.CORNERS}
+    data = ring_data.supply(netlists, records, codes, work, args.jobs)
+    ring_data.write_records(folder / "supply.csv", data,
+                            f"embers characterise supply, VREG and both taps {1 + ring_data.SUPPLY_STEP:g} times nominal")
+    low = ring_data.supply(netlists, records, codes, work / "low", args.jobs, step=-ring_data.SUPPLY_STEP, check=True)
+    ring_data.write_records(folder / "supply_low.csv", low,
+                            f"embers characterise supply, VREG and both taps {1 - ring_data.SUPPLY_STEP:g} times nominal")
+    print(f"{len(data)} supply runs and {len(low)} at the lower step written to {folder}")
+
+
+def midpoint_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "midpoints"
+    folder = Path(args.calibration)
+    schematic = auxiliary.netlist(sizes, work / "netlists", ring_data.CELLS["aux"])
+    data = ring_data.midpoints({corner: schematic for corner in devices.CORNERS},
+                               ring_data.read_records(folder / "rings.csv"), work, args.jobs)
+    ring_data.write_records(folder / "midpoints.csv", data, "embers characterise midpoints")
+    print(f"{len(data)} midpoint runs written to {folder}")
+
+
+def pair_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / args.what
+    folder = Path(args.calibration)
+    records = ring_data.read_records(folder / "rings.csv")
+    if args.what == "unseen":
+        design = ring_data.read_codes(folder / "codes.toml")["design"]
+        pair, variants, main = (design, design + ring_data.PAIR_STEP), ring_data.unseen_variants(), True
+    else:
+        pair = die_tables.searched_pair(correction_rule.training_dies(records)[:len(ring_data.CORNERS)])
+        variants, main = list(correction_rule.TRAINING) + ring_data.unseen_variants(), False
+    netlists = {}
+    for ring, cell in ring_data.CELLS.items():
+        schematic = auxiliary.netlist(sizes, work / "netlists", cell)
+        netlists[ring] = {variant: schematic for variant in variants}
+    biases = sizing.aux_biases(sizes)
+    data = ring_data.pair_runs(netlists, biases, records, variants, pair, work, args.jobs, main)
+    ring_data.write_records(folder / f"{args.what}.csv", data, f"embers characterise {args.what}, pair {pair[0]} "
+                                                               f"and {pair[1]}")
+    print(f"{len(data)} runs at codes {pair[0]} and {pair[1]} written to {folder / (args.what + '.csv')}")
+
+
+def starver_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "starvers"
+    folder = Path(args.calibration)
+    schematic = auxiliary.netlist(sizes, work / "netlists", ring_data.CELLS["aux"])
+    netlists = {corner: schematic for corner in devices.CORNERS}
+    biases = sizing.aux_biases(sizes)
+    for line in ring_data.SPLIT_LINES:
+        data, stopped = ring_data.split_runs(netlists, biases, line, work / line, args.jobs)
+        ring_data.write_records(folder / f"starver_{line}.csv", data,
+                                f"embers characterise starvers, only the {line} starver on the DAC line")
+        print(f"{len(data)} runs with only the {line} starver on the DAC line written to {folder}")
+        for point in stopped:
+            print(f"stopped: {line} {point.variant} {point.temp:g} C code {point.code}")
+    return 0
+
+
+def slipped_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "slipped"
+    folder = Path(args.calibration)
+    records = ring_data.read_records(folder / "rings.csv")
+    rule = calibrate.read_rule(folder / "rule.toml")
+    biases = sizing.aux_biases(sizes)
+    for name, starvers in die_tables.slip_candidates(sizes).items():
+        if not starvers:
+            continue
+        netlist = die_tables.variant_netlist(sizes, work, name, **starvers)
+        data = ring_data.pair_runs({"aux": {"tt": netlist}}, biases, records, ["tt"], rule.pair, work / name, args.jobs,
+                                   main=False)
+        ring_data.write_records(folder / f"slipped_{name}.csv", data,
+                                f"embers characterise slipped, {name} at tt, pair {rule.pair[0]} and {rule.pair[1]}")
+        print(f"{len(data)} runs of the {name} ring written to {folder}")
+
+
+def matched_data(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "matched"
+    folder = Path(args.matching)
+    biases = sizing.aux_biases(sizes)
+    netlist = auxiliary.netlist(sizes, work / "netlist", ring_data.CELLS["aux"])
+    estimates = aux_matching.corner_estimates(netlist, biases, work / "estimate", args.jobs)
+    grid = aux_matching.corner_grid(netlist, biases, estimates, work / "grid", args.jobs)
+    pair = die_tables.searched_pair(aux_matching.grid_dies(grid))
+    temps, halved = aux_matching.pair_temperature_runs(netlist, biases, estimates, pair, work / "pair", args.jobs)
+    generator = f"embers characterise matched, pair {pair[0]} and {pair[1]}"
+    repeated = {(r.variant, r.temp, r.code) for r in temps}
+    grid = [r for r in grid if (r.variant, r.temp, r.code) not in repeated]
+    ring_data.write_records(folder / "matched_corners.csv", grid + temps, generator)
+    ring_data.write_records(folder / "matched_halved.csv", halved, f"{generator}, at half the time step")
+    flats = {c: ring_data.estimated_flat(estimates, c) for c in devices.CORNERS}
+    leaks = aux_matching.leakage(netlist, biases, pair[0], work / "leakage", threads=args.jobs)
+    lines = [f"# Generated by {generator}, flat codes from the estimate runs and leakage at 80 C. Do not edit.",
+             f"pair = [{pair[0]}, {pair[1]}]"]
+    lines += [f"flat_{c} = {'nan' if flats[c] is None else flats[c]}" for c in devices.CORNERS]
+    lines += [f"leakage_na_{c} = {leaks[c]:.3f}" for c in devices.CORNERS]
+    (folder / "matched.toml").write_text("\n".join(lines) + "\n")
+    print(f"pair {pair[0]} and {pair[1]}, {len(grid) + len(temps)} runs written to {folder}")
+
+
+def calibration_draws(args):
+    sizes = sizing.read(args.sizing)
+    work = Path(args.work) / "calibration_draws" / args.set
+    folder = Path(args.matched_calibration)
+    biases = sizing.aux_biases(sizes)
+    pair = tuple(aux_matching.read_matched(Path(args.matching) / "matched.toml")["pair"])
+    nominal = curvature_rule.nominal_records(args.calibration, args.matching)
+    period = aux_search.nominal_period(nominal)
+    schematic = {ring: auxiliary.netlist(sizes, work / "netlists", cell) for ring, cell in ring_data.CELLS.items()}
+    generator = f"embers characterise calibration-draws --set {args.set}, pair {pair[0]} and {pair[1]}"
+    if args.set in ("unseen", "extracted"):
+        rule = calibrate.read_rule(folder / "rule.toml")
+        _, _, _, line = curvature_rule.fit_rule(curvature_rule.read_training(folder), pair)
+        worst = curvature_rule.worst_corner(line, curvature_rule.lowest_t1(rule))
+    if args.set == "slipped":
+        entry = die_tables.slip_candidates(sizes)["nmos_tenth"]["starver_n"]
+        name = curvature_rule.slip_name(entry, "nmos")
+        netlist = die_tables.variant_netlist(sizes, work, name, starver_n=entry)
+        points = curvature_rule.die_points("tt", pair, biases)["aux"]
+        estimates = ring_data.two_passes("aux", {"tt": netlist}, points, work / "estimate", args.jobs)
+        found = ring_data.run_points("aux", {"tt": netlist}, points,
+                                     {p: 1e-6 / mhz for p, (mhz, _, _) in estimates.items()}, work / "aux",
+                                     args.jobs, steps=die_tables.MATCHED_STEPS, by_variant=True)
+        path = folder / f"slipped_{name}.csv"
+        ring_data.write_records(path, ring_data.measured_records(found),
+                                f"{generator}, the NMOS starver at {curvature_rule.slip_label(entry)} at tt")
+        print(f"{len(found)} runs of the slipped ring written to {path}")
+        return
+    vreg = ring_data.VREG
+    if args.set == "training":
+        variants, netlists = curvature_rule.training_variants(), schematic
+    elif args.set == "unseen":
+        variants, netlists = curvature_rule.unseen_variants(worst), schematic
+        generator += f", worst corner {worst}"
+    elif args.set == "extracted":
+        variants = curvature_rule.extracted_variants(worst)
+        netlists = {ring: Path(getattr(args, f"extracted_{ring}")) for ring in ring_data.CELLS}
+        for ring, path in netlists.items():
+            if not path.is_file():
+                raise ring_data.DataError(f"no extracted {ring_data.CELLS[ring]} at {path}")
+        generator += f", worst corner {worst}"
+    else:
+        variants, netlists = list(devices.CORNERS), schematic
+        vreg = ring_data.VREG * (1 + ring_data.SUPPLY_STEP)
+        generator += f", VREG and both taps {1 + ring_data.SUPPLY_STEP:g} times nominal"
+    paths = {ring: {v: netlists[ring] for v in variants} for ring in ring_data.RINGS}
+    main_temps = curvature_rule.CALIBRATION_TEMPS if args.set == "supply" else ring_data.TEMPS
+    data = curvature_rule.die_runs(paths, biases, period, variants, pair, work, args.jobs, main_temps=main_temps,
+                                   vreg=vreg)
+    path = folder / curvature_rule.FILES[args.set]
+    ring_data.write_records(path, data, generator)
+    print(f"{len(data)} runs of {len(variants)} dies written to {path}")
+    if args.set == "extracted":
+        halved = curvature_rule.halved_runs(paths, biases, period, "extracted", pair, work / "halved", args.jobs)
+        ring_data.write_records(folder / "extracted_halved.csv", halved, f"{generator}, at half the time step")
+
+
+RUNS = {"ring": aux_ring_data, "split": split_data, "slips": slip_data, "calibration": calibration_data,
+        "supply": supply_data, "midpoints": midpoint_data, "unseen": pair_data, "searched": pair_data,
+        "starvers": starver_data, "slipped": slipped_data, "matched": matched_data,
+        "calibration-draws": calibration_draws, "main-ring": main_ring_data}
+
+
+# STUDIES
+def study_calibration(args):
+    print(engine_errors.report(args.calibration, args.devices), end="")
+
+
+def study_matching(args):
+    folder = Path(args.matching)
+    calibration = Path(args.calibration)
+    searched = ring_data.read_records(calibration / "searched.csv")
+    records = ring_data.read_records(calibration / "rings.csv") + searched
+    pair = calibrate.read_rule(calibration / "rule.toml").pair
+    print(aux_matching.report(folder, "landed", records, pair))
+    print(aux_matching.search_report(folder, pair))
+    print(aux_matching.matched_report(folder, [r for r in searched if r.variant in devices.CORNERS], pair))
+    main_runs = [r for r in records if r.ring == "main"]
+    matched = aux_matching.read_matched(folder / "matched.toml")
+    rings = {"landed": records, "matched": main_runs + ring_data.read_records(folder / "matched_corners.csv")}
+    print(aux_matching.side_by_side(folder, rings, {"landed": pair, "matched": tuple(matched["pair"])}), end="")
+
+
+def fit_rule(args):
+    folder = Path(args.calibration)
+    chosen, fitted = correction_rule.choose(correction_rule.attempts(folder))
+    rule, worst, predictions = fitted[chosen]
+    calibrate.write_rule(folder / "rule.toml", rule, f"embers fit-rule, the {chosen}", predictions)
+    print(f"the {chosen} rule on {', '.join(rule.names)}, worst leave-one-out {worst:.2f} K, "
+          f"written to {folder / 'rule.toml'}")
+
+
+def study_correction(args):
+    folder = Path(args.calibration)
+    print(correction_rule.report(folder, calibrate.read_rule(folder / "rule.toml")), end="")
+
+
+def fit_matched_rule(args):
+    folder = Path(args.matched_calibration)
+    pair = tuple(aux_matching.read_matched(Path(args.matching) / "matched.toml")["pair"])
+    training = curvature_rule.read_training(folder)
+    rule, table, _, line = curvature_rule.fit_rule(training, pair)
+    predictions = {die.name: rule.terms(curvature_rule.die_features(die, pair))[0] for die in training}
+    calibrate.write_rule(folder / "rule.toml", rule, "embers fit-matched-rule on the training draws", predictions)
+    names, bend, worst, _ = table[0]
+    print(f"the rule on {', '.join(names) or 'no feature'} with g {bend}, worst left-out error {worst:.2f} C, "
+          f"least T1 {curvature_rule.lowest_t1(rule)} C, written to {folder / 'rule.toml'}")
+
+
+def study_matched_calibration(args):
+    folder = Path(args.matched_calibration)
+    rule = calibrate.read_rule(folder / "rule.toml")
+    print(curvature_rule.report(folder, args.calibration, args.matching, rule), end="")
+
+
+def optimise_ring(args):
+    print(ring_checks.report(args.main_ring, args.benchmark))
+
+
+def study_main_ring(args):
+    print(ring_checks.study(args.main_ring, sizing.read(args.sizing)))
+
+
+def compare(args):
+    print(starver_flatness.compare(args.sizing, args.devices, args.rings))
+
+
+def ldo_report(args):
+    print(regulator.report(ldo.committed_design(args.ldo, sizing.read(args.sizing))))
+
+
+# COMMANDS
+def add(commands, common):
+    cal_study = commands.add_parser("calibration-study", parents=[common],
+                                    help="both engines and their sensitivities on the calibration data set")
+    cal_study.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
+    cal_study.set_defaults(run=study_calibration)
+
+    matching_study = commands.add_parser("matching-study", parents=[common],
+                                         help="the mismatch contributions and the matching search")
+    matching_study.add_argument("--calibration", default="design/calibration",
+                                help="folder of the calibration data set")
+    matching_study.add_argument("--matching", default="design/matching", help="folder of the mismatch draws")
+    matching_study.set_defaults(run=study_matching)
+
+    rule = commands.add_parser("fit-rule", help="fit the corrected ratio's rule on the training dies")
+    rule.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
+    rule.set_defaults(run=fit_rule)
+
+    judged = commands.add_parser("correction-study", help="the corrected ratio on the training and unseen dies")
+    judged.add_argument("--calibration", default="design/calibration", help="folder of the calibration data set")
+    judged.set_defaults(run=study_correction)
+
+    for name, helping, run_it in (("fit-matched-rule", "fit the rule with curvature on the matched ring's training draws",
+                                   fit_matched_rule),
+                                  ("matched-calibration-study", "the rule with curvature on the matched ring's draws",
+                                   study_matched_calibration)):
+        command = commands.add_parser(name, help=helping)
+        command.add_argument("--calibration", default="design/calibration", help="folder of attempt 1's data set")
+        command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
+        command.add_argument("--matched-calibration", default="design/matched_calibration",
+                             help="folder of the matched ring's calibration data")
+        command.set_defaults(run=run_it)
+
+    search = commands.add_parser("optimise", parents=[common], help="the main ring search on the ring model")
+    search.add_argument("--benchmark", action="store_true", help="also run a plain grid search of the same model")
+    search.set_defaults(run=optimise_ring)
+
+    chosen = commands.add_parser("main-ring-study", parents=[common],
+                                 help="the chosen main ring beside the baseline and prototypes, over corners and draws")
+    chosen.set_defaults(run=study_main_ring)
+
+    table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
+    table.set_defaults(run=compare)
+
+    regulator_report = commands.add_parser("ldo", parents=[common], help="the LDO's sizes, poles, zeros and quiescent budget")
+    regulator_report.set_defaults(run=ldo_report)

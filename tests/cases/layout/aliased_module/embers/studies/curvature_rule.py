@@ -1,0 +1,1 @@
+from embers.studies import die_tables as correction_rule

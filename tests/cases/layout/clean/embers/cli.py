@@ -1,0 +1,2 @@
+def main(argv, studies):
+    return 0

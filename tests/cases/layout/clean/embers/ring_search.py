@@ -1,0 +1,5 @@
+from embers import sizing
+
+
+def read():
+    return sizing.VREG

@@ -1,0 +1,1 @@
+from embers.studies import correction_rule, die_tables

@@ -1,0 +1,3 @@
+from embers import ring_search
+
+T0 = 25

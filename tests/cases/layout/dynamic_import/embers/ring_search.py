@@ -1,0 +1,3 @@
+import importlib
+
+rule = importlib.import_module("embers.studies.correction_rule")

@@ -1,0 +1,1 @@
+from embers.studies.die_tables import T0

@@ -1,0 +1,1 @@
+from .studies import die_tables

@@ -133,7 +133,8 @@ Nine tests are expected failures that we keep as listed misses, and pytest print
 | `design/matching/` | mismatch draws by device group, the matching search and the matched ring's runs, written by `embers characterise` and `embers match` |
 | `design/main_ring/` | ngspice drive sweeps and the grid of candidate rings behind the ring search, written by `embers characterise ring-drive` and `ring-grid`, and the chosen ring's corner, draw and supply runs, schematic and extracted, written by `embers characterise main-ring` |
 | `design/matched_calibration/` | the matched ring's training, unseen, extracted, supply and slip runs, written by `embers characterise calibration-draws`, and the rule with curvature from `embers fit-matched-rule` |
-| `embers/` | the Python package |
+| `embers/` | the tool: the sizing file, the device fits, equation (3), the searches that size both rings, the calibration engine, the ring, TDC, energy and LDO models, the ngspice runners and the command line |
+| `embers/studies/` | the studies that chose the design, and the commands that run them |
 | `xschem/` | schematics and symbols, one cell each |
 | `layout/` | Magic Tcl generators, one cell each |
 | `benches/` | one folder a bench, with its deck and a Makefile of corner targets |
@@ -142,6 +143,40 @@ Nine tests are expected failures that we keep as listed misses, and pytest print
 | `tests/` | pytest tests, their inputs in `tests/cases/` |
 
 Netlists, GDS and all simulation output go to `build/`, which is never committed.
+
+### The package
+
+The tool's modules in `embers/` import no study. A study in `embers/studies/` imports the tool and the
+helpers that the studies share in `die_tables`, and never another study. `embers/__main__.py` joins the
+tool's command line to the studies' commands, so every command runs as `embers ...` or
+`python -m embers ...`. `tests/test_layout.py` reads the imports of every module and holds these rules.
+
+| module | holds |
+|---|---|
+| `sizing` | the sizing file, read, checked, written and turned into Tcl |
+| `spice` | ngspice runs through spicelib, one thread each |
+| `devices` | device sweeps and the fitted weak-inversion model |
+| `bias` | equation (3) and the flat biases it solves |
+| `starver_choice` | the starvers and widths from the sweeps, and the biases of the drawn starvers |
+| `auxiliary` | netlists of every cell, and the auxiliary ring's runs and flatness |
+| `aux_search` | the matching search that sizes the auxiliary ring, with its mismatch draws |
+| `ring_data` | ring runs at the calibration points, and their records and tables |
+| `ring_model` | the candidate main rings, their runs and drive sweeps, and the ring model |
+| `ring_search` | the main ring search and the [main] table it writes |
+| `optimise` | the stochastic gradient search and the plain grid search |
+| `tdc`, `energy` | codes and windows of the count, and the energy per conversion |
+| `calibrate` | the three calibration engines and the rule |
+| `ldo`, `loop` | the LDO model, its sweeps and reference trim, and the loop-gain bench |
+| `cli` | the tool's commands |
+| `studies/die_tables` | dies and their tables, worst-case picks, supply gains, the pair search, slips and the Markdown table |
+| `studies/starver_flatness` | the starver study behind `embers compare`, with its ring runs at the solved and flat biases |
+| `studies/engine_errors` | part one of the calibration study, `embers calibration-study` |
+| `studies/correction_rule` | attempt 1, the corrected ratio and its rule, `embers correction-study` and `fit-rule` |
+| `studies/aux_matching` | attempt 2's mismatch contributions and matched ring, `embers matching-study` |
+| `studies/curvature_rule` | attempt 2's rule with curvature, `embers matched-calibration-study` and `fit-matched-rule` |
+| `studies/ring_checks` | the main ring search's report and the chosen ring's checks, `embers optimise` and `main-ring-study` |
+| `studies/regulator` | the LDO model's tables, `embers ldo` |
+| `studies/commands` | the study commands and their characterisation runs |
 
 ## CI time
 

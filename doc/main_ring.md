@@ -111,7 +111,7 @@ and latch charges are the estimates of `doc/optimiser.md`.
 
 ## Embers against ngspice
 
-At tt on the schematic, without the core's load on the nodes. `tests/test_main_ring.py` repeats the
+At tt on the schematic, without the core's load on the nodes. `tests/test_ring_search.py` repeats the
 kHz/°C and energy comparisons with fresh ngspice runs.
 
 | figure | Embers | ngspice |
