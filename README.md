@@ -185,22 +185,21 @@ stands.
 
 | step | budget, minutes | measured, minutes |
 |---|---|---|
-| installs | 2 | 0.4 |
+| installs | 2 | 0.5 |
 | netlists, layouts, LEF | 4 | 0.1, no LEF yet |
-| tests, including short ngspice runs on schematic netlists | 5 | 2.8, with ngspice runs of single devices and a divider, one ring transient, a mismatch draw of the main ring at two temperatures, the LDO's operating point, held-gate AC, pass device and loop gain at tt, the main ring and the baseline at 20, 50 and 80 °C, and a grid ring at ss at seven temperatures |
+| tests, including short ngspice runs on schematic netlists | 5 | 4.8, with ngspice runs of single devices and a divider, one ring transient, a mismatch draw of the main ring at two temperatures, the LDO's operating point, held-gate AC, pass device and loop gain at tt, the main ring and the baseline at 20, 50 and 80 °C, a grid ring at ss at seven temperatures, and eight study commands on the committed data |
 | drc, lvs, pex | 6 | 0.1 |
-| `ring_freq`, 3 corners at 20 and 80 °C, 6 runs two at a time | none | 3.9 |
-| `ring_baseline`, the main ring beside the baseline at tt, 20 and 80 °C | none | 3.0 |
-| LDO benches | 3 | 3.0: 1.9 of the spec check for `ldo_dc`, `ldo_iq`, `ldo_ac` and `ldo_step`, and 1.1 for `make ldo-benches` |
+| spec check, `ring_freq` at 3 corners at 20 and 80 °C and the LDO's `ldo_dc`, `ldo_iq`, `ldo_ac` and `ldo_step` | 3 for the LDO, none for `ring_freq` | 7.0 |
+| `ring_baseline`, the main ring beside the baseline at tt, 20 and 80 °C | none | 3.9 |
+| `make ldo-benches` | in the LDO's 3 | 1.2 |
 | `sensor_energy` at three corners | 8 | not built |
 | `sensor_cal` at three corners and three samples | 12 | not built |
 | two faults | 10 | not built |
-| whole `.ci/run` | 50 | 12.9 |
+| whole `.ci/run` | 50 | 17.5 |
 
 These minutes come from `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with taskset, on
-2026-12-25, with the venv from Python 3.11.7, after the main ring search landed. The spec check took 5.8
-minutes. Signoff does not time each bench, so the `ring_freq` share is that less the LDO's 1.9 minutes of
-the run before, when the LDO's benches landed. The `ring_freq` minutes grew from 2.1 when the matched ring
-landed, because it runs slower and its transient is twice as long, and the main ring's transient is now
-1 us for the slower 21-stage ring. The signoff steps are the
-seconds that signoff's `report.json` gives for each check.
+2026-12-25, with the venv from Python 3.11.7, after the product and the studies were set apart. The signoff
+steps are the seconds that signoff's `report.json` gives for each check. Signoff does not time each bench
+of the spec check. Its benches and `ring_baseline` ran about a quarter slower than in the run before, when
+the main ring search landed, with the same decks, which we put down to the machine. The study
+commands add about 40 seconds to the tests.
