@@ -105,7 +105,7 @@ def size(args):
     row = aux_search.read_candidates(Path(args.matching) / "candidates.csv")[aux_search.chosen(args.matching, pair)]
     devices_ = aux_search.candidate_devices(sizes, row)
     vbp, vbn = aux_search.candidate_biases(sizes, devices_, args.devices)
-    chosen = {**starver_choice.choose(args.devices), **devices_, "bias": {"vbiasp": vbp, "vbiasn": vbn}}
+    chosen = {**devices_, "bias": {"vbiasp": vbp, "vbiasn": vbn}}
     problem, result, _ = ring_search.searched(str(Path(args.main_ring).resolve()))
     main_ring = problem.ring_of(ring_search.drawn(problem, result.point))
     text = sizing.text(args.sizing, chosen, ldo.committed_design(args.ldo, sizes).sizes,

@@ -130,7 +130,8 @@ def corner_factors(runs):
 
 @functools.cache
 def searched(folder):
-    """The search on a folder's committed runs, once a process, since embers size and its check repeat it."""
+    """The search on a folder's committed runs, once a process, since embers size, its check and the search's
+    report each need it."""
     return search(*load(folder)[:3])
 
 

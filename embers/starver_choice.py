@@ -40,7 +40,8 @@ def width_for(current, per_um, even=False):
 
 # STARVERS FROM THE SWEEPS
 def choose(folder):
-    """The starvers, their widths and the tt biases, from the committed sweeps."""
+    """The starvers, their widths and the tt biases, from the committed sweeps. This rule sized the landed ring.
+    embers size now takes the auxiliary devices and biases from the matching search."""
     data = tables(folder)
     solutions = bias.solve_all(data)
     p_key = bias.choose(solutions, "p")

@@ -152,6 +152,14 @@ def test_width_for_each_limit(current, per_um, even, width, fingers):
     assert starver_choice.width_for(current, per_um, even) == (width, fingers)
 
 
+def test_starvers_from_the_sweeps_are_the_landed_rings():
+    landed = sizing.read(ROOT / "design" / "matching" / "landed_sizing.toml")["aux"]
+    chosen = starver_choice.choose(SWEEPS)
+    for key in ("starver_p", "starver_n"):
+        assert chosen[key] == {field: landed[key][field] for field in ("model", "w", "l", "nf")}
+    assert chosen["bias"] == landed["bias"]
+
+
 # The check compares the file as text, so widths to 10 nm and biases to 1 mV as written. The
 # unrounded tt biases lie 0.1 mV or more from a rounding edge, far beyond a refit's last bits.
 def test_committed_sizes_are_a_fresh_embers_size():

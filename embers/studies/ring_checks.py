@@ -31,17 +31,17 @@ FIGURE_HEADER = ["point", "flavour", "cell", "W, um", "L, um", "N", "MHz at 50 C
 
 
 def report(folder, benchmark=False):
-    model, surrogate, factors, _ = ring_search.load(folder)
-    problem, result, seconds = ring_search.search(model, surrogate, factors)
+    problem, result, seconds = ring_search.searched(str(Path(folder).resolve()))
+    model, surrogate, factors = problem.model, problem.surrogate, problem.corner_factors
     chosen = ring_search.drawn(problem, result.point)
     out = [f"Main ring search, seed {ring_search.SEARCH_SEED}: {result.restarts} restarts of at most "
            f"{ring_search.ITERATIONS} steps, "
            f"{result.evaluations} model evaluations in {seconds:.1f} s of processor time.", ""]
     out += ["## Capacitance fit", "",
             markdown(["flavour", "cell", "delay, fF/um2", "delay, fF/um", "delay TC, ppm/K", "charge, fF/um2", "charge, fF/um"],
-                  [[flavour, cell, f"{fit.delay_gate:.2f}", f"{fit.delay_drain:.2f}", f"{fit.delay_tc * 1e6:+.0f}",
-                    f"{fit.charge_gate:.2f}", f"{fit.charge_drain:.2f}"]
-                   for (flavour, cell), fit in model.capacitances.items()]), ""]
+                     [[flavour, cell, f"{fit.delay_gate:.2f}", f"{fit.delay_drain:.2f}", f"{fit.delay_tc * 1e6:+.0f}",
+                       f"{fit.charge_gate:.2f}", f"{fit.charge_drain:.2f}"]
+                      for (flavour, cell), fit in model.capacitances.items()]), ""]
     out += ["## Optimum and drawn ring", "",
             markdown(FIGURE_HEADER, figure_rows(problem, [("optimum", result.point), ("drawn", chosen)])), ""]
     found = problem.evaluate(chosen)
@@ -50,9 +50,9 @@ def report(folder, benchmark=False):
     truncation = tdc.truncations(found.ring.stages, periods, found.figures.tc)
     out += ["## Energy of the drawn ring at tt, 3.3 V", "",
             markdown(["part", "nJ"], [["ring over t_s and T_w", f"{parts.ring_nj:.3f}"],
-                                   ["LDO quiescent", f"{parts.ldo_nj:.3f}"],
-                                   ["short circuit, counter and latches", f"{parts.core_nj:.3f}"],
-                                   ["total", f"{parts.nj:.3f}"]]), "",
+                                      ["LDO quiescent", f"{parts.ldo_nj:.3f}"],
+                                      ["short circuit, counter and latches", f"{parts.core_nj:.3f}"],
+                                      ["total", f"{parts.nj:.3f}"]]), "",
             f"Its window holds {periods:.0f} periods at 50 C, {tdc.codes(found.ring.stages, periods):.0f} codes, a "
             f"{tdc.counter_bits(periods)}-bit count with one bit of margin, and the two truncations leave "
             f"{truncation['rms']:.3f} C rms. Over T_cal it counts {found.figures.mhz * 1e6 * tdc.T_CAL:.0f} periods, "
@@ -60,11 +60,11 @@ def report(folder, benchmark=False):
     kappas = surrogate.kappas(found.ring)
     out += ["## Predicted bend of the drawn ring", "",
             markdown(["corner", "kappa, 1/K", "worst error, C"],
-                  [[corner, f"{kappas[corner]:+.2e}", f"{ring_model.worst(errors):+.3f}"]
-                   for corner, errors in surrogate.errors(found.ring).items()]), ""]
+                     [[corner, f"{kappas[corner]:+.2e}", f"{ring_model.worst(errors):+.3f}"]
+                      for corner, errors in surrogate.errors(found.ring).items()]), ""]
     out += ["## Local minima", "",
             markdown(FIGURE_HEADER, figure_rows(problem, [(f"restart {k + 1}", point)
-                                                       for k, (point, _) in enumerate(result.minima)]))]
+                                                          for k, (point, _) in enumerate(result.minima)]))]
     if benchmark:
         grid_problem = ring_search.Search(model, surrogate, factors)
         started = time.process_time()
@@ -226,8 +226,8 @@ def study(folder, sizes):
                      f"{coarse:.3f}"])
     out += ["## Rings at tt, from 1.8 V", "",
             markdown(["ring", "netlist", "MHz at 20 C", "MHz at 80 C", "uA at 20 C", "uA at 80 C", "TC, %/C", "kHz/C",
-                   "supply gain, %/V", "C per mV", "bend over five corners, C", "E at 0.1 C, nJ", "E at 0.5 C, nJ"],
-                  rows), ""]
+                      "supply gain, %/V", "C per mV", "bend over five corners, C", "E at 0.1 C, nJ", "E at 0.5 C, nJ"],
+                     rows), ""]
 
     # chosen ring at the corners
     rows = []
@@ -242,7 +242,7 @@ def study(folder, sizes):
                          f"{ring_model.worst(errors):+.3f}"])
     out += ["## The chosen ring at each corner", "",
             markdown(["netlist", "corner", "MHz at 20 C", "MHz at 80 C", "uA at 20 C", "uA at 80 C", "kHz/C", "kappa, 1/K",
-                   "bend, C"], rows), ""]
+                      "bend, C"], rows), ""]
 
     # draws
     variants = sorted({r.variant for r in schematic if "_seed" in r.variant})
@@ -297,13 +297,13 @@ def study(folder, sizes):
     found = problem.evaluate(point)
     out += ["## Embers against ngspice, tt, schematic, no core load", "",
             markdown(["figure", "Embers", "ngspice"],
-                  [["MHz at 50 C", f"{predicted.mhz:.2f}", f"{figures['mhz'][50]:.2f}"],
-                   ["uA at 50 C", f"{predicted.ua:.2f}", f"{figures['ua'][50]:.2f}"],
-                   ["kHz/C", f"{predicted.khz_per_c:+.1f}", f"{figures['khz_per_c']:+.1f}"],
-                   ["supply gain, %/V", f"{predicted.supply * 100:.1f}", f"{figures['supply'] * 100:.1f}"],
-                   ["C per mV", f"{predicted.c_per_mv:.3f}", f"{figures['c_per_mv']:.3f}"],
-                   ["E at 0.1 C, nJ", f"{found.conversion.nj:.3f}",
-                    f"{conversion_of(figures, candidate.stages, tdc.DESIGN_LSB).nj:.3f}"],
-                   ["worst bend over corners, C", f"{surrogate.worst(candidate):.3f}",
-                    f"{max(abs(ring_model.worst(e)) for e in corner_bends(schematic, candidate).values()):.3f}"]])]
+                     [["MHz at 50 C", f"{predicted.mhz:.2f}", f"{figures['mhz'][50]:.2f}"],
+                      ["uA at 50 C", f"{predicted.ua:.2f}", f"{figures['ua'][50]:.2f}"],
+                      ["kHz/C", f"{predicted.khz_per_c:+.1f}", f"{figures['khz_per_c']:+.1f}"],
+                      ["supply gain, %/V", f"{predicted.supply * 100:.1f}", f"{figures['supply'] * 100:.1f}"],
+                      ["C per mV", f"{predicted.c_per_mv:.3f}", f"{figures['c_per_mv']:.3f}"],
+                      ["E at 0.1 C, nJ", f"{found.conversion.nj:.3f}",
+                       f"{conversion_of(figures, candidate.stages, tdc.DESIGN_LSB).nj:.3f}"],
+                      ["worst bend over corners, C", f"{surrogate.worst(candidate):.3f}",
+                       f"{max(abs(ring_model.worst(e)) for e in corner_bends(schematic, candidate).values()):.3f}"]])]
     return "\n".join(out) + "\n"

@@ -217,8 +217,8 @@ def model_against_sweep(sizing_path, solutions):
                          f"{model.t_a1_error:+.2f}", f"{sweep.t_a1_error:+.2f}"])
     return ("The drawn starvers at their stationary points, the fitted model's figures beside the ngspice "
             "sweep's\n\n" + markdown(["device", "L um", "corner", "bow %, model", "bow %, ngspice",
-                                              "ratio %/mV, model", "ratio %/mV, ngspice", "T_A1 K, model", "T_A1 K, ngspice"],
-                                             rows))
+                                      "ratio %/mV, model", "ratio %/mV, ngspice", "T_A1 K, model", "T_A1 K, ngspice"],
+                                     rows))
 
 
 def ring_table(records, title):

@@ -170,8 +170,9 @@ the ring stopped.
 
 ## Sizes written by Embers
 
-`embers size` writes the auxiliary starvers and their tt biases into `design/sizing.toml` from the committed
-sweeps alone, and a test holds the committed file to a fresh run.
+`embers size` wrote the landed ring's auxiliary starvers and their tt biases from the committed sweeps alone,
+by the rule below. `design/matching/landed_sizing.toml` keeps those sizes, and a test holds them to the rule.
+The matching search has since replaced them in `design/sizing.toml`.
 
 - The PMOS starver carries 2 uA at its flat bias, tt and 50 °C, at |V_DS| 0.9 V. In the `ring_freq` bench
   (`signoff sim`, extracted, the tt biases at every corner) the ring then draws 4.1 to 11.5 uA at 13 to 23 MHz over its three
