@@ -3,7 +3,8 @@ Design review table
 
 This table follows the findings of the architecture's design review (R1 to R11), the cases of a second
 review of the architecture that held when we worked them (R12 to R14), and the findings of the later
-reviews of the self-calibration (R15 to R28). For each we give the case that fails, how
+reviews of the self-calibration (R15 to R28) and of the plan for attempt 3 (R29, R31 and R33 so far). For each
+we give the case that fails, how
 badly, what the design does about it and what covers it now. Where nothing covers a finding yet, the last
 column names the part of the design that will carry it, and the matching row of ``signoff/pending`` stays
 open until it does.
@@ -308,3 +309,32 @@ keeps some margin.
        as drawn, the NMOS starver at 0.42 by 2 um in one finger. The range check refuses it at every T1,
        and unchecked it would read about 15 °C low. ``test_the_slip_is_refused_and_would_read_more_than_2_c_wrong``
        covers it. The faulted bench comes with ``sensor_cal``.
+   * - R29
+     - VREG's value moves both bias taps and every count, and the requirement bounded only its slope.
+     - blocks cal_error
+     - Each joint die takes its own LDO draw's VREG, value and slope, and the engine can take codes found at
+       T0 from the die's own counts, so that the DAC absorbs VREG's offset.
+     - Measured, not fixed. ``embers joint-calibration-study`` applies each of 187 draws of ``ember_ldo`` to
+       attempt 2's ring draws. VREG's value alone moves the reading by 1.0 to 3.6 °C at 3 sigma through
+       attempt 2's rule at T1/T2 70/80 °C, and with every cause the nominal corners read within 1.88 °C at
+       codes found at T0 against 2.69 °C with attempt 2's rule at fixed codes.
+       ``test_readings_with_a_wrong_found_code_are_refused``
+       and ``test_the_first_order_transfer_against_the_runs_at_the_dies_own_vreg`` cover the engine and the
+       transfer. ``embers:bound:vreg_value`` stays open.
+   * - R31
+     - The resistor corners move VREG's slope where the rule cannot see.
+     - blocks cal_error at ss_cold, ff_hot and the crossings
+     - The joint draws hold the resistor corners and the sign-off pairings with LDO draws of their own.
+     - Measured, not fixed. ``embers joint-calibration-study`` judges tt with the passives high and low and
+       the four pairings. The resistors alone move the reading by -0.16 and +0.06 °C at tt, and with every
+       cause the pairings read within 0.95 to 3.30 °C at 3 sigma through attempt 2's rule. A core whose slope
+       does not depend on a resistor's level is for the second part.
+   * - R33
+     - Normal readings start on the LDO's settling tail.
+     - blocks cal_error
+     - The calibration counts the main ring as a sum of normal conversions with the same sequence.
+     - Measured, not fixed. ``embers characterise settling`` runs ``ldo_step``'s load step with the main ring's
+       own current. At tt it settles to 1 mV in 7.9 us, not 3.35 us, and leaves 1909 ppm over T_w after t_s,
+       1.04 °C in every reading with a single calibration count and 0.04 °C with summed conversions
+       (``embers joint-calibration-study``). ``test_a_constant_tail_in_every_main_count_cancels`` covers the
+       summed case. ``sensor_cal`` has no case through the tail yet.

@@ -346,6 +346,9 @@ class Rule:
     Without bend weights g is bend_intercept for every die. Attempt 1's rules have no bend, and
     their e is the drift between T0 and one T1. A rule may carry the least separations of the
     calibration temperatures that its study set.
+
+    A rule with a target finds its codes at T0. The lower code is the lowest whose count reaches the
+    target, and the pair and feature codes keep their offsets from pair[0], which is then only a label.
     """
 
     pair: tuple
@@ -360,6 +363,7 @@ class Rule:
     bend_weights: tuple = ()
     min_t1: float | None = None
     min_t2: float | None = None
+    target: float | None = None
 
     def drift(self, values):
         return self.terms(values)[0]
@@ -378,14 +382,20 @@ class Rule:
 
     def matches(self, other, rel=REFIT_TOLERANCE):
         """The same pair, features, margin and separations, and every fitted figure within rel of the other's."""
-        if (self.pair, self.feature_codes, self.names, self.margin, self.min_t1, self.min_t2) != \
-                (other.pair, other.feature_codes, other.names, other.margin, other.min_t1, other.min_t2):
+        if (self.pair, self.feature_codes, self.names, self.margin, self.min_t1, self.min_t2, self.target) != \
+                (other.pair, other.feature_codes, other.names, other.margin, other.min_t1, other.min_t2,
+                 other.target):
             return False
         mine = (self.intercept, *self.weights, *self.low, *self.high, self.bend_intercept, *self.bend_weights)
         theirs = (other.intercept, *other.weights, *other.low, *other.high, other.bend_intercept,
                   *other.bend_weights)
         return len(mine) == len(theirs) and all(math.isclose(a, b, rel_tol=rel, abs_tol=0.0)
                                                 for a, b in zip(mine, theirs))
+
+    def codes(self, low):
+        """The pair and the feature codes when the lower code is low."""
+        shift = low - self.pair[0]
+        return tuple(c + shift for c in self.pair), tuple(c + shift for c in self.feature_codes)
 
     def _pick(self, values):
         try:
@@ -416,7 +426,7 @@ def read_rule(path):
                     tuple(float(v) for v in data["low"]), tuple(float(v) for v in data["high"]),
                     float(data["margin"]), float(data.get("bend_intercept", 0.0)),
                     tuple(float(w) for w in data.get("bend_weights", ())),
-                    _optional(data, "min_t1"), _optional(data, "min_t2"))
+                    _optional(data, "min_t1"), _optional(data, "min_t2"), _optional(data, "target"))
     except OSError as error:
         raise CalibrationError(f"cannot read {path}: {error.strerror}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError):
@@ -443,8 +453,8 @@ def write_rule(path, rule, generator, predictions=None):
              f"margin = {rule.margin!r}"]
     if rule.bend_intercept or rule.bend_weights:
         lines += [f"bend_intercept = {rule.bend_intercept!r}", f"bend_weights = {_list(rule.bend_weights)}"]
-    lines += [f"{key} = {value!r}" for key, value in (("min_t1", rule.min_t1), ("min_t2", rule.min_t2))
-              if value is not None]
+    lines += [f"{key} = {value!r}" for key, value in (("min_t1", rule.min_t1), ("min_t2", rule.min_t2),
+                                                      ("target", rule.target)) if value is not None]
     if predictions:
         lines += ["", "[predictions]"] + [f"{name} = {value!r}" for name, value in predictions.items()]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -463,13 +473,17 @@ class CorrectedRatio(TwoCodeRatio):
         min_t1 = _least(min_t1, rule.min_t1, MIN_T1_SEPARATION)
         min_t2 = _least(min_t2, rule.min_t2, MIN_T2_SEPARATION)
         pair = tuple(sorted(readings.aux[1]))
-        if pair != tuple(rule.pair):
-            raise CalibrationError(f"the readings' pair {pair} is not the rule's {tuple(rule.pair)}")
+        expected, feature_codes = rule.codes(pair[0]) if rule.target is not None else (rule.pair, rule.feature_codes)
+        if pair != tuple(expected):
+            raise CalibrationError(f"the readings' pair {pair} is not the rule's {tuple(expected)}")
         extra = set(readings.aux[0]) - set(pair)
-        if extra != set(rule.feature_codes):
+        needed = set(feature_codes) | ({pair[0] - 1} if rule.target is not None else set())
+        if extra != needed:
             raise CalibrationError(f"step 0 holds codes {sorted(extra)} besides the pair, "
-                                   f"where the rule needs {sorted(rule.feature_codes)}")
+                                   f"where the rule needs {sorted(needed)}")
         aux0 = {c: float(np.mean(v)) for c, v in readings.aux[0].items()}
+        if rule.target is not None:
+            found_code(aux0, rule.target, pair[0])
         drift, bend = rule.terms(features(aux0, readings.main[0], pair))
         paired = Readings(readings.t0, readings.main, {**readings.aux, 0: {c: readings.aux[0][c] for c in pair}},
                           {**readings.sequence, 0: [c for c in readings.sequence[0] if c in pair]})
@@ -480,6 +494,13 @@ class CorrectedRatio(TwoCodeRatio):
         tm2 = t_m2(m0, m1, m2, readings.t0, ta1)
         _separations(readings.t0, ta1, tm2, min_t1, min_t2)
         return Calibration(self.name, main_code, readings.t0, ta1, m0, m1, codes, ta2 / tm2 - 1)
+
+
+def found_code(aux0, target, low):
+    """Refuses a lower code whose T0 count misses the target, or whose neighbour below reaches it."""
+    if not aux0[low] >= target > aux0[low - 1]:
+        raise CalibrationError(f"code {low} is not the lowest to reach {target:g} counts at T0: code {low - 1} "
+                               f"counts {aux0[low - 1]:.6g} and code {low} counts {aux0[low]:.6g}")
 
 
 def _least(given, ruled, estimated):

@@ -167,6 +167,11 @@ def main(argv=None, studies=None):
         run.add_argument(f"--extracted-{which}", default=f"build/signoff/ember_monitor/netlists/{cell}.spice",
                          help=f"extracted {cell} netlist")
     run.add_argument("--matching", default="design/matching", help="folder of the mismatch draws")
+    run.add_argument("--joint", default="design/joint_calibration",
+                     help="folder of the calibration data with the LDO's own VREG")
+    run.add_argument("--ldo-netlist", default="build/netlist/ember_ldo.spice", help="ember_ldo netlist")
+    run.add_argument("--main-netlist", help="ember_ring_main netlist of the calibration draws and the second route, "
+                                            "by default the schematic's")
     run.add_argument("--label", default="landed", help="name of the ring in the draw files")
     run.add_argument("--pair", type=int, nargs=2, help="pair of codes of the draws, by default the rule's")
     run.add_argument("--nominal",

@@ -22,11 +22,11 @@ FAR = 0.9
 # SYNTHETIC DIES
 # The pair's log ratio follows T ln R = c (1 + e x + g x^2) exactly, e follows the far feature, and
 # the main ring's period is linear in T, so the corrected ratio reads true where the rule is exact.
-def synthetic_die(name, slope, bend, far=FAR, temps=curvature_rule.CALIBRATION_TEMPS, main_temps=ring_data.TEMPS):
+def synthetic_die(name, slope, bend, far=FAR, temps=die_tables.CALIBRATION_TEMPS, main_temps=ring_data.TEMPS):
     records = []
-    c = (curvature_rule.T0 + KELVIN) * SCALE
-    for t in sorted(set(temps) | {curvature_rule.T0}):
-        kelvin, x = t + KELVIN, t - curvature_rule.T0
+    c = (die_tables.T0 + KELVIN) * SCALE
+    for t in sorted(set(temps) | {die_tables.T0}):
+        kelvin, x = t + KELVIN, t - die_tables.T0
         low = 10.0 * kelvin / 298.15
         records.append(Record("aux", name, t, PAIR[0], 0.8, 0.8, 4.0, low, 5.0))
         records.append(Record("aux", name, t, PAIR[1], 0.8, 0.8, 4.0,
@@ -35,9 +35,9 @@ def synthetic_die(name, slope, bend, far=FAR, temps=curvature_rule.CALIBRATION_T
     for feature, value in below.items():
         code = PAIR[0] + calibrate.FEATURE_OFFSETS[feature]
         base = records[1].mhz if feature == "between" else records[0].mhz
-        records.append(Record("aux", name, curvature_rule.T0, code, 0.8, 0.8, 4.0, base * math.exp(-value), 5.0))
+        records.append(Record("aux", name, die_tables.T0, code, 0.8, 0.8, 4.0, base * math.exp(-value), 5.0))
     for t in sorted(set(main_temps) | set(temps)):
-        period_us = 3e-3 * (1 + 1.5e-3 * (t - curvature_rule.T0))
+        period_us = 3e-3 * (1 + 1.5e-3 * (t - die_tables.T0))
         records.append(Record("main", name, t, None, 0.8, 0.8, 0.5, 1 / period_us, 40.0))
     return die_tables.Die(name, ring_data.Table(records, "main", name), ring_data.Table(records, "aux", name))
 
@@ -55,7 +55,7 @@ def synthetic_set(offsets=None, bend_slope=0.0):
     dies = []
     for k, name in enumerate(NAMES):
         far = FAR + 0.02 * k - 0.003 * k * k
-        offset = (offsets or {}).get(curvature_rule.corner_of(name), 0.0)
+        offset = (offsets or {}).get(die_tables.corner_of(name), 0.0)
         dies.append(synthetic_die(name, slope_of(far, offset), BEND + bend_slope * far, far))
     return dies
 
@@ -63,7 +63,7 @@ def synthetic_set(offsets=None, bend_slope=0.0):
 # DRIFT MODEL
 def test_the_second_order_model_recovers_known_e_and_g():
     dies = synthetic_set()
-    rule = curvature_rule.fit(dies, PAIR, ("far",), "constant")
+    rule = die_tables.fit(dies, PAIR, ("far",), "constant")
     assert rule.intercept == pytest.approx(-4e-4, rel=1e-8) and rule.weights == pytest.approx((2e-4,), rel=1e-8)
     assert rule.bend_intercept == pytest.approx(BEND, rel=1e-8) and rule.bend_weights == ()
     assert rule.feature_codes == (PAIR[0] - 40,)
@@ -71,24 +71,24 @@ def test_the_second_order_model_recovers_known_e_and_g():
 
 def test_a_bend_on_the_features_is_recovered_too():
     dies = synthetic_set(bend_slope=3e-7)
-    rule = curvature_rule.fit(dies, PAIR, ("far",), "features")
+    rule = die_tables.fit(dies, PAIR, ("far",), "features")
     assert rule.bend_intercept == pytest.approx(BEND, rel=1e-7)
     assert rule.bend_weights == pytest.approx((3e-7,), rel=1e-7)
 
 
-@pytest.mark.parametrize("t1", curvature_rule.T1S)
+@pytest.mark.parametrize("t1", die_tables.T1S)
 def test_an_exact_rule_reads_true(t1):
     dies = synthetic_set()
-    rule = curvature_rule.fit(dies, PAIR, ("far",), "constant")
-    judged = curvature_rule.judge(dies[3], rule, t1, curvature_rule.T2)
+    rule = die_tables.fit(dies, PAIR, ("far",), "constant")
+    judged = die_tables.judge(dies[3], rule, t1, die_tables.T2)
     assert judged.failure is None and abs(judged.t_a1_error) < 1e-7
     assert max(abs(e) for e in judged.errors.values()) < 1e-6
 
 
 def test_without_the_bend_the_rule_misses_by_its_square():
     die = synthetic_die("seed201", slope_of(FAR), BEND)
-    rule = dataclasses.replace(curvature_rule.fit(synthetic_set(), PAIR, ("far",), "constant"), bend_intercept=0.0)
-    assert abs(curvature_rule.t_a1_error(die, rule, 45)) > 0.05
+    rule = dataclasses.replace(die_tables.fit(synthetic_set(), PAIR, ("far",), "constant"), bend_intercept=0.0)
+    assert abs(die_tables.t_a1_error(die, rule, 45)) > 0.05
 
 
 def test_corrected_joins_the_linear_solution_as_g_vanishes():
@@ -114,7 +114,7 @@ def test_a_bend_with_no_root_fails():
 # RANGE CHECK
 def _fitted():
     dies = synthetic_set()
-    return curvature_rule.fit(dies, PAIR, ("far",), "constant")
+    return die_tables.fit(dies, PAIR, ("far",), "constant")
 
 
 @pytest.mark.parametrize("inside", [True, False])
@@ -122,7 +122,7 @@ def test_a_die_just_outside_the_range_check_is_refused(inside):
     rule = _fitted()
     span = rule.high[0] - rule.low[0]
     far = rule.high[0] + span * rule.margin * (0.99 if inside else 1.01)
-    judged = curvature_rule.judge(synthetic_die("seed203", slope_of(far), BEND, far), rule, 60, curvature_rule.T2)
+    judged = die_tables.judge(synthetic_die("seed203", slope_of(far), BEND, far), rule, 60, die_tables.T2)
     if inside:
         assert judged.failure is None
     else:
@@ -135,15 +135,15 @@ def test_the_left_out_corner_reads_its_known_error():
     is exact for them, so fs's error is the root of the drift model with that slope removed."""
     offset = 2e-5
     dies = synthetic_set({"fs": offset})
-    errors = curvature_rule.leave_one_corner_out(dies, PAIR, ("far",), "constant", t1s=(45,))
-    t0 = curvature_rule.T0 + KELVIN
-    for die, found in zip([d for d in dies if curvature_rule.corner_of(d.name) == "fs"], errors["fs"][45]):
-        far = curvature_rule.die_features(die, PAIR)["far"]
-        ratio = {t: math.log(die.a(0, t, PAIR[1]) / die.a(0, t, PAIR[0])) for t in (curvature_rule.T0, 45)}
+    errors = die_tables.leave_one_corner_out(dies, PAIR, ("far",), "constant", t1s=(45,))
+    t0 = die_tables.T0 + KELVIN
+    for die, found in zip([d for d in dies if die_tables.corner_of(d.name) == "fs"], errors["fs"][45]):
+        far = die_tables.die_features(die, PAIR)["far"]
+        ratio = {t: math.log(die.a(0, t, PAIR[1]) / die.a(0, t, PAIR[0])) for t in (die_tables.T0, 45)}
 
         def gap(t):
             x = t - t0
-            return t * ratio[45] - t0 * ratio[curvature_rule.T0] * (1 + slope_of(far) * x + BEND * x * x)
+            return t * ratio[45] - t0 * ratio[die_tables.T0] * (1 + slope_of(far) * x + BEND * x * x)
         expected = brentq(gap, t0, t0 + 60) - (45 + KELVIN)
         assert found == pytest.approx(expected * (80 - 25) / (45 - 25), rel=1e-6)
         assert abs(found) > 0.1
@@ -152,14 +152,14 @@ def test_the_left_out_corner_reads_its_known_error():
 
 
 def test_leaving_a_corner_out_needs_two_corners():
-    dies = [d for d in synthetic_set() if curvature_rule.corner_of(d.name) == "tt"]
-    with pytest.raises(curvature_rule.DrawError, match="two corners"):
-        curvature_rule.leave_one_corner_out(dies, PAIR, ("far",))
+    dies = [d for d in synthetic_set() if die_tables.corner_of(d.name) == "tt"]
+    with pytest.raises(die_tables.DieError, match="two corners"):
+        die_tables.leave_one_corner_out(dies, PAIR, ("far",))
 
 
 def test_a_fit_needs_more_dies_than_features():
-    with pytest.raises(curvature_rule.DrawError, match="cannot fit"):
-        curvature_rule.fit(synthetic_set()[:2], PAIR, ("far", "pair"))
+    with pytest.raises(die_tables.DieError, match="cannot fit"):
+        die_tables.fit(synthetic_set()[:2], PAIR, ("far", "pair"))
 
 
 # SEPARATIONS
@@ -169,7 +169,7 @@ def test_a_fit_needs_more_dies_than_features():
     ({40: (0.9, "fs", 0, 0), 45: (0.51, "fs", 0, 0), 50: (0.7, "tt", 0, 0)}, (20.0, False)),
 ])
 def test_the_least_t1_whose_line_fits(line, expected):
-    min_t1, min_t2, fits = curvature_rule.separations(line)
+    min_t1, min_t2, fits = die_tables.separations(line)
     assert (min_t1, fits) == expected and min_t2 == 10.0
 
 
@@ -178,10 +178,10 @@ def _separated(first, second):
     rule's separations."""
     committed = calibrate.read_rule(ROOT / "design" / "matched_calibration" / "rule.toml")
     rule = dataclasses.replace(_fitted(), min_t1=committed.min_t1, min_t2=committed.min_t2)
-    t1 = curvature_rule.T0 + committed.min_t1 + first
+    t1 = die_tables.T0 + committed.min_t1 + first
     t2 = t1 + committed.min_t2 + second
-    die = synthetic_die("seed201", slope_of(FAR), BEND, temps=(curvature_rule.T0, t1, t2), main_temps=(20, 80))
-    return t1, calibrate.ENGINES["corrected"].calibrate(curvature_rule.readings(die, rule, t1, t2), "period", rule=rule)
+    die = synthetic_die("seed201", slope_of(FAR), BEND, temps=(die_tables.T0, t1, t2), main_temps=(20, 80))
+    return t1, calibrate.ENGINES["corrected"].calibrate(die_tables.readings(die, rule, t1, t2), "period", rule=rule)
 
 
 @pytest.mark.parametrize("first, second", [(0.01, 10.0), (0.01, 0.01)])
@@ -198,27 +198,27 @@ def test_a_calibration_just_past_a_separation_is_refused(first, second, message)
 
 # STATISTICS
 def _judged(name, errors):
-    return curvature_rule.Judged(name, 50, 80, errors, 0.0)
+    return die_tables.Judged(name, 50, 80, errors, 0.0)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_the_worst_draw_is_picked_in_both_orders(order):
     found = [_judged("a", {20: 0.1, 80: -0.4}), _judged("b", {20: 0.7, 80: 0.2})]
-    stats = curvature_rule.spread(found if order == 0 else found[::-1])
+    stats = die_tables.spread(found if order == 0 else found[::-1])
     assert (stats.worst, stats.worst_die, stats.worst_temp) == (0.7, "b", 20)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_the_envelope_temperature_is_picked_in_both_orders(order):
     found = [_judged("a", {20: 0.1, 80: -0.4}), _judged("b", {20: 0.2, 80: 0.3}), _judged("c", {20: 0.15, 80: 0.0})]
-    stats = curvature_rule.spread(found if order == 0 else found[::-1])
+    stats = die_tables.spread(found if order == 0 else found[::-1])
     values = [-0.4, 0.3, 0.0]
     assert stats.temp == 80 and stats.sigma == pytest.approx(statistics.stdev(values))
 
 
 def test_a_spread_needs_two_calibrated_dies():
-    with pytest.raises(curvature_rule.DrawError, match="no spread"):
-        curvature_rule.spread([_judged("a", {20: 0.1}), curvature_rule.Judged("b", 50, 80, None, math.nan, "fails")])
+    with pytest.raises(die_tables.DieError, match="no spread"):
+        die_tables.spread([_judged("a", {20: 0.1}), die_tables.Judged("b", 50, 80, None, math.nan, "fails")])
 
 
 def test_the_pooled_spread_by_hand():
@@ -281,28 +281,28 @@ def rule():
 
 @pytest.fixture(scope="module")
 def chosen(data, rule):
-    return curvature_rule.fit_rule(curvature_rule.training_dies(data), rule.pair)
+    return die_tables.fit_rule(curvature_rule.training_dies(data), rule.pair)
 
 
 @pytest.fixture(scope="module")
 def lowest(rule):
-    return curvature_rule.lowest_t1(rule)
+    return die_tables.lowest_t1(rule)
 
 
 @pytest.fixture(scope="module")
 def unseen(data, chosen, lowest):
-    return {d.name: d for d in curvature_rule.unseen_dies(data, curvature_rule.worst_corner(chosen[3], lowest))}
+    return {d.name: d for d in curvature_rule.unseen_dies(data, die_tables.worst_corner(chosen[3], lowest))}
 
 
 def test_the_committed_rule_is_the_training_draws(chosen, rule):
     assert chosen[0].matches(rule)
-    assert len(rule.names) <= curvature_rule.MOST_FEATURES and rule.min_t1 is not None and rule.min_t2 is not None
+    assert len(rule.names) <= die_tables.MOST_FEATURES and rule.min_t1 is not None and rule.min_t2 is not None
 
 
 def test_the_rule_reproduces_its_committed_predictions(data, rule):
     committed = calibrate.tomllib.loads((DATA / "rule.toml").read_text())["predictions"]
     for die in curvature_rule.training_dies(data):
-        slope, _ = rule.terms(curvature_rule.die_features(die, rule.pair))
+        slope, _ = rule.terms(die_tables.die_features(die, rule.pair))
         assert slope == pytest.approx(committed[die.name], rel=calibrate.REFIT_TOLERANCE)
 
 
@@ -313,8 +313,8 @@ def test_no_seed_is_used_twice():
 
 
 def test_twenty_unseen_draws_at_tt_and_the_worst_corner_and_eight_elsewhere(unseen, chosen, lowest):
-    worst = curvature_rule.worst_corner(chosen[3], lowest)
-    counts = {c: len(group) for c, group in curvature_rule.by_corner(unseen.values()).items()}
+    worst = die_tables.worst_corner(chosen[3], lowest)
+    counts = {c: len(group) for c, group in die_tables.by_corner(unseen.values()).items()}
     assert counts["tt"] >= 20 and counts[worst] >= 20 and min(counts.values()) >= 8
 
 
@@ -329,36 +329,36 @@ def test_a_reading_at_80_c_of_the_worst_unseen_draw_by_hand(unseen, rule, lowest
     root nearer T0 is T_A1. The reading follows the period's line through (T0, P0) and (T_A1, P1)."""
     die = unseen[WORST_UNSEEN[0]]
     low, high = rule.pair
-    a = {(t, c): die.a(0, t, c) for t in (curvature_rule.T0, lowest) for c in rule.pair}
-    between = math.log(a[(curvature_rule.T0, high)] / die.a(0, curvature_rule.T0, low + 8))
-    far = math.log(a[(curvature_rule.T0, low)] / die.a(0, curvature_rule.T0, low - 40))
+    a = {(t, c): die.a(0, t, c) for t in (die_tables.T0, lowest) for c in rule.pair}
+    between = math.log(a[(die_tables.T0, high)] / die.a(0, die_tables.T0, low + 8))
+    far = math.log(a[(die_tables.T0, low)] / die.a(0, die_tables.T0, low - 40))
     assert rule.names == ("between", "far")
     e = rule.intercept + rule.weights[0] * between + rule.weights[1] * far
     g = rule.bend_intercept
-    t0 = curvature_rule.T0 + KELVIN
-    raw = t0 * math.log(a[(curvature_rule.T0, high)] / a[(curvature_rule.T0, low)]) / math.log(a[(lowest, high)] / a[(lowest, low)])
+    t0 = die_tables.T0 + KELVIN
+    raw = t0 * math.log(a[(die_tables.T0, high)] / a[(die_tables.T0, low)]) / math.log(a[(lowest, high)] / a[(lowest, low)])
     b, c = e - 1 / raw, 1 - t0 / raw
     t_a1 = t0 + (-b - math.sqrt(b * b - 4 * g * c)) / (2 * g)
-    period = {t: 1 / die.m(t) for t in (curvature_rule.T0, lowest, 80)}
-    by_hand = t0 + (period[80] - period[curvature_rule.T0]) / (period[lowest] - period[curvature_rule.T0]) * (t_a1 - t0) - KELVIN
+    period = {t: 1 / die.m(t) for t in (die_tables.T0, lowest, 80)}
+    by_hand = t0 + (period[80] - period[die_tables.T0]) / (period[lowest] - period[die_tables.T0]) * (t_a1 - t0) - KELVIN
 
-    result = calibrate.ENGINES["corrected"].calibrate(curvature_rule.readings(die, rule, lowest, curvature_rule.T2), "period", rule=rule)
+    result = calibrate.ENGINES["corrected"].calibrate(die_tables.readings(die, rule, lowest, die_tables.T2), "period", rule=rule)
     assert result.temperature(die.m(80)) == pytest.approx(by_hand, abs=1e-9)
     assert by_hand - 80 == pytest.approx(WORST_UNSEEN[1], rel=calibrate.REFIT_TOLERANCE)
 
 
 def test_the_worst_unseen_draw_is_the_studys(unseen, rule, lowest):
-    judged = [curvature_rule.judge(d, rule, lowest, curvature_rule.T2) for d in unseen.values()]
-    worst = curvature_rule.spread([j for j in judged if j.die.startswith("fs")])
+    judged = [die_tables.judge(d, rule, lowest, die_tables.T2) for d in unseen.values()]
+    worst = die_tables.spread([j for j in judged if j.die.startswith("fs")])
     assert (worst.worst_die, worst.worst_temp) == (WORST_UNSEEN[0], 80)
     assert worst.worst == pytest.approx(WORST_UNSEEN[1], rel=calibrate.REFIT_TOLERANCE)
 
 
 def test_three_sigma_at_the_worst_corner_by_a_second_route(unseen, rule, lowest, chosen):
     """The study's mean plus and minus 3 sigma, worked again with the textbook sums from the draws' errors."""
-    corner = curvature_rule.worst_corner(chosen[3], lowest)
-    judged = [curvature_rule.judge(d, rule, lowest, curvature_rule.T2) for n, d in unseen.items() if curvature_rule.corner_of(n) == corner]
-    stats = curvature_rule.spread(judged)
+    corner = die_tables.worst_corner(chosen[3], lowest)
+    judged = [die_tables.judge(d, rule, lowest, die_tables.T2) for n, d in unseen.items() if die_tables.corner_of(n) == corner]
+    stats = die_tables.spread(judged)
     values = [j.errors[stats.temp] for j in judged]
     mean = math.fsum(values) / len(values)
     sigma = math.sqrt(math.fsum((v - mean) ** 2 for v in values) / (len(values) - 1))
@@ -373,7 +373,7 @@ MISSES = {"fs_seed390"}
     pytest.param(n, marks=pytest.mark.xfail(strict=True, reason="T_A1's error carried to 80 C passes 0.5 C"))
     if n in MISSES else n for n in curvature_rule.unseen_variants("fs")])
 def test_unseen_draw_within_the_ptat_allocation(unseen, rule, lowest, name):
-    assert abs(curvature_rule.judge(unseen[name], rule, lowest, curvature_rule.T2).ptat) <= curvature_rule.LINE
+    assert abs(die_tables.judge(unseen[name], rule, lowest, die_tables.T2).ptat) <= die_tables.LINE
 
 
 def test_the_extracted_rings_step_has_converged(data):
@@ -388,7 +388,7 @@ def test_the_calibrate_command_takes_the_rules_separations(tmp_path, capsys, uns
     die = unseen["seed301"]
     for t1, refused in ((lowest, False), (60, True)):
         path = tmp_path / f"die{t1}.csv"
-        path.write_text(calibrate.readings_text(curvature_rule.readings(die, rule, t1, curvature_rule.T2)))
+        path.write_text(calibrate.readings_text(die_tables.readings(die, rule, t1, die_tables.T2)))
         status = main(["calibrate", str(path), "--engine", "corrected", "--rule", str(DATA / "rule.toml")])
         captured = capsys.readouterr()
         assert status == (1 if refused else 0)
@@ -406,9 +406,9 @@ def test_vreg_step_after_calibration_by_hand(data, rule, nominal, lowest):
     exp(g d) moves it by -(P / (P1 - P0)) (T_A1 - T0) g d."""
     die, gain = nominal["tt"], curvature_rule.supply_gain(data, "tt")
     figures = curvature_rule.vreg_figures(die, rule, lowest, gain)
-    result = calibrate.ENGINES["corrected"].calibrate(curvature_rule.readings(die, rule, lowest, curvature_rule.T2), "period", rule=rule)
-    period = {t: 1 / die.m(t) for t in (curvature_rule.T0, lowest, curvature_rule.T2)}
-    by_hand = -period[curvature_rule.T2] / (period[lowest] - period[curvature_rule.T0]) * (result.t_a1 - result.t0) * gain("main", curvature_rule.T2, None)
+    result = calibrate.ENGINES["corrected"].calibrate(die_tables.readings(die, rule, lowest, die_tables.T2), "period", rule=rule)
+    period = {t: 1 / die.m(t) for t in (die_tables.T0, lowest, die_tables.T2)}
+    by_hand = -period[die_tables.T2] / (period[lowest] - period[die_tables.T0]) * (result.t_a1 - result.t0) * gain("main", die_tables.T2, None)
     assert figures["vreg step"] * 1e6 == pytest.approx(by_hand, rel=1e-3)
 
 
@@ -432,7 +432,7 @@ def test_bias_bounds_by_the_chain_rule_match_a_shifted_die(data, rule, nominal):
 def test_the_vreg_band_against_every_count_moved_at_once(data, rule, nominal, lowest):
     """Each count moved by its own supply gain times a small step, with the sign that adds up."""
     die, gain = nominal["ff"], curvature_rule.supply_gain(data, "ff")
-    data_ = curvature_rule.readings(die, rule, lowest, curvature_rule.T2)
+    data_ = die_tables.readings(die, rule, lowest, die_tables.T2)
     _, sens = curvature_rule.count_sensitivities(die, rule, lowest)
     figures = curvature_rule.bounds(die, rule, lowest, gain)
     temps = curvature_rule.step_temps(lowest)
@@ -448,9 +448,9 @@ def test_the_vreg_band_against_every_count_moved_at_once(data, rule, nominal, lo
         scale += [factor(f"A{s}@{rule.pair[0]}")] * 2 + [factor(f"A{s}@{rule.pair[1]}")] * 2
     scale += [factor(f"A0@{c}") for c in rule.feature_codes] + [factor(f"M{s}") for s in range(3)]
     engine = calibrate.ENGINES["corrected"]
-    base = engine.calibrate(data_, "period", min_t1=0.0, min_t2=0.0, rule=rule).temperature(die.m(curvature_rule.T2))
-    moved = engine.calibrate(curvature_rule.readings(die, rule, lowest, curvature_rule.T2, scale), "period", min_t1=0.0, min_t2=0.0,
-                             rule=rule).temperature(die.m(curvature_rule.T2))
+    base = engine.calibrate(data_, "period", min_t1=0.0, min_t2=0.0, rule=rule).temperature(die.m(die_tables.T2))
+    moved = engine.calibrate(die_tables.readings(die, rule, lowest, die_tables.T2, scale), "period", min_t1=0.0, min_t2=0.0,
+                             rule=rule).temperature(die.m(die_tables.T2))
     assert (moved - base) / step == pytest.approx(figures["vreg band"], rel=0.01)
 
 
@@ -465,10 +465,10 @@ def test_the_slip_is_named_as_drawn(data):
     assert curvature_rule.slip_title("nmos_0.42x2_nf1") == "NMOS starver 0.42 by 2 um in one finger"
 
 
-@pytest.mark.parametrize("t1", curvature_rule.T1S)
+@pytest.mark.parametrize("t1", die_tables.T1S)
 def test_the_slip_is_refused_and_would_read_more_than_2_c_wrong(data, rule, t1):
     die = curvature_rule.slipped_die(data, "nmos_0.42x2_nf1")
-    guarded = curvature_rule.judge(die, rule, t1, curvature_rule.T2)
-    free = curvature_rule.judge(die, dataclasses.replace(rule, margin=math.inf), t1, curvature_rule.T2)
+    guarded = die_tables.judge(die, rule, t1, die_tables.T2)
+    free = die_tables.judge(die, dataclasses.replace(rule, margin=math.inf), t1, die_tables.T2)
     assert guarded.errors is None and "outside" in guarded.failure
     assert abs(die_tables.worst(free.errors)[0]) > 2.0

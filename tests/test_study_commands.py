@@ -13,6 +13,7 @@ STUDIES = [
     (["ldo"], "Quiescent current by part at no load"),
     (["optimise"], "## Capacitance fit"),
     (["main-ring-study"], "## Bend over mismatch draws"),
+    (["joint-calibration-study"], "## VREG's causes"),
 ]
 
 
@@ -27,3 +28,8 @@ def test_study_command_prints_its_tables(capsys, argv, heading):
 def test_study_command_on_a_missing_folder_fails(capsys, tmp_path):
     assert main(["correction-study", "--calibration", str(tmp_path / "missing")]) == 1
     assert capsys.readouterr().err.startswith("embers: ")
+
+
+def test_joint_study_without_its_ldo_draws_fails(capsys, tmp_path):
+    assert main(["joint-calibration-study", "--joint", str(tmp_path / "missing")]) == 1
+    assert capsys.readouterr().err.startswith("embers: cannot read")

@@ -1,10 +1,12 @@
+import re
 from pathlib import Path
 
 from embers import aux_search, auxiliary, calibrate, devices, ldo, ring_data, ring_model, ring_search, sizing
-from embers.studies import (aux_matching, correction_rule, curvature_rule, die_tables, engine_errors, regulator,
-                            ring_checks, starver_flatness)
+from embers.studies import (aux_matching, correction_rule, curvature_rule, die_tables, engine_errors, joint_dies,
+                            regulator, ring_checks, settling_tail, starver_flatness, vreg_draws)
 
-ERRORS = (die_tables.DieError, engine_errors.StudyError, correction_rule.RuleError, curvature_rule.DrawError)
+ERRORS = (die_tables.DieError, engine_errors.StudyError, correction_rule.RuleError, curvature_rule.DrawError,
+          joint_dies.JointError, vreg_draws.VregError, settling_tail.SettlingError)
 
 
 # STARVER AND RING RUNS
@@ -177,6 +179,23 @@ def matched_data(args):
     print(f"pair {pair[0]} and {pair[1]}, {len(grid) + len(temps)} runs written to {folder}")
 
 
+def main_netlist(args, schematic):
+    """The main ring's netlist, the one given with --main-netlist where there is one."""
+    if not getattr(args, "main_netlist", None):
+        return schematic
+    path = Path(args.main_netlist)
+    if not path.is_file():
+        raise ring_data.DataError(f"no ember_ring_main netlist at {path}")
+    return path
+
+
+def main_ring(netlist):
+    """The main ring as a generator line names it, by its stage count and inverter length."""
+    text = Path(netlist).read_text()
+    lengths = sorted(set(re.findall(r"sky130_fd_pr__[np]fet_01v8_lvt L=([0-9.]+)", text)))
+    return f"main ring {ring_data.stages(netlist)} stages at L {', '.join(lengths) or 'unknown'} um"
+
+
 def calibration_draws(args):
     sizes = sizing.read(args.sizing)
     work = Path(args.work) / "calibration_draws" / args.set
@@ -186,7 +205,9 @@ def calibration_draws(args):
     nominal = curvature_rule.nominal_records(args.calibration, args.matching)
     period = aux_search.nominal_period(nominal)
     schematic = {ring: auxiliary.netlist(sizes, work / "netlists", cell) for ring, cell in ring_data.CELLS.items()}
-    generator = f"embers characterise calibration-draws --set {args.set}, pair {pair[0]} and {pair[1]}"
+    schematic["main"] = main_netlist(args, schematic["main"])
+    generator = (f"embers characterise calibration-draws --set {args.set}, pair {pair[0]} and {pair[1]}, "
+                 f"{main_ring(schematic['main'])}")
     if args.set in ("unseen", "extracted"):
         rule = calibrate.read_rule(folder / "rule.toml")
         _, _, _, line = curvature_rule.fit_rule(curvature_rule.read_training(folder), pair)
@@ -223,9 +244,7 @@ def calibration_draws(args):
         vreg = ring_data.VREG * (1 + ring_data.SUPPLY_STEP)
         generator += f", VREG and both taps {1 + ring_data.SUPPLY_STEP:g} times nominal"
     paths = {ring: {v: netlists[ring] for v in variants} for ring in ring_data.RINGS}
-    main_temps = curvature_rule.CALIBRATION_TEMPS if args.set == "supply" else ring_data.TEMPS
-    data = curvature_rule.die_runs(paths, biases, period, variants, pair, work, args.jobs, main_temps=main_temps,
-                                   vreg=vreg)
+    data = curvature_rule.die_runs(paths, biases, period, variants, pair, work, args.jobs, vreg=vreg)
     path = folder / curvature_rule.FILES[args.set]
     ring_data.write_records(path, data, generator)
     print(f"{len(data)} runs of {len(variants)} dies written to {path}")
@@ -234,10 +253,176 @@ def calibration_draws(args):
         ring_data.write_records(folder / "extracted_halved.csv", halved, f"{generator}, at half the time step")
 
 
+def attempt_two_worst(args):
+    """The corner that sets attempt 2's PTAT line at its least T1, which took twenty unseen draws."""
+    folder = Path(args.matched_calibration)
+    rule = calibrate.read_rule(folder / "rule.toml")
+    _, _, _, line = curvature_rule.fit_rule(curvature_rule.read_training(folder), rule.pair)
+    return curvature_rule.worst_corner(line, curvature_rule.lowest_t1(rule))
+
+
+def vreg_draw_data(args):
+    work = Path(args.work) / "vreg_draws"
+    netlist = Path(args.ldo_netlist)
+    if not netlist.is_file():
+        raise vreg_draws.VregError(f"no ember_ldo netlist at {netlist}")
+    worst = attempt_two_worst(args)
+    unseen = {c: s if c in ("tt", worst) else s[:curvature_rule.FEW_UNSEEN]
+              for c, s in curvature_rule.UNSEEN_SEEDS.items()}
+    found = vreg_draws.draws(curvature_rule.TRAINING_SEEDS, unseen) + vreg_draws.typical()
+    rows = vreg_draws.characterise(found, netlist, work, args.jobs)
+    path = Path(args.joint) / "vreg_draws.csv"
+    vreg_draws.write(path, rows)
+    print(f"{len(found)} LDO draws at {len(vreg_draws.TEMPS)} temperatures written to {path}")
+
+
+# JOINT DIES
+JOINT_FILES = {"draws": "vreg_draws.csv", "found": "found.csv", "grid": "found_grid.csv",
+               "grid supply": "found_supply.csv", "second route": "second_route.csv", "fixed rule": "fixed_rule.toml",
+               "found rule": "found_rule.toml"}
+
+
+def joint_inputs(args, found_runs=True):
+    """The joint dies at fixed codes by group, the LDO draws by kind, the gains and the ring records.
+    Without found_runs the found-code files may be absent."""
+    folder = Path(args.joint)
+    data = curvature_rule.load(args.matched_calibration, args.calibration, args.matching)
+    extra = {}
+    for key in ("found", "grid", "grid supply"):
+        path = folder / JOINT_FILES[key]
+        extra[key] = ring_data.read_records(path) if found_runs or path.is_file() else []
+    nominal = data.nominal + extra["grid"]
+    gains = die_tables.supply_gain(nominal, data.supply + extra["grid supply"])
+    gain = {c: die_tables.gain_function(gains, c) for c in devices.CORNERS}
+    draws = vreg_draws.read(folder / JOINT_FILES["draws"])
+    groups = vreg_draws.split(draws)
+    worst = attempt_two_worst(args)
+    training = curvature_rule.dies_of(data.training + extra["found"], curvature_rule.training_variants())
+    unseen = curvature_rule.dies_of(data.unseen + extra["found"], curvature_rule.unseen_variants(worst))
+    rings = {"training": {d.name: d for d in training}, "unseen": {d.name: d for d in unseen}}
+    joint, ldo, failed = {}, {}, {}
+    for kind in ("training", "unseen"):
+        joint[kind], ldo[kind], failed[kind] = joint_dies.pair_dies(rings[kind], groups[kind], gain)
+    for corner, passives in vreg_draws.RESISTOR_CORNERS + vreg_draws.PAIRINGS:
+        at = {n: d for n, d in rings["unseen"].items() if die_tables.corner_of(n) == corner}
+        kind = (corner, passives)
+        joint[kind], ldo[kind], failed[kind] = joint_dies.pair_dies(at, groups[kind], gain)
+    return joint_dies.Inputs(data, {**rings["training"], **rings["unseen"]}, joint, ldo, failed, draws,
+                             vreg_draws.typical_volts(draws), gain, nominal, worst)
+
+
+def found_code_data(args):
+    """The corner grid and each die's runs at its found codes. A second call runs only what the files
+    lack, at the target the first call chose."""
+    sizes = sizing.read(args.sizing)
+    biases = sizing.aux_biases(sizes)
+    work = Path(args.work) / "found_codes"
+    folder = Path(args.joint)
+    netlist = auxiliary.netlist(sizes, work / "netlists", ring_data.CELLS["aux"])
+    inputs = joint_inputs(args, found_runs=False)
+    dies = inputs.joint["training"] + inputs.joint["unseen"]
+    paths = {key: folder / JOINT_FILES[key] for key in ("found", "grid", "grid supply")}
+    earlier = {key: ring_data.read_records(path) if path.is_file() else [] for key, path in paths.items()}
+    if paths["found"].is_file():
+        target = joint_dies.read_found(paths["found"])[1]
+    else:
+        target = joint_dies.choose_target(inputs.joint["training"])
+    period = joint_dies.period_estimate(inputs.nominal)
+    generator = f"embers characterise found-codes, target {target:g} counts at T0"
+
+    # CORNER GRID
+    anchors = {d.name: joint_dies.anchor(d, target) for d in dies}
+    nominal_keys = {(r.variant, r.temp, r.code) for r in inputs.nominal if r.ring == "aux"}
+    grid = []
+    for corner in devices.CORNERS:
+        codes = [a for n, a in anchors.items() if die_tables.corner_of(n) == corner]
+        grid += joint_dies.grid_points(corner, [min(codes) + joint_dies.FOUND_OFFSETS[0],
+                                                max(codes) + joint_dies.FOUND_OFFSETS[-1]], [die_tables.T0], biases)
+        grid += joint_dies.grid_points(corner, [min(codes), max(codes) + joint_dies.FOUND_OFFSETS[-1]],
+                                       joint_dies.FOUND_TEMPS[1:], biases)
+    missing = [p for p in grid if (p.variant, p.temp, p.code) not in nominal_keys]
+    netlists = {c: netlist for c in devices.CORNERS}
+    measured = ring_data.run_points("aux", netlists, missing, {p: period(p) for p in missing}, work / "grid",
+                                    args.jobs, steps=die_tables.MATCHED_STEPS, by_variant=True)
+    ring_data.write_records(paths["grid"], earlier["grid"] + ring_data.measured_records(measured),
+                            f"{generator}, the corners on the code grid")
+    supply_keys = {(r.variant, r.temp, r.code) for r in inputs.data.supply + earlier["grid supply"] if r.ring == "aux"}
+    scale = 1 + ring_data.SUPPLY_STEP
+    raised = [ring_data.Point(p.ring, p.variant, p.temp, p.code, round(p.vbp * scale, 6), round(p.vbn * scale, 6))
+              for p in grid if (p.variant, p.temp, p.code) not in supply_keys]
+    measured = ring_data.run_points("aux", netlists, raised, {p: period(p) for p in raised}, work / "grid_supply",
+                                    args.jobs, vreg=ring_data.VREG * scale, steps=die_tables.MATCHED_STEPS,
+                                    by_variant=True)
+    ring_data.write_records(paths["grid supply"], earlier["grid supply"] + ring_data.measured_records(measured),
+                            f"{generator}, the corners on the code grid with VREG and both taps {scale:g} times "
+                            f"nominal")
+
+    # FOUND CODES OF EACH DIE
+    # A die's found code comes from the spline of its runs at T0 until its own runs hold the code and
+    # the one below, so the runs go round until every found code is confirmed.
+    records = earlier["found"]
+    for round_number in range(joint_dies.FOUND_ROUNDS):
+        inputs = joint_inputs(args, found_runs=False)
+        dies = inputs.joint["training"] + inputs.joint["unseen"]
+        points = []
+        for die in dies:
+            points += joint_dies.found_points(die, joint_dies.anchor(die, target), biases)
+        if not points:
+            break
+        measured = ring_data.run_points("aux", {d.name: netlist for d in dies}, points,
+                                        {p: period(p) for p in points}, work / f"round{round_number}", args.jobs,
+                                        steps=die_tables.MATCHED_STEPS, by_variant=True)
+        records += ring_data.measured_records(measured)
+        ring_data.write_records(paths["found"], records, f"{generator}, each die at nominal VREG")
+    else:
+        raise joint_dies.JointError(f"found codes still move after {joint_dies.FOUND_ROUNDS} rounds of runs")
+    print(f"target {target:g} counts, {len(missing)} grid and {len(raised)} grid supply runs, {len(records)} "
+          f"found-code runs of {len(dies)} dies in {folder}")
+
+
+def second_route_die(inputs):
+    """The joint unseen die whose VREG at T0 lies furthest from nominal, with its LDO draw's VREG."""
+    die = max(inputs.joint["unseen"], key=lambda d: (abs(d.supply["profile"][die_tables.T0]), d.name))
+    return inputs.rings[die.name], inputs.draws[inputs.ldo["unseen"][die.name]][1]
+
+
+def second_route_data(args):
+    sizes = sizing.read(args.sizing)
+    biases = sizing.aux_biases(sizes)
+    work = Path(args.work) / "second_route"
+    inputs = joint_inputs(args, found_runs=False)
+    die, volts = second_route_die(inputs)
+    period = aux_search.nominal_period(curvature_rule.nominal_records(args.calibration, args.matching))
+    records = []
+    netlists = {ring: auxiliary.netlist(sizes, work / "netlists", cell) for ring, cell in ring_data.CELLS.items()}
+    netlists["main"] = main_netlist(args, netlists["main"])
+    for temp in (die_tables.T0, die_tables.T2):
+        vreg = round(volts[temp], 6)
+        for ring, points in joint_dies.scaled_points(die, temp, volts, biases).items():
+            netlist = netlists[ring]
+            measured = ring_data.run_points(ring, {die.name: netlist}, points, {p: period(p) for p in points},
+                                            work / f"{ring}_{temp}", args.jobs, vreg=vreg,
+                                            steps=die_tables.MATCHED_STEPS if ring == "aux" else None,
+                                            by_variant=True)
+            records += ring_data.measured_records(measured)
+    path = Path(args.joint) / JOINT_FILES["second route"]
+    ring_data.write_records(path, records, f"embers characterise second-route, {die.name} at its LDO draw's VREG "
+                                           f"with both taps scaled, {main_ring(netlists['main'])}")
+    print(f"{len(records)} runs of {die.name} at its own VREG written to {path}")
+
+
+def settling_data(args):
+    rows = settling_tail.characterise(args.ldo_netlist, Path(args.work) / "settling", args.jobs)
+    path = Path(args.ldo) / "settling.csv"
+    settling_tail.write(path, rows)
+    print(f"{len(rows)} load steps of ember_ldo written to {path}")
+
+
 RUNS = {"ring": aux_ring_data, "split": split_data, "slips": slip_data, "calibration": calibration_data,
         "supply": supply_data, "midpoints": midpoint_data, "unseen": pair_data, "searched": pair_data,
         "starvers": starver_data, "slipped": slipped_data, "matched": matched_data,
-        "calibration-draws": calibration_draws, "main-ring": main_ring_data}
+        "calibration-draws": calibration_draws, "main-ring": main_ring_data, "vreg-draws": vreg_draw_data,
+        "found-codes": found_code_data, "second-route": second_route_data, "settling": settling_data}
 
 
 # STUDIES
@@ -292,6 +477,55 @@ def study_matched_calibration(args):
     print(curvature_rule.report(folder, args.calibration, args.matching, rule), end="")
 
 
+def joint_fits(args, inputs):
+    """The rules refitted on the joint training dies at fixed codes and at found codes, with the found
+    codes' target."""
+    pair = calibrate.read_rule(Path(args.matched_calibration) / "rule.toml").pair
+    fixed = die_tables.fit_rule(inputs.joint["training"], pair)
+    _, target = joint_dies.read_found(Path(args.joint) / JOINT_FILES["found"])
+    found = joint_dies.found_rule(joint_dies.found_dies(inputs.joint["training"], target), target)
+    return fixed, target, found
+
+
+def fit_joint_rules(args):
+    inputs = joint_inputs(args)
+    fixed, target, found = joint_fits(args, inputs)
+    folder = Path(args.joint)
+    calibrate.write_rule(folder / JOINT_FILES["fixed rule"], fixed[0],
+                         "embers fit-joint-rules, fixed codes on the joint training dies")
+    calibrate.write_rule(folder / JOINT_FILES["found rule"], found[0],
+                         f"embers fit-joint-rules, codes found at {target:g} counts at T0 on the joint training dies")
+    for name, (rule, *_) in (("fixed codes", fixed), ("found codes", found)):
+        print(f"{name}: the rule on {', '.join(rule.names) or 'no feature'}, least T1 "
+              f"{die_tables.lowest_t1(rule, joint_dies.FOUND_T1S if rule.target else die_tables.T1S)} C")
+    print(f"written to {folder}")
+
+
+def study_joint_calibration(args):
+    inputs = joint_inputs(args)
+    folder = Path(args.joint)
+    fixed, target, found = joint_fits(args, inputs)
+    for key, (rule, *_) in (("fixed rule", fixed), ("found rule", found)):
+        if not rule.matches(calibrate.read_rule(folder / JOINT_FILES[key])):
+            raise joint_dies.JointError(f"the committed {key} is not the one the joint training dies give, run "
+                                        "embers fit-joint-rules")
+    held = calibrate.read_rule(Path(args.matched_calibration) / "rule.toml")
+    second = (*second_route_die(inputs), ring_data.read_records(folder / JOINT_FILES["second route"]))
+    print(joint_dies.report(inputs, held, fixed, (target, found), second))
+    tt = next(d for d in curvature_rule.nominal_dies(inputs.data.nominal) if d.name == "tt")
+    t1 = die_tables.lowest_t1(held)
+    gain = inputs.gain["tt"]
+    figures = curvature_rule.vreg_figures(tt, held, t1, gain)
+    rows = settling_tail.read(Path(args.ldo) / "settling.csv")
+    summed = settling_tail.summed_error(tt, held, t1, rows, lambda temp: gain("main", temp, None))
+    print("\n".join(["## The settling tail", "",
+                     f"VREG's mean error over T_w after t_s from the ldo_step transient, and the reading error it "
+                     f"leaves at tt through attempt 2's rule at T1 {t1} C, {figures['vreg step'] * 1e3:+.3f} C per "
+                     f"1000 ppm of VREG moved after calibration and {figures['vreg slope']:+.4f} C per ppm/K of its "
+                     f"slope.", "",
+                     *settling_tail.table(rows, figures["vreg step"], summed)]))
+
+
 def optimise_ring(args):
     print(ring_checks.report(args.main_ring, args.benchmark))
 
@@ -339,6 +573,19 @@ def add(commands, common):
         command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
         command.add_argument("--matched-calibration", default="design/matched_calibration",
                              help="folder of the matched ring's calibration data")
+        command.set_defaults(run=run_it)
+
+    for name, helping, run_it in (("fit-joint-rules",
+                                   "refit the rule on the joint training dies at fixed and found codes", fit_joint_rules),
+                                  ("joint-calibration-study", "the calibration with the LDO draws' own VREG",
+                                   study_joint_calibration)):
+        command = commands.add_parser(name, parents=[common], help=helping)
+        command.add_argument("--calibration", default="design/calibration", help="folder of attempt 1's data set")
+        command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
+        command.add_argument("--matched-calibration", default="design/matched_calibration",
+                             help="folder of the matched ring's calibration data")
+        command.add_argument("--joint", default="design/joint_calibration",
+                             help="folder of the calibration data with the LDO's own VREG")
         command.set_defaults(run=run_it)
 
     search = commands.add_parser("optimise", parents=[common], help="the main ring search on the ring model")

@@ -1,5 +1,4 @@
 import dataclasses
-import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,19 +6,13 @@ from pathlib import Path
 import numpy as np
 
 from embers import aux_search, calibrate, ring_data
-from embers.calibrate import CalibrationError, KELVIN
 from embers.devices import CORNERS
 from embers.ring_data import Point
 from embers.studies import die_tables
-from embers.studies.die_tables import DAC_TENTH, markdown
-
-# CALIBRATION TEMPERATURES
-T0 = 25
-T1S = (40, 45, 50, 60, 70)
-T2 = 80
-LOW_T2 = (50, 75)
-CALIBRATION_TEMPS = (25, 40, 45, 50, 60, 70, 75, 80)
-SETTINGS = tuple((t1, T2) for t1 in T1S) + (LOW_T2,)
+from embers.studies.die_tables import (CALIBRATION_TEMPS, DAC_TENTH, FEATURES, MOST_FEATURES, SETTINGS, T0, T1S,
+                                        T2, by_corner, corner_of, die_features, fit, fit_rule, fitted_errors, judge,
+                                        lowest_t1, markdown, ptat_figure, ptat_spread, readings, spread, t0_codes,
+                                        worst_corner)
 
 # DRAWS
 # Each corner has seeds of its own, so that no draw repeats at another corner. Seeds 1 to 12 are
@@ -46,32 +39,20 @@ def unseen_variants(worst=None):
     return found
 
 
-def corner_of(variant):
-    section, _ = ring_data.library(variant)
-    return section.removesuffix("_mm")
-
-
-# RUNS
-def t0_codes(pair):
-    """The codes counted at T0 besides the pair: below it, between its codes and far below it."""
-    return calibrate.feature_codes(pair, calibrate.FEATURE_OFFSETS)
-
-
-def die_points(variant, pair, biases, main_temps=ring_data.TEMPS):
+def die_points(variant, pair, biases):
     aux = [Point("aux", variant, t, c, *ring_data.code_biases(c, *biases)) for t in CALIBRATION_TEMPS for c in pair]
     aux += [Point("aux", variant, T0, c, *ring_data.code_biases(c, *biases)) for c in t0_codes(pair)]
-    main = [Point("main", variant, t, None, *biases) for t in main_temps]
+    main = [Point("main", variant, t, None, *biases) for t in ring_data.TEMPS]
     return {"aux": aux, "main": main}
 
 
-def die_runs(netlists, biases, period, variants, pair, folder, threads=None, main_temps=ring_data.TEMPS,
-             vreg=ring_data.VREG):
+def die_runs(netlists, biases, period, variants, pair, folder, threads=None, vreg=ring_data.VREG):
     """Every die's auxiliary runs at the pair over the calibration temperatures and at the T0 codes,
-    and its main ring at main_temps, one session a die and ring. netlists maps a ring to
+    and its main ring at every temperature, one session a die and ring. netlists maps a ring to
     {variant: netlist}, and period gives a point's period at nominal VREG."""
     points = {ring: [] for ring in ring_data.RINGS}
     for variant in variants:
-        for ring, found in die_points(variant, pair, biases, main_temps).items():
+        for ring, found in die_points(variant, pair, biases).items():
             points[ring] += found
     scale = vreg / ring_data.VREG
     records = []
@@ -126,113 +107,6 @@ def nominal_dies(records):
     return dies_of(records, list(CORNERS))
 
 
-def die_features(die, pair):
-    aux0 = {c: die.a(0, T0, c) for c in (*pair, *t0_codes(pair))}
-    return calibrate.features(aux0, die.m(T0), pair)
-
-
-# DRIFT OF A DIE
-def bent(die, pair, temp):
-    """T ln R at temp over T0 ln R0, less one: e x + g x^2 in the drift model, x = temp - T0."""
-    def t_ln_r(t):
-        return (t + KELVIN) * math.log(die.a(0, t, pair[1]) / die.a(0, t, pair[0]))
-    return t_ln_r(temp) / t_ln_r(T0) - 1
-
-
-def t_a1_error(die, rule, t1):
-    """T_A1 - T1 of the corrected ratio in K, without the range check."""
-    ratio = {t: math.log(die.a(0, t, rule.pair[1]) / die.a(0, t, rule.pair[0])) for t in (T0, t1)}
-    slope, bend = dataclasses.replace(rule, margin=math.inf).terms(die_features(die, rule.pair))
-    raw = (T0 + KELVIN) * ratio[T0] / ratio[t1]
-    return calibrate.corrected(raw, T0 + KELVIN, slope, bend) - (t1 + KELVIN)
-
-
-def at_80(error, t1):
-    """An error of T_A1 as the reading's error at T2, through the main code's line."""
-    return error * (T2 - T0) / (t1 - T0)
-
-
-# FIT
-FEATURES = ("pair", "below", "between", "far", "main")
-MOST_FEATURES = 2
-BENDS = ("constant", "features")
-
-
-def fit(dies, pair, names, bend="constant"):
-    """Least squares of e x + g x^2 on every die and temperature, e linear in the named features and g
-    constant or linear in them too."""
-    if bend not in BENDS:
-        raise DrawError(f"no bend {bend!r}")
-    rows, targets, values = [], [], []
-    for die in dies:
-        found = die_features(die, pair)
-        values.append([found[n] for n in names])
-        for temp in CALIBRATION_TEMPS[1:]:
-            x = temp - T0
-            line = [x] + [x * v for v in values[-1]]
-            rows.append(line + ([x * x] + ([x * x * v for v in values[-1]] if bend == "features" else [])))
-            targets.append(bent(die, pair, temp))
-    size = len(rows[0]) if rows else 0
-    if len(dies) <= len(names) + 1 or len(rows) <= size:
-        raise DrawError(f"{len(dies)} dies cannot fit {len(names)} features")
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
-    solution = [float(s) for s in solution]
-    count = len(names) + 1
-    columns = list(zip(*values)) if names else []
-    return calibrate.Rule(tuple(pair), calibrate.feature_codes(pair, names), tuple(names), solution[0],
-                          tuple(solution[1:count]), tuple(float(min(c)) for c in columns),
-                          tuple(float(max(c)) for c in columns), bend_intercept=solution[count],
-                          bend_weights=tuple(solution[count + 1:]))
-
-
-def candidates():
-    """Every feature set of at most MOST_FEATURES, with g constant or, where there are features, on them."""
-    found = [((), "constant")]
-    for size in range(1, MOST_FEATURES + 1):
-        for names in itertools.combinations(FEATURES, size):
-            found += [(names, bend) for bend in BENDS]
-    return found
-
-
-def by_corner(dies):
-    found = {}
-    for die in dies:
-        found.setdefault(corner_of(die.name), []).append(die)
-    return found
-
-
-def leave_one_corner_out(dies, pair, names, bend="constant", t1s=T1S):
-    """For each corner, the reading errors at T2 of its dies through a rule fitted on the other
-    corners' dies, by T1: {corner: {t1: [errors]}}."""
-    groups = by_corner(dies)
-    if len(groups) < 2:
-        raise DrawError("leaving a corner out needs dies at two corners or more")
-    found = {}
-    for corner, left in groups.items():
-        rule = fit([d for d in dies if corner_of(d.name) != corner], pair, names, bend)
-        found[corner] = {t1: [at_80(t_a1_error(d, rule, t1), t1) for d in left] for t1 in t1s}
-    return found
-
-
-def worst_left_out(errors):
-    """The largest |error| over the corners and T1s of a leave-one-corner-out result."""
-    return max(abs(e) for by_t1 in errors.values() for values in by_t1.values() for e in values)
-
-
-def select(dies, pair):
-    """Every candidate with its worst leave-one-corner-out error and its least PTAT line with that T1,
-    the least worst error first. Ties go to fewer features, a constant bend, then the order of FEATURES."""
-    found = []
-    for names, bend in candidates():
-        left_out = leave_one_corner_out(dies, pair, names, bend)
-        line = ptat_line(left_out, fitted_errors(dies, fit(dies, pair, names, bend)))
-        least = min(line, key=lambda t1: (line[t1][0], t1))
-        found.append((worst_left_out(left_out), len(names), BENDS.index(bend), [FEATURES.index(n) for n in names],
-                      names, bend, (line[least][0], least)))
-    found.sort()
-    return [(names, bend, worst, least) for worst, _, _, _, names, bend, least in found]
-
-
 # PROCESS AGAINST MISMATCH
 def spread_within(values_by_corner):
     """The pooled standard deviation within the corners."""
@@ -256,191 +130,6 @@ def process_to_mismatch(nominal, draws, pair):
         sigma = spread_within({c: [f[name] for f in group] for c, group in groups.items()})
         found[name] = (span, sigma, span / sigma)
     return found
-
-
-# SEPARATIONS
-LINE = 0.5
-
-
-def ptat_line(errors, fitted):
-    """By T1, the worst over the corners of |leave-one-corner-out mean| + 3 sigma of the fitted
-    rule's errors, with that corner: {t1: (line, corner, residual, sigma)}."""
-    found = {}
-    for t1 in next(iter(errors.values())):
-        rows = []
-        for corner, by_t1 in errors.items():
-            residual = float(np.mean(by_t1[t1]))
-            sigma = float(np.std(fitted[corner][t1], ddof=1))
-            rows.append((abs(residual) + 3 * sigma, corner, residual, sigma))
-        found[t1] = max(rows)
-    return found
-
-
-def separations(line):
-    """The least T1 - T0 whose PTAT line fits LINE, or that of the least line, with whether it fits;
-    and the least T2 - T1 the settings judge."""
-    fitting = [t1 for t1 in sorted(line) if line[t1][0] <= LINE]
-    t1 = fitting[0] if fitting else min(line, key=lambda t: (line[t][0], t))
-    least_t2 = min(t2 - t for t, t2 in SETTINGS)
-    return float(t1 - T0), float(least_t2), bool(fitting)
-
-
-def fitted_errors(dies, rule, t1s=T1S):
-    """The rule's own reading errors at T2 on its training dies, by corner and T1."""
-    return {c: {t1: [at_80(t_a1_error(d, rule, t1), t1) for d in group] for t1 in t1s}
-            for c, group in by_corner(dies).items()}
-
-
-def guards(dies, rule, t1, t2=T2):
-    """The largest |T_A1 - T1| and |(T_M2 - T_A1) - (t2 - t1)| over the dies calibrated at t1 and t2,
-    rounded up to a tenth of a kelvin."""
-    engine = calibrate.ENGINES["corrected"]
-    first = second = 0.0
-    for die in dies:
-        data = readings(die, rule, t1, t2)
-        result = engine.calibrate(data, "period", min_t1=0.0, min_t2=0.0, rule=rule)
-        t_m2 = calibrate.t_m2(result.m0, result.m1, calibrate.transform(data.main[2], "period"), result.t0,
-                              result.t_a1)
-        first = max(first, abs(result.t_a1 - (t1 + KELVIN)))
-        second = max(second, abs(t_m2 - result.t_a1 - (t2 - t1)))
-    return math.ceil(first * 10) / 10, math.ceil(second * 10) / 10
-
-
-def lowest_t1(rule):
-    """The least T1 of the study that the rule's separation accepts."""
-    return min(t1 for t1 in T1S if t1 - T0 >= rule.min_t1)
-
-
-def fit_rule(training, pair):
-    """The chosen rule with the engine's separations, the selection table, the leave-one-corner-out
-    errors and the PTAT line by T1.
-
-    The separations the study sets apply to the true temperatures. The engine sees only T_A1 and
-    T_M2, so its own least separations sit below them by the largest error of those on the training
-    draws, and it never refuses a training draw calibrated at the least T1 and T2.
-    """
-    table = select(training, pair)
-    names, bend, _, _ = table[0]
-    rule = fit(training, pair, names, bend)
-    left_out = leave_one_corner_out(training, pair, names, bend)
-    line = ptat_line(left_out, fitted_errors(training, rule))
-    min_t1, min_t2, _ = separations(line)
-    first, second = guards(training, rule, int(T0 + min_t1), int(T0 + min_t1 + min_t2))
-    rule = dataclasses.replace(rule, min_t1=round(min_t1 - first, 1), min_t2=round(min_t2 - second, 1))
-    return rule, table, left_out, line
-
-
-def worst_corner(line, t1):
-    return line[t1][1]
-
-
-# READINGS
-def readings(die, rule, t1, t2, scale=None):
-    """The corrected ratio's readings of a die: the interleaved pair at each step and one count at each
-    of the rule's feature codes at T0. scale, if given, multiplies each count in turn."""
-    counts = iter(scale) if scale is not None else None
-
-    def count(value):
-        return value * next(counts) if counts else value
-
-    low, high = rule.pair
-    aux, sequence = {}, {}
-    for step, temp in enumerate((T0, t1, t2)):
-        a_low, a_high = die.a(step, temp, low), die.a(step, temp, high)
-        aux[step] = {low: [count(a_low), count(a_low)], high: [count(a_high), count(a_high)]}
-        sequence[step] = [low, high, high, low]
-    for code in rule.feature_codes:
-        aux[0][code] = [count(die.a(0, T0, code))]
-        sequence[0].append(code)
-    main = tuple(count(die.m(t)) for t in (T0, t1, t2))
-    return calibrate.Readings(T0 + KELVIN, main, aux, sequence)
-
-
-@dataclass(frozen=True)
-class Judged:
-    die: str
-    t1: int
-    t2: int
-    errors: dict | None
-    t_a1_error: float
-    failure: str | None = None
-    refused: str | None = None
-
-    @property
-    def ptat(self):
-        return at_80(self.t_a1_error, self.t1)
-
-
-def judge(die, rule, t1, t2):
-    """The die's reading error at every temperature of its main runs, calibrated at T0, t1 and t2 with
-    the range check and without the separations, and whether the separations refuse it."""
-    data = readings(die, rule, t1, t2)
-    engine = calibrate.ENGINES["corrected"]
-    try:
-        result = engine.calibrate(data, "period", min_t1=0.0, min_t2=0.0, rule=rule)
-    except CalibrationError as error:
-        return Judged(die.name, t1, t2, None, math.nan, str(error))
-    refused = None
-    try:
-        engine.calibrate(data, "period", rule=rule)
-    except CalibrationError as error:
-        refused = str(error)
-    errors = {t: result.temperature(die.m(t)) - t for t in die.main.temps}
-    return Judged(die.name, t1, t2, errors, result.t_a1 - (t1 + KELVIN), refused=refused)
-
-
-# STATISTICS
-@dataclass(frozen=True)
-class Spread:
-    count: int
-    temp: float
-    mean: float
-    sigma: float
-    worst: float
-    worst_die: str
-    worst_temp: float
-
-    @property
-    def low(self):
-        return self.mean - 3 * self.sigma
-
-    @property
-    def high(self):
-        return self.mean + 3 * self.sigma
-
-    @property
-    def envelope(self):
-        return max(abs(self.low), abs(self.high))
-
-
-def spread(judged):
-    """Over the calibrated dies: at the temperature whose mean plus or minus 3 sigma reaches furthest,
-    the mean and sigma; and the die and temperature of the largest |error|. Ties go to the lower
-    temperature and then to the die named first."""
-    calibrated = [j for j in judged if j.errors is not None]
-    if len(calibrated) < 2:
-        raise DrawError(f"{len(calibrated)} calibrated dies give no spread")
-    temps = sorted(calibrated[0].errors)
-    rows = []
-    for temp in temps:
-        values = [j.errors[temp] for j in calibrated]
-        mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
-        rows.append((max(abs(mean - 3 * sigma), abs(mean + 3 * sigma)), -temp, mean, sigma))
-    _, temp, mean, sigma = max(rows)
-    worst = None
-    for j in calibrated:
-        for t in temps:
-            if worst is None or abs(j.errors[t]) > abs(worst[0]):
-                worst = (j.errors[t], j.die, t)
-    return Spread(len(calibrated), -temp, mean, sigma, *worst)
-
-
-def ptat_spread(judged):
-    """Mean and sigma of the PTAT part, T_A1's error carried to T2, over the calibrated dies."""
-    values = [j.ptat for j in judged if j.errors is not None]
-    if len(values) < 2:
-        raise DrawError(f"{len(values)} calibrated dies give no spread")
-    return float(np.mean(values)), float(np.std(values, ddof=1))
 
 
 # BOUNDS
@@ -681,39 +370,6 @@ def selection_lines(table, ratios, most=12):
     return out
 
 
-def rule_lines(rule):
-    rows = [("intercept", f"{rule.intercept:+.4e}", f"{rule.bend_intercept:+.4e}", "", "")]
-    bends = rule.bend_weights or (None,) * len(rule.names)
-    rows += [(n, f"{w:+.4e}", "" if b is None else f"{b:+.4e}", f"{lo:.5f}", f"{hi:.5f}")
-             for n, w, b, lo, hi in zip(rule.names, rule.weights, bends, rule.low, rule.high)]
-    return ["## The rule", "",
-            f"Pair {rule.pair[0]} and {rule.pair[1]}, feature codes "
-            f"{', '.join(str(c) for c in rule.feature_codes) or 'none'} at T0, least separations "
-            f"{rule.min_t1:g} K for T_A1 and {rule.min_t2:g} K for T_M2 as the engine reads them.", "",
-            markdown(["term", "e, per K", "g, per K^2", "fitted from", "to"], rows)]
-
-
-def line_lines(left_out, line, rule):
-    rows = []
-    for t1 in T1S:
-        cells = [t1]
-        for corner in CORNERS:
-            values = left_out[corner][t1]
-            cells.append(f"{np.mean(values):+.3f}")
-        value, corner, residual, sigma = line[t1]
-        cells += [f"{3 * sigma:.3f}", f"{value:.3f} ({corner})"]
-        rows.append(cells)
-    t1 = lowest_t1(rule)
-    fits = line[t1][0] <= LINE
-    return ["## Leaving a corner out", "",
-            "The mean reading error at 80 C of each corner's training draws through a rule fitted on the other "
-            "four corners, and the PTAT line: the worst over the corners of that mean's size plus 3 sigma of the "
-            "chosen rule's own errors on the corner's draws.", "",
-            markdown(["T1, C"] + list(CORNERS) + ["3 sigma at the line's corner, C", "PTAT line, C"], rows), "",
-            f"The least T1 is {t1} C, a separation of {t1 - T0} K, where the line is {line[t1][0]:.3f} C"
-            + (f", within {LINE:g} C." if fits else f", the least of any T1 and past {LINE:g} C.")]
-
-
 def spread_lines(training, rule, t1):
     """Sigma of the reading error at T2 within each corner's training draws, for rules on no feature,
     on each of the chosen features alone, and on the chosen ones, all with g constant."""
@@ -851,16 +507,6 @@ def main_only(die, t1):
     return die_tables.worst(errors)
 
 
-def ptat_figure(left_out, judged, t1):
-    """The PTAT line on the unseen draws: the worst over the corners of the leave-one-corner-out
-    residual's size plus 3 sigma of the unseen draws' PTAT part, with its corner."""
-    rows = []
-    for corner in CORNERS:
-        _, sigma = ptat_spread(judged[(corner, t1, T2)])
-        rows.append((abs(float(np.mean(left_out[corner][t1]))) + 3 * sigma, corner))
-    return max(rows)
-
-
 # Budget lines this attempt does not compute keep their allocation, as do the lines whose bounds
 # the later blocks must meet.
 BUDGET = (("main code's curvature, period", 0.3), ("PTAT quantity after the rule", 0.5),
@@ -900,8 +546,8 @@ def report(folder, calibration_folder, matching_folder, rule):
     out = [f"Matched ring, pair {rule.pair[0]} and {rule.pair[1]}: {len(training)} training draws, worst corner "
            f"{worst}.", ""]
     out += selection_lines(table, process_to_mismatch(nominal, training, rule.pair))
-    out += [""] + rule_lines(rule)
-    out += [""] + line_lines(left_out, line, rule)
+    out += [""] + die_tables.rule_lines(rule)
+    out += [""] + die_tables.line_lines(left_out, line, rule)
     out += [""] + spread_lines(training, rule, lowest_t1(rule))
     unseen = unseen_dies(data, worst)
     lines, judged = judged_lines(unseen, rule, worst)

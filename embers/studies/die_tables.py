@@ -1,12 +1,19 @@
 import copy
+import dataclasses
+import itertools
 import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from embers import auxiliary, devices, ring_data
-from embers.devices import KELVIN
+from embers import auxiliary, calibrate, devices, ldo, ring_data, sizing, spice
+from embers.calibrate import CalibrationError
+from embers.devices import CORNERS, KELVIN
 from embers.starver_choice import FINGER_WIDTH, MIN_WIDTH
 
 T0 = 25
@@ -46,11 +53,17 @@ class Die:
         return self.aux.mhz(temp, moved) * 1e6 * T_CAL * self._vreg("aux", temp, moved)
 
     def _vreg(self, ring, temp, code):
-        """The factor a drift of VREG over temperature puts on a count, from the supply runs."""
+        """The factor VREG off nominal puts on a count, from the supply runs. VREG is either an offset,
+        slope and curvature about T0, or a profile of ln(VREG / nominal) by temperature."""
         if not self.supply:
             return 1.0
-        drift = (self.supply.get("offset", 0.0) + self.supply["slope"] * (temp - T0)
-                 + self.supply["curvature"] * (temp - T0) ** 2)
+        if "profile" in self.supply:
+            if temp not in self.supply["profile"]:
+                raise DieError(f"{self.name} has no VREG at {temp:g} C")
+            drift = self.supply["profile"][temp]
+        else:
+            drift = (self.supply.get("offset", 0.0) + self.supply["slope"] * (temp - T0)
+                     + self.supply["curvature"] * (temp - T0) ** 2)
         if drift == 0:
             return 1.0
         return math.exp(self.supply["gain"](ring, temp, code) * drift)
@@ -192,6 +205,448 @@ def slip_candidates(sizes):
         "nmos_tenfold": {"starver_n": {**n, "w": round(n["w"] * 10, 2),
                                        "nf": max(1, math.ceil(n["w"] * 10 / FINGER_WIDTH))}},
     }
+
+
+# CALIBRATION TEMPERATURES OF THE RULE
+T1S = (40, 45, 50, 60, 70)
+
+
+T2 = 80
+
+
+LOW_T2 = (50, 75)
+
+
+CALIBRATION_TEMPS = (25, 40, 45, 50, 60, 70, 75, 80)
+
+
+SETTINGS = tuple((t1, T2) for t1 in T1S) + (LOW_T2,)
+
+
+def corner_of(variant):
+    section, _ = ring_data.library(variant)
+    return section.removesuffix("_mm")
+
+
+def t0_codes(pair):
+    """The codes counted at T0 besides the pair: below it, between its codes and far below it."""
+    return calibrate.feature_codes(pair, calibrate.FEATURE_OFFSETS)
+
+
+def die_features(die, pair):
+    aux0 = {c: die.a(0, T0, c) for c in (*pair, *t0_codes(pair))}
+    return calibrate.features(aux0, die.m(T0), pair)
+
+
+# DRIFT OF A DIE
+def bent(die, pair, temp):
+    """T ln R at temp over T0 ln R0, less one: e x + g x^2 in the drift model, x = temp - T0."""
+    def t_ln_r(t):
+        return (t + KELVIN) * math.log(die.a(0, t, pair[1]) / die.a(0, t, pair[0]))
+    return t_ln_r(temp) / t_ln_r(T0) - 1
+
+
+def t_a1_error(die, rule, t1):
+    """T_A1 - T1 of the corrected ratio in K, without the range check."""
+    ratio = {t: math.log(die.a(0, t, rule.pair[1]) / die.a(0, t, rule.pair[0])) for t in (T0, t1)}
+    slope, bend = dataclasses.replace(rule, margin=math.inf).terms(die_features(die, rule.pair))
+    raw = (T0 + KELVIN) * ratio[T0] / ratio[t1]
+    return calibrate.corrected(raw, T0 + KELVIN, slope, bend) - (t1 + KELVIN)
+
+
+def at_80(error, t1):
+    """An error of T_A1 as the reading's error at T2, through the main code's line."""
+    return error * (T2 - T0) / (t1 - T0)
+
+
+# FIT
+FEATURES = ("pair", "below", "between", "far", "main")
+
+
+MOST_FEATURES = 2
+
+
+BENDS = ("constant", "features")
+
+
+def fit(dies, pair, names, bend="constant", temps=CALIBRATION_TEMPS):
+    """Least squares of e x + g x^2 on every die and temperature, e linear in the named features and g
+    constant or linear in them too."""
+    if bend not in BENDS:
+        raise DieError(f"no bend {bend!r}")
+    rows, targets, values = [], [], []
+    for die in dies:
+        found = die_features(die, pair)
+        values.append([found[n] for n in names])
+        for temp in temps[1:]:
+            x = temp - T0
+            line = [x] + [x * v for v in values[-1]]
+            rows.append(line + ([x * x] + ([x * x * v for v in values[-1]] if bend == "features" else [])))
+            targets.append(bent(die, pair, temp))
+    size = len(rows[0]) if rows else 0
+    if len(dies) <= len(names) + 1 or len(rows) <= size:
+        raise DieError(f"{len(dies)} dies cannot fit {len(names)} features")
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
+    solution = [float(s) for s in solution]
+    count = len(names) + 1
+    columns = list(zip(*values)) if names else []
+    return calibrate.Rule(tuple(pair), calibrate.feature_codes(pair, names), tuple(names), solution[0],
+                          tuple(solution[1:count]), tuple(float(min(c)) for c in columns),
+                          tuple(float(max(c)) for c in columns), bend_intercept=solution[count],
+                          bend_weights=tuple(solution[count + 1:]))
+
+
+def candidates():
+    """Every feature set of at most MOST_FEATURES, with g constant or, where there are features, on them."""
+    found = [((), "constant")]
+    for size in range(1, MOST_FEATURES + 1):
+        for names in itertools.combinations(FEATURES, size):
+            found += [(names, bend) for bend in BENDS]
+    return found
+
+
+def by_corner(dies):
+    found = {}
+    for die in dies:
+        found.setdefault(corner_of(die.name), []).append(die)
+    return found
+
+
+def leave_one_corner_out(dies, pair, names, bend="constant", t1s=T1S, temps=CALIBRATION_TEMPS):
+    """For each corner, the reading errors at T2 of its dies through a rule fitted on the other
+    corners' dies, by T1: {corner: {t1: [errors]}}."""
+    groups = by_corner(dies)
+    if len(groups) < 2:
+        raise DieError("leaving a corner out needs dies at two corners or more")
+    found = {}
+    for corner, left in groups.items():
+        rule = fit([d for d in dies if corner_of(d.name) != corner], pair, names, bend, temps)
+        found[corner] = {t1: [at_80(t_a1_error(d, rule, t1), t1) for d in left] for t1 in t1s}
+    return found
+
+
+def worst_left_out(errors):
+    """The largest |error| over the corners and T1s of a leave-one-corner-out result."""
+    return max(abs(e) for by_t1 in errors.values() for values in by_t1.values() for e in values)
+
+
+def select(dies, pair, temps=CALIBRATION_TEMPS, t1s=T1S):
+    """Every candidate with its worst leave-one-corner-out error and its least PTAT line with that T1,
+    the least worst error first. Ties go to fewer features, a constant bend, then the order of FEATURES."""
+    found = []
+    for names, bend in candidates():
+        left_out = leave_one_corner_out(dies, pair, names, bend, t1s, temps)
+        line = ptat_line(left_out, fitted_errors(dies, fit(dies, pair, names, bend, temps), t1s))
+        least = min(line, key=lambda t1: (line[t1][0], t1))
+        found.append((worst_left_out(left_out), len(names), BENDS.index(bend), [FEATURES.index(n) for n in names],
+                      names, bend, (line[least][0], least)))
+    found.sort()
+    return [(names, bend, worst, least) for worst, _, _, _, names, bend, least in found]
+
+
+# SEPARATIONS
+LINE = 0.5
+
+
+def ptat_line(errors, fitted):
+    """By T1, the worst over the corners of |leave-one-corner-out mean| + 3 sigma of the fitted
+    rule's errors, with that corner: {t1: (line, corner, residual, sigma)}."""
+    found = {}
+    for t1 in next(iter(errors.values())):
+        rows = []
+        for corner, by_t1 in errors.items():
+            residual = float(np.mean(by_t1[t1]))
+            sigma = float(np.std(fitted[corner][t1], ddof=1))
+            rows.append((abs(residual) + 3 * sigma, corner, residual, sigma))
+        found[t1] = max(rows)
+    return found
+
+
+def separations(line):
+    """The least T1 - T0 whose PTAT line fits LINE, or that of the least line, with whether it fits;
+    and the least T2 - T1 the settings judge."""
+    fitting = [t1 for t1 in sorted(line) if line[t1][0] <= LINE]
+    t1 = fitting[0] if fitting else min(line, key=lambda t: (line[t][0], t))
+    least_t2 = min(t2 - t for t, t2 in SETTINGS)
+    return float(t1 - T0), float(least_t2), bool(fitting)
+
+
+def fitted_errors(dies, rule, t1s=T1S):
+    """The rule's own reading errors at T2 on its training dies, by corner and T1."""
+    return {c: {t1: [at_80(t_a1_error(d, rule, t1), t1) for d in group] for t1 in t1s}
+            for c, group in by_corner(dies).items()}
+
+
+def guards(dies, rule, t1, t2=T2):
+    """The largest |T_A1 - T1| and |(T_M2 - T_A1) - (t2 - t1)| over the dies calibrated at t1 and t2,
+    rounded up to a tenth of a kelvin."""
+    engine = calibrate.ENGINES["corrected"]
+    first = second = 0.0
+    for die in dies:
+        data = readings(die, rule, t1, t2)
+        result = engine.calibrate(data, "period", min_t1=0.0, min_t2=0.0, rule=rule)
+        t_m2 = calibrate.t_m2(result.m0, result.m1, calibrate.transform(data.main[2], "period"), result.t0,
+                              result.t_a1)
+        first = max(first, abs(result.t_a1 - (t1 + KELVIN)))
+        second = max(second, abs(t_m2 - result.t_a1 - (t2 - t1)))
+    return math.ceil(first * 10) / 10, math.ceil(second * 10) / 10
+
+
+def lowest_t1(rule, t1s=T1S):
+    """The least T1 of the study that the rule's separation accepts."""
+    return min(t1 for t1 in t1s if t1 - T0 >= rule.min_t1)
+
+
+def fit_rule(training, pair, temps=CALIBRATION_TEMPS, t1s=T1S, guard_t2=None):
+    """The chosen rule with the engine's separations, the selection table, the leave-one-corner-out
+    errors and the PTAT line by T1.
+
+    The separations the study sets apply to the true temperatures. The engine sees only T_A1 and
+    T_M2, so its own least separations sit below them by the largest error of those on the training
+    draws, and it never refuses a training draw calibrated at the least T1 and T2.
+    """
+    table = select(training, pair, temps, t1s)
+    names, bend, _, _ = table[0]
+    rule = fit(training, pair, names, bend, temps)
+    left_out = leave_one_corner_out(training, pair, names, bend, t1s, temps)
+    line = ptat_line(left_out, fitted_errors(training, rule, t1s))
+    min_t1, min_t2, _ = separations(line)
+    t1 = int(T0 + min_t1)
+    first, second = guards(training, rule, t1, guard_t2 or int(t1 + min_t2))
+    rule = dataclasses.replace(rule, min_t1=round(min_t1 - first, 1), min_t2=round(min_t2 - second, 1))
+    return rule, table, left_out, line
+
+
+def worst_corner(line, t1):
+    return line[t1][1]
+
+
+# READINGS
+def readings(die, rule, t1, t2, scale=None):
+    """The corrected ratio's readings of a die: the interleaved pair at each step and one count at each
+    of the rule's feature codes at T0. Under a rule with a target the codes are the die's found codes,
+    its shift from the rule's labels, and step 0 also counts the code below the pair. scale, if given,
+    multiplies each count in turn."""
+    counts = iter(scale) if scale is not None else None
+
+    def count(value):
+        return value * next(counts) if counts else value
+
+    low, high = rule.pair
+    shift = round((die.shift or {}).get(0, 0)) if rule.target is not None else 0
+    aux, sequence = {}, {}
+    for step, temp in enumerate((T0, t1, t2)):
+        a_low, a_high = die.a(step, temp, low), die.a(step, temp, high)
+        aux[step] = {low + shift: [count(a_low), count(a_low)], high + shift: [count(a_high), count(a_high)]}
+        sequence[step] = [low + shift, high + shift, high + shift, low + shift]
+    searched = (low - 1,) if rule.target is not None else ()
+    for code in (*rule.feature_codes, *searched):
+        aux[0][code + shift] = [count(die.a(0, T0, code))]
+        sequence[0].append(code + shift)
+    main = tuple(count(die.m(t)) for t in (T0, t1, t2))
+    return calibrate.Readings(T0 + KELVIN, main, aux, sequence)
+
+
+@dataclass(frozen=True)
+class Judged:
+    die: str
+    t1: int
+    t2: int
+    errors: dict | None
+    t_a1_error: float
+    failure: str | None = None
+    refused: str | None = None
+
+    @property
+    def ptat(self):
+        return at_80(self.t_a1_error, self.t1)
+
+
+def judge(die, rule, t1, t2):
+    """The die's reading error at every temperature of its main runs, calibrated at T0, t1 and t2 with
+    the range check and without the separations, and whether the separations refuse it."""
+    data = readings(die, rule, t1, t2)
+    engine = calibrate.ENGINES["corrected"]
+    try:
+        result = engine.calibrate(data, "period", min_t1=0.0, min_t2=0.0, rule=rule)
+    except CalibrationError as error:
+        return Judged(die.name, t1, t2, None, math.nan, str(error))
+    refused = None
+    try:
+        engine.calibrate(data, "period", rule=rule)
+    except CalibrationError as error:
+        refused = str(error)
+    errors = {t: result.temperature(die.m(t)) - t for t in die.main.temps}
+    return Judged(die.name, t1, t2, errors, result.t_a1 - (t1 + KELVIN), refused=refused)
+
+
+# STATISTICS
+@dataclass(frozen=True)
+class Spread:
+    count: int
+    temp: float
+    mean: float
+    sigma: float
+    worst: float
+    worst_die: str
+    worst_temp: float
+
+    @property
+    def low(self):
+        return self.mean - 3 * self.sigma
+
+    @property
+    def high(self):
+        return self.mean + 3 * self.sigma
+
+    @property
+    def envelope(self):
+        return max(abs(self.low), abs(self.high))
+
+
+def spread(judged):
+    """Over the calibrated dies: at the temperature whose mean plus or minus 3 sigma reaches furthest,
+    the mean and sigma; and the die and temperature of the largest |error|. Ties go to the lower
+    temperature and then to the die named first."""
+    calibrated = [j for j in judged if j.errors is not None]
+    if len(calibrated) < 2:
+        raise DieError(f"{len(calibrated)} calibrated dies give no spread")
+    temps = sorted(calibrated[0].errors)
+    rows = []
+    for temp in temps:
+        values = [j.errors[temp] for j in calibrated]
+        mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+        rows.append((max(abs(mean - 3 * sigma), abs(mean + 3 * sigma)), -temp, mean, sigma))
+    _, temp, mean, sigma = max(rows)
+    worst = None
+    for j in calibrated:
+        for t in temps:
+            if worst is None or abs(j.errors[t]) > abs(worst[0]):
+                worst = (j.errors[t], j.die, t)
+    return Spread(len(calibrated), -temp, mean, sigma, *worst)
+
+
+def ptat_spread(judged):
+    """Mean and sigma of the PTAT part, T_A1's error carried to T2, over the calibrated dies."""
+    values = [j.ptat for j in judged if j.errors is not None]
+    if len(values) < 2:
+        raise DieError(f"{len(values)} calibrated dies give no spread")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def ptat_figure(left_out, judged, t1):
+    """The PTAT line on the unseen draws: the worst over the corners of the leave-one-corner-out
+    residual's size plus 3 sigma of the unseen draws' PTAT part, with its corner."""
+    rows = []
+    for corner in CORNERS:
+        _, sigma = ptat_spread(judged[(corner, t1, T2)])
+        rows.append((abs(float(np.mean(left_out[corner][t1]))) + 3 * sigma, corner))
+    return max(rows)
+
+
+# RULE TABLES
+def rule_lines(rule, title="The rule"):
+    rows = [("intercept", f"{rule.intercept:+.4e}", f"{rule.bend_intercept:+.4e}", "", "")]
+    bends = rule.bend_weights or (None,) * len(rule.names)
+    rows += [(n, f"{w:+.4e}", "" if b is None else f"{b:+.4e}", f"{lo:.5f}", f"{hi:.5f}")
+             for n, w, b, lo, hi in zip(rule.names, rule.weights, bends, rule.low, rule.high)]
+    return [f"## {title}", "",
+            f"Pair {rule.pair[0]} and {rule.pair[1]}, feature codes "
+            f"{', '.join(str(c) for c in rule.feature_codes) or 'none'} at T0, least separations "
+            f"{rule.min_t1:g} K for T_A1 and {rule.min_t2:g} K for T_M2 as the engine reads them.", "",
+            markdown(["term", "e, per K", "g, per K^2", "fitted from", "to"], rows)]
+
+
+def line_lines(left_out, line, rule, t1s=T1S):
+    rows = []
+    for t1 in t1s:
+        cells = [t1]
+        for corner in CORNERS:
+            values = left_out[corner][t1]
+            cells.append(f"{np.mean(values):+.3f}")
+        value, corner, residual, sigma = line[t1]
+        cells += [f"{3 * sigma:.3f}", f"{value:.3f} ({corner})"]
+        rows.append(cells)
+    t1 = lowest_t1(rule, t1s)
+    fits = line[t1][0] <= LINE
+    return ["## Leaving a corner out", "",
+            "The mean reading error at 80 C of each corner's training draws through a rule fitted on the other "
+            "four corners, and the PTAT line: the worst over the corners of that mean's size plus 3 sigma of the "
+            "chosen rule's own errors on the corner's draws.", "",
+            markdown(["T1, C"] + list(CORNERS) + ["3 sigma at the line's corner, C", "PTAT line, C"], rows), "",
+            f"The least T1 is {t1} C, a separation of {t1 - T0} K, where the line is {line[t1][0]:.3f} C"
+            + (f", within {LINE:g} C." if fits else f", the least of any T1 and past {LINE:g} C.")]
+
+
+# LDO MODELS
+PASSIVES = ("nominal", "high", "low")
+
+# An LDO draw whose VREG leaves this band at some temperature does not regulate there. Its file keeps
+# the figure, so that whatever pairs the draw sees it.
+BAND = (1.7, 1.9)
+
+
+def model_lines(corner, passives, seed):
+    """The kit's models at a MOS and bipolar corner with the passives at their own level, and the
+    mismatch of one seed, or none for seed 0. The combined library has no section that pairs a MOS corner with
+    passives off nominal, so the deck includes its parts."""
+    if corner not in CORNERS or passives not in PASSIVES:
+        raise DieError(f"no corner {corner!r} with {passives!r} passives")
+    try:
+        root = sizing.pdk_root() / ldo.KIT / "libs.tech" / "combined"
+    except sizing.SizingError as error:
+        raise DieError(str(error)) from None
+    if not (root / "sky130.lib.spice").is_file():
+        raise DieError(f"kit {ldo.KIT} has no combined models at {root}")
+    level = {"nominal": "nom", "high": "high", "low": "low"}[passives]
+    rescap = {"nominal": "typical", "high": "high", "low": "low"}[passives]
+    lines = [f".param MC_MM_SWITCH={1 if seed else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    parts = [f"continuous/parameters_fet_{corner}.spice", f"continuous/parameters_res_{level}.spice",
+             f"continuous/parameters_cap_{level}.spice"]
+    parts += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                              "capacitors")]
+    parts += [f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    lines += [f".include {root / part}" for part in parts]
+    if seed:
+        lines.append(f".options seed={seed}")
+    return lines
+
+
+def run_decks(jobs, folder, read, threads, seconds, stale=()):
+    """Run named decks side by side in folders of their own, one ngspice thread each, and return
+    {name: read(log text, folder)}. The stale files go before a run, so that none is read twice."""
+    folder = Path(folder)
+
+    def one(name):
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        for stale_file in stale:
+            (place / stale_file).unlink(missing_ok=True)
+        (place / "run.sp").write_text(jobs[name])
+        (place / ".spiceinit").write_text(ldo.SPICEINIT)
+        try:
+            done = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=place, capture_output=True,
+                                  text=True, stdin=subprocess.DEVNULL, timeout=seconds,
+                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except FileNotFoundError:
+            raise DieError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise DieError(f"ngspice ran past {seconds} s in {place}") from None
+        text = (place / "run.log").read_text(errors="replace") if (place / "run.log").is_file() else ""
+        if done.returncode or re.search(r"^\s*(error|fatal)", text + done.stderr, re.I | re.M):
+            raise DieError(f"ngspice failed in {place}\n{(text + done.stderr)[-600:]}")
+        return read(text, place)
+
+    with ThreadPoolExecutor(max_workers=threads or spice.workers()) as pool:
+        futures = {name: pool.submit(one, name) for name in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def off_band(volts):
+    """The lowest temperature at which VREG leaves the band, or None where it holds at all."""
+    return next((t for t in sorted(volts) if not BAND[0] < volts[t] < BAND[1]), None)
 
 
 # TABLES

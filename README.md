@@ -48,7 +48,11 @@ the worst case still sums past 2.0 °C. Attempt 2 resizes the auxiliary ring for
 (`embers matching-study`) and fits a rule with curvature on draws at every corner. `embers
 matched-calibration-study` judges it on 64 draws that chose nothing. It reads within 0.74 °C at 3 sigma
 with T1 at 70 °C, but its PTAT line stays past the budget's 0.5 °C, and the extracted ring reads 1.2 °C
-high in it. `doc/calibration_study.md` gives the figures.
+high in it. Attempt 3 starts with the LDO in the loop. `embers joint-calibration-study` gives each ring draw
+the VREG of its own draw of `ember_ldo`, and the readings spread to 2.7 °C at 3 sigma at fs with attempt 2's
+rule and to 1.9 °C with codes found at T0 from the die's own counts. A calibration with the `found_rule.toml`
+of `design/joint_calibration` takes the readings of the found codes and of the code below them.
+`doc/calibration_study.md` gives the figures.
 
 | row | limit | measured |
 |---|---|---|
@@ -127,12 +131,13 @@ Nine tests are expected failures that we keep as listed misses, and pytest print
 |---|---|
 | `design/sizing.toml` | the one source of sizes for every view, written by `embers size` |
 | `design/devices/` | ngspice sweeps of the candidate starvers, written by `embers characterise devices` |
-| `design/ldo/` | ngspice sweeps of the LDO's devices and the runs of its reference trim, written by `embers characterise ldo` and `embers characterise ldo-reference` |
+| `design/ldo/` | ngspice sweeps of the LDO's devices, the runs of its reference trim and its load steps for the settling tail, written by `embers characterise ldo`, `ldo-reference` and `settling` |
 | `design/aux_ring/` | ngspice runs of the auxiliary ring, written by `embers characterise` |
 | `design/calibration/` | ngspice runs of both rings for the calibration study, written by `embers characterise`, and the correction rule from `embers fit-rule` |
 | `design/matching/` | mismatch draws by device group, the matching search and the matched ring's runs, written by `embers characterise` and `embers match` |
 | `design/main_ring/` | ngspice drive sweeps and the grid of candidate rings behind the ring search, written by `embers characterise ring-drive` and `ring-grid`, and the chosen ring's corner, draw and supply runs, schematic and extracted, written by `embers characterise main-ring` |
 | `design/matched_calibration/` | the matched ring's training, unseen, extracted, supply and slip runs, written by `embers characterise calibration-draws`, and the rule with curvature from `embers fit-matched-rule` |
+| `design/joint_calibration/` | VREG of the LDO draws, the runs at codes found at T0 and at one die's own VREG, written by `embers characterise vreg-draws`, `found-codes` and `second-route`, and the rules refitted on the joint dies from `embers fit-joint-rules` |
 | `embers/` | the tool: the sizing file, the device fits, equation (3), the searches that size both rings, the calibration engine, the ring, TDC, energy and LDO models, the ngspice runners and the command line |
 | `embers/studies/` | the studies that chose the design, and the commands that run them |
 | `xschem/` | schematics and symbols, one cell each |
@@ -168,12 +173,15 @@ tool's command line to the studies' commands, so every command runs as `embers .
 | `calibrate` | the three calibration engines and the rule |
 | `ldo`, `loop` | the LDO model, its sweeps and reference trim, and the loop-gain bench |
 | `cli` | the tool's commands |
-| `studies/die_tables` | dies and their tables, worst-case picks, supply gains, the pair search, slips and the Markdown table |
+| `studies/die_tables` | dies and their tables, worst-case picks, supply gains, the pair search, slips, the rule's fit and tables, the LDO's model lines and the Markdown table |
 | `studies/starver_flatness` | the starver study behind `embers compare`, with its ring runs at the solved and flat biases |
 | `studies/engine_errors` | part one of the calibration study, `embers calibration-study` |
 | `studies/correction_rule` | attempt 1, the corrected ratio and its rule, `embers correction-study` and `fit-rule` |
 | `studies/aux_matching` | attempt 2's mismatch contributions and matched ring, `embers matching-study` |
 | `studies/curvature_rule` | attempt 2's rule with curvature, `embers matched-calibration-study` and `fit-matched-rule` |
+| `studies/vreg_draws` | the LDO draws with mismatch at the corners and passive levels, their decks and file |
+| `studies/joint_dies` | attempt 3's joint dies, the codes found at T0 and `embers joint-calibration-study` |
+| `studies/settling_tail` | VREG's tail after the load step and the reading error it leaves |
 | `studies/ring_checks` | the main ring search's report and the chosen ring's checks, `embers optimise` and `main-ring-study` |
 | `studies/regulator` | the LDO model's tables, `embers ldo` |
 | `studies/commands` | the study commands and their characterisation runs |

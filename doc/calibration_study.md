@@ -1027,3 +1027,307 @@ left their first window too short and every one ran again with a longer window. 
   were not measured again. Of the third part's 1763 raw files still in the work folders, the landed ring's
   draws among them, one held a double edge.
 - The runs took 8.55 CPU-hours against the aim of 6.
+ ## Fourth part: attempt 3 begins, the calibration with the LDO's own VREG
+
+This part starts the third recorded attempt at the `cal_error` row, the plan of the architecture's "Attempt 3:
+the yardstick". Attempt 2 was judged with VREG held at 1.8 V. Here each ring draw of attempt 2 takes the VREG
+of its own draw of `ember_ldo`, at every temperature, in every count and in both bias taps. The figures have
+no device noise. The noise, the LDO's requirement and the reference cores follow in the second part.
+
+Every figure below is printed by `embers joint-calibration-study` from the committed data in
+`design/joint_calibration`, `design/matched_calibration` and `design/ldo/settling.csv`, unless a section names
+another run. The data were made on 2026-12-25 with ngspice 45 and the sky130A models under `$PDK_ROOT`, one
+ngspice thread a run.
+
+### The LDO draws
+
+`embers characterise vreg-draws` runs `ember_ldo` on its schematic at VIN 3.3 V and no load, as the `ldo_temp`
+bench runs it. One operating point comes from a 1 ms transient, and then each temperature from 20 to 80 °C in
+5 °C steps takes a 10 mV sweep of VIN whose second point is VREG. Each draw carries the kit's mismatch with
+its own seed. The passives sit at their own level through the kit's `rescap` sections, because the combined
+library has no section that pairs a MOS corner with passives off nominal.
+
+| draws | corners and passives | seeds | pair with |
+|---|---|---|---|
+| training | the five corners, nominal passives, 8 each | tt 501 to 508, ss 511 to 518, ff 521 to 528, sf 531 to 538, fs 541 to 548 | the 40 training ring draws |
+| unseen | the five corners, nominal passives, 20 at tt and fs and 8 elsewhere | tt 601 to 620, ss 621 to 628, ff 641 to 648, sf 661 to 668, fs 681 to 700 | the 64 unseen ring draws |
+| resistor corners | tt's transistors with the passives high and low, 20 each | 701 to 720 and 721 to 740 | tt's unseen ring draws |
+| sign-off pairings | ss with high passives, ff with low, and the crossings, 8 each | 741 to 748, 761 to 768, 751 to 758, 771 to 778 | the unseen ring draws of their corner |
+| without mismatch | each corner and passive level above, one each | none | none, the shape the draws scatter about |
+
+No seed is used twice, and no ring draw of attempts 1 and 2 used one of them. The resistor corners and
+pairings reuse the ring draws of their MOS corner with LDO draws of their own.
+
+`embers joint-calibration-study` gives VREG at T0 and its chord slope over 20 to 80 °C by corner and passive
+level.
+
+| corner | passives | draws in band | draws off band | VREG at T0, mV | sigma, mV | slope, ppm/K | sigma, ppm/K | range, ppm/K | without mismatch, ppm/K |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | high | 20 | 0 | 1788.81 | 17.79 | -3.37 | 16.42 | -33.0 to +32.5 | -6.55 |
+| tt | low | 20 | 0 | 1792.93 | 16.76 | +1.35 | 17.02 | -42.8 to +21.4 | +2.31 |
+| tt | nominal | 28 | 0 | 1799.40 | 13.13 | -0.89 | 12.86 | -24.1 to +19.4 | -0.09 |
+| ss | high | 8 | 0 | 1791.42 | 20.57 | -22.37 | 22.74 | -49.9 to +5.1 | -24.94 |
+| ss | low | 8 | 0 | 1784.02 | 19.10 | -25.04 | 15.30 | -44.6 to +3.6 | -16.18 |
+| ss | nominal | 16 | 0 | 1791.78 | 18.95 | -19.06 | 15.88 | -51.9 to +2.3 | -18.57 |
+| ff | high | 8 | 0 | 1794.36 | 22.37 | +23.90 | 21.14 | -17.3 to +49.4 | +12.78 |
+| ff | low | 8 | 0 | 1801.30 | 19.14 | +17.40 | 15.04 | -7.8 to +39.4 | +21.78 |
+| ff | nominal | 16 | 0 | 1807.97 | 17.67 | +23.53 | 17.72 | -16.5 to +44.8 | +19.36 |
+| sf | nominal | 16 | 0 | 1795.20 | 14.19 | +10.04 | 14.86 | -24.0 to +36.4 | +4.01 |
+| fs | nominal | 27 | 1 | 1798.69 | 16.32 | -1.39 | 16.93 | -32.9 to +33.9 | -1.53 |
+
+- VREG's value spreads by 13 to 22 mV at one sigma, 0.7 to 1.2 %. Its slope spreads by 13 to 23 ppm/K at one
+  sigma about the corner's own slope.
+- Without mismatch the slope is -0.09 ppm/K at tt, -18.6 at ss and +19.4 at ff. The resistors high and low
+  move it to -6.6 and +2.3 ppm/K at tt, the figures of R31.
+
+One draw, fs_seed697, reads 3.296 V at 75 °C and 1.808 V at 70 and 80 °C. The joint study judges its ring
+draw, fs_seed397, as failed. We probed the draw with small decks whose run folders are not committed.
+
+- The same deck at 75 °C alone gives 3.296 V again, so the 10 mV sweep from 3.29 V lands there.
+- An operating point at 75 °C from the same 1 ms transient, without the sweep, gives 1.8078 V, and so do VIN
+  ramps from zero in 1 us and in 1 ms with `uic`.
+- At the 3.296 V solution two nodes of the reference's resistor string sit near -2.6e7 V and the reference
+  output at 4.46 V, above VIN. It is a false DC solution, and a transient that starts from its node voltages
+  stays there for 2 ms.
+
+The `ldo_temp` bench runs the same sweep, so a sample of it can land on such a solution too.
+
+### The rings
+
+The ring draws are attempt 2's, with their runs at nominal VREG in `design/matched_calibration`. Their main
+ring is the 15-stage ring at L 0.35 um of attempt 2, not the 21-stage ring that the ring search chose later.
+R32 asks for the rule to be fitted again on the extracted core with the chosen ring, and that comes later.
+
+A count at VREG off nominal is the count at nominal times (V / 1.8 V) to the power of its supply gain, d ln f
+/ d ln VREG with both taps moving with VREG. The gains come from the runs at VREG 0.5 % high at each nominal
+corner. `embers characterise calibration-draws --set supply` now runs the main ring at every reading
+temperature, 20 to 80 °C in 5 °C steps. It was run again with `--main-netlist` on the 15-stage ring, netlisted
+from the tree of commit 58679dc, because the schematic now holds the chosen ring. The 135 runs the file held
+before came out the same to the last digit, and `embers matched-calibration-study` prints the same report as
+before. The runs at found codes take their gains from the corner runs that `embers characterise found-codes`
+adds on the code grid.
+
+| corner | main at 25 C | code 96 at 25 C | code 116 at 25 C | main at 80 C | code 96 at 80 C | code 116 at 80 C |
+|---|---|---|---|---|---|---|
+| tt | 1.074 | 3.193 | 2.859 | 1.048 | 2.596 | 2.381 |
+| ss | 1.114 | 3.556 | 3.194 | 1.076 | 2.824 | 2.586 |
+| ff | 1.052 | 2.947 | 2.640 | 1.035 | 2.439 | 2.246 |
+| sf | 1.017 | 3.663 | 3.409 | 0.977 | 2.832 | 2.664 |
+| fs | 1.188 | 3.618 | 3.029 | 1.167 | 2.970 | 2.536 |
+
+A die takes its corner's gains, so the transfer is first order in VREG and ignores the die's own mismatch in
+its gains. `embers characterise second-route` checks it on the unseen die whose VREG at T0 lies furthest from
+nominal, with both rings run at that die's own VREG and the taps scaled with it.
+
+| ring | °C | VREG, mV | first order, ppm | transient, ppm | ratio |
+|---|---|---|---|---|---|
+| main | 25 | 1834.11 | +19749 | +19491 | 1.013 |
+| aux code 96 | 25 | 1834.11 | +55331 | +54543 | 1.014 |
+| aux code 116 | 25 | 1834.11 | +49569 | +49139 | 1.009 |
+| main | 80 | 1837.84 | +21538 | +21255 | 1.013 |
+| aux code 96 | 80 | 1837.84 | +50747 | +50129 | 1.012 |
+| aux code 116 | 80 | 1837.84 | +46725 | +46372 | 1.008 |
+
+The first-order transfer is within 1.4 % of the runs at 1.9 % of VREG off nominal.
+`test_the_first_order_transfer_against_the_runs_at_the_dies_own_vreg` holds each of the six within 10 %.
+
+### Codes found at T0
+
+With fixed codes, VREG's value moves the taps and every count with them. The engine now also takes a rule with
+a target count. At T0 the die counts upwards from a low code and takes as its lower code the lowest whose
+auxiliary count over T_cal reaches the target. The pair and the feature codes keep their offsets from it, so
+the DAC moves the bias to absorb VREG's offset and the process's, to within a code. The readings hold the
+count of the code below as well, and `calibrate` refuses readings whose lower code is not the lowest to reach
+the target.
+
+- The target is the largest multiple of 100 counts at T0 over 1 ms that leaves every training die's far
+  feature code at 0 or above and its upper code four codes below the DAC's top. It is 7900 counts.
+- `embers characterise found-codes` runs each die's auxiliary ring at its found codes at nominal VREG, the six
+  codes at T0 and the pair at 70 and 80 °C. A die's found code comes from the spline of its runs at T0, so the
+  runs go round until every die's own runs hold its code and the code below. Every found code was confirmed
+  after the first round.
+- The rule on found codes is fitted and judged at T0, 70 and 80 °C only, and only on the nominal-passive dies.
+  At the 14 s a run these took, the pair at the five other calibration temperatures would have cost about 4
+  CPU-hours more, and the resistor corners' and pairings' own found codes about 2.8.
+
+### The rules refitted on the joint dies
+
+`embers fit-joint-rules` fits the rule again on the 40 joint training dies, for fixed codes and for found
+codes, with the same selection of features, leaving a corner out and the same separations. It writes
+`fixed_rule.toml` and `found_rule.toml`, and the study refuses committed rules that the training dies no
+longer give.
+
+At fixed codes the selection picks the pair and below ratios, and at found codes the main feature alone.
+
+| codes | features | least T1, °C | PTAT line at that T1, °C | its corner |
+|---|---|---|---|---|
+| fixed | pair, below | 60 | 3.61 | ff |
+| found at T0 | main | 70 | 2.14 | ff |
+
+- Neither rule brings the PTAT line near 0.5 °C. Attempt 2's rule, fitted with VREG held, had 0.79 °C.
+- At found codes the selection takes the main count against the lower code's. The lower code's count is within
+  a code of the target on every die, so this feature is nearly the main count alone.
+- The leave-one-corner-out table at fixed codes runs over T1 of 40 to 70 °C, and at found codes only at 70 °C.
+
+### The joint dies beside attempt 2
+
+The 3 sigma envelope of the reading error over 20 to 80 °C at each T1 that a column's rule accepts. The first
+column judges the same ring draws with VREG held at 1.8 V, so the resistor corners and pairings repeat their
+MOS corner's figure there. A failed die is one the engine cannot calibrate, and a refused one is calibrated
+but refused by the separations.
+
+| dies | T1/T2 | attempt 2, VREG held, C | attempt 2's rule, joint, C | refitted, fixed codes, C | found codes, C |
+|---|---|---|---|---|---|
+| tt | 60/80 | T1 not accepted | T1 not accepted | 2.20 | T1 not accepted |
+| tt | 70/80 | 0.35 | 1.90, 2 refused | 2.05 | 1.73 |
+| ss | 60/80 | T1 not accepted | T1 not accepted | 1.18 | T1 not accepted |
+| ss | 70/80 | 0.21 | 1.24, 2 refused | 1.33 | 1.45 |
+| ff | 60/80 | T1 not accepted | T1 not accepted | 2.99 | T1 not accepted |
+| ff | 70/80 | 0.52 | 2.41, 1 failed | 3.02 | 1.80 |
+| sf | 60/80 | T1 not accepted | T1 not accepted | 0.99 | T1 not accepted |
+| sf | 70/80 | 0.50 | 0.87 | 0.93 | 1.46 |
+| fs | 60/80 | T1 not accepted | T1 not accepted | 2.81, 1 failed | T1 not accepted |
+| fs | 70/80 | 0.74 | 2.69, 2 failed, 6 refused | 3.14, 1 failed | 1.88, 1 failed |
+| tt_high | 60/80 | T1 not accepted | T1 not accepted | 3.06 | not run |
+| tt_high | 70/80 | 0.35 | 2.70, 2 refused | 2.90 | not run |
+| tt_low | 60/80 | T1 not accepted | T1 not accepted | 2.49 | not run |
+| tt_low | 70/80 | 0.35 | 2.14, 1 refused | 2.31 | not run |
+| ss_high | 60/80 | T1 not accepted | T1 not accepted | 0.81 | not run |
+| ss_high | 70/80 | 0.21 | 0.95, 2 refused | 1.08 | not run |
+| ff_low | 60/80 | T1 not accepted | T1 not accepted | 3.70 | not run |
+| ff_low | 70/80 | 0.52 | 3.27, 1 refused | 3.73 | not run |
+| ss_low | 60/80 | T1 not accepted | T1 not accepted | 1.71 | not run |
+| ss_low | 70/80 | 0.21 | 1.65, 2 refused | 1.67 | not run |
+| ff_high | 60/80 | T1 not accepted | T1 not accepted | 4.72 | not run |
+| ff_high | 70/80 | 0.52 | 3.30, 1 failed | 4.75 | not run |
+
+The worst draw of each column over every group and accepted T1.
+
+| rule and codes | dies | T1/T2 | worst draw, C |
+|---|---|---|---|
+| attempt 2, VREG held | fs | 70/80 | -0.58 (fs_seed390, 80 C) |
+| attempt 2's rule, joint | ff_high | 70/80 | +2.15 (ff_seed346 with ff_high_seed776, 80 C) |
+| refitted, fixed codes | fs | 70/80 | +2.57 (fs_seed387 with fs_seed687, 80 C) |
+| found codes | fs | 70/80 | -1.26 (fs_seed395 with fs_seed695, 80 C) |
+
+- With VREG held, attempt 2 reads within 0.74 °C at 3 sigma. With each die's own VREG its rule reads within
+  3.30 °C at ff_high and 2.69 °C at fs.
+- Refitting the rule at fixed codes on the joint training dies does not help, 4.75 °C at ff_high and 3.14 °C
+  at fs, because no auxiliary feature sees VREG.
+- Codes found at T0 bring ff and fs down to 1.80 and 1.88 °C and tt to 1.73 °C, but sf rises to 1.46 °C from
+  the 0.87 °C of attempt 2's rule. They were not run at the resistor corners and pairings.
+- At 70/80 °C the best column of each nominal group still leaves 0.87 to 1.88 °C at 3 sigma, against a budget
+  line of 0.2 °C for VREG's drift and curvature and 0.5 °C for the PTAT quantity.
+
+### VREG's causes
+
+Each cause alone is applied to each judged die through attempt 2's rule and through the rule refitted at fixed
+codes. VREG's value is the
+draw's VREG at T0 held at every temperature. The process slope is the shape over temperature of its corner's
+LDO without mismatch, the mismatch slope is the draw's own shape less that one, and the resistors' slope is
+the shape of the LDO without mismatch at the draw's passive level less that at nominal passives. The four add
+up to the draw's VREG, which `test_the_four_causes_add_up_to_the_whole_profile` holds.
+
+Through attempt 2's rule at T1/T2 70/80 °C.
+
+| dies | value, C | process slope, C | mismatch slope, C | resistors, C | all together, C |
+|---|---|---|---|---|---|
+| tt | +0.21 +- 1.66 | -0.03 +- 0.00 | -0.05 +- 0.83 | +0.00 +- 0.00 | +0.13 +- 1.67 |
+| ss | +0.05 +- 1.51 | -0.44 +- 0.00 | +0.15 +- 0.70 | +0.00 +- 0.00 | -0.24 +- 1.09 |
+| ff | -0.32 +- 3.56 | +0.43 +- 0.00 | +0.19 +- 1.45 | +0.00 +- 0.00 | +0.28 +- 2.30 |
+| sf | +0.01 +- 0.28 | +0.04 +- 0.00 | +0.04 +- 0.82 | +0.00 +- 0.00 | +0.09 +- 0.64 |
+| fs | +0.12 +- 1.00 | -0.09 +- 0.00 | +0.06 +- 1.78 | +0.00 +- 0.00 | +0.11 +- 2.63 |
+| tt_high | +0.51 +- 2.52 | -0.03 +- 0.00 | +0.07 +- 1.17 | -0.16 +- 0.00 | +0.40 +- 2.17 |
+| tt_low | +0.32 +- 2.38 | -0.03 +- 0.00 | -0.02 +- 1.21 | +0.06 +- 0.00 | +0.34 +- 1.67 |
+| ss_high | +0.23 +- 1.73 | -0.44 +- 0.00 | +0.06 +- 1.53 | -0.15 +- 0.00 | -0.29 +- 0.69 |
+| ff_low | -0.11 +- 3.54 | +0.43 +- 0.00 | -0.10 +- 1.08 | +0.06 +- 0.00 | +0.29 +- 2.99 |
+| ss_low | +0.43 +- 1.58 | -0.44 +- 0.00 | -0.20 +- 1.03 | +0.06 +- 0.00 | -0.13 +- 1.63 |
+| ff_high | +0.64 +- 3.24 | +0.43 +- 0.00 | +0.26 +- 1.52 | -0.16 +- 0.00 | +1.15 +- 2.11 |
+
+Through the rule refitted at fixed codes at T1/T2 60/80 °C.
+
+| dies | value, C | process slope, C | mismatch slope, C | resistors, C | all together, C |
+|---|---|---|---|---|---|
+| tt | +0.22 +- 1.73 | -0.03 +- 0.00 | -0.05 +- 0.82 | +0.00 +- 0.00 | +0.13 +- 1.71 |
+| ss | +0.05 +- 1.49 | -0.43 +- 0.00 | +0.14 +- 0.70 | +0.00 +- 0.00 | -0.23 +- 1.06 |
+| ff | -0.58 +- 4.07 | +0.43 +- 0.00 | +0.18 +- 1.46 | +0.00 +- 0.00 | +0.04 +- 2.90 |
+| sf | +0.01 +- 0.25 | +0.04 +- 0.00 | +0.04 +- 0.80 | +0.00 +- 0.00 | +0.09 +- 0.64 |
+| fs | +0.07 +- 1.11 | -0.10 +- 0.00 | +0.06 +- 1.75 | +0.00 +- 0.00 | +0.04 +- 2.64 |
+| tt_high | +0.54 +- 2.63 | -0.03 +- 0.00 | +0.07 +- 1.16 | -0.16 +- 0.00 | +0.42 +- 2.25 |
+| tt_low | +0.34 +- 2.48 | -0.03 +- 0.00 | -0.02 +- 1.21 | +0.07 +- 0.00 | +0.36 +- 1.74 |
+| ss_high | +0.22 +- 1.71 | -0.43 +- 0.00 | +0.06 +- 1.53 | -0.15 +- 0.00 | -0.29 +- 0.67 |
+| ff_low | -0.11 +- 3.74 | +0.43 +- 0.00 | -0.10 +- 1.08 | +0.07 +- 0.00 | +0.28 +- 3.16 |
+| ss_low | +0.43 +- 1.55 | -0.43 +- 0.00 | -0.20 +- 1.02 | +0.06 +- 0.00 | -0.13 +- 1.59 |
+| ff_high | +0.33 +- 4.33 | +0.43 +- 0.00 | +0.25 +- 1.52 | -0.17 +- 0.00 | +0.84 +- 3.46 |
+
+- VREG's value is the largest line, 1.0 to 3.6 °C at 3 sigma through attempt 2's rule. Attempt 2 gives 1.1e-4
+  °C per ppm of VREG off nominal at ff, and ff's 17.7 mV sigma is 9800 ppm, so by hand its 3 sigma is 3.2 °C
+  against the 3.56 °C printed.
+- The process slope gives -0.44 °C at ss and +0.43 °C at ff. By hand, ff's +19.4 ppm/K through the 0.0238 °C
+  per ppm/K that the settling section prints for attempt 2's rule at tt gives +0.46 °C.
+- The mismatch slope gives 0.7 to 1.8 °C at 3 sigma, the most at fs.
+- The resistor corners give -0.16 °C with the passives high and +0.06 °C low, R31's lines.
+- A die's value and mismatch slope come from the same LDO draw, so the lines do not add as independent causes.
+  All together they give 0.6 to 3.0 °C at 3 sigma.
+
+### The settling tail
+
+`embers characterise settling` runs the `ldo_step` bench's load step on `ember_ldo` at the three sign-off
+corners, with the bench's 50 uA and with the chosen main ring's own current (14.74, 12.15 and 16.72 uA), and
+at tt with the ring's current at 20, 50 and 80 °C. The mean of VREG's error is taken over T_w from t_s after
+the step, with t_s of the energy model and T_w of the chosen ring. A single main count over T_cal does not see
+the tail, so a normal reading carries it through the main count alone.
+
+| case | corner | °C | step, uA | t_s, us | T_w, us | 1 mV settling, us | tail mean, ppm | 1 us later, ppm | single T_cal count, °C |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_bench | tt | 27 | 50 | 3.35 | 3.82 | 3.41 | 231.0 | 379.8 | -0.126 |
+| tt_ring | tt | 27 | 14.74 | 3.35 | 3.82 | 7.88 | 1909.0 | 2581.5 | -1.038 |
+| ss_cold_bench | ss_cold | 20 | 50 | 7.76 | 4.75 | 7.94 | -98.4 | 29.9 | +0.054 |
+| ss_cold_ring | ss_cold | 20 | 12.15 | 7.76 | 4.75 | 8.96 | 322.5 | 84.7 | -0.175 |
+| ff_hot_bench | ff_hot | 80 | 50 | 7.27 | 2.82 | 7.35 | 437.3 | 365.7 | -0.238 |
+| ff_hot_ring | ff_hot | 80 | 16.72 | 7.27 | 2.82 | 7.21 | 85.2 | 63.8 | -0.046 |
+| tt_ring_20c | tt | 20 | 14.74 | 3.35 | 3.82 | 7.82 | 1924.0 | 2480.4 | -1.046 |
+| tt_ring_50c | tt | 50 | 14.74 | 3.35 | 3.82 | 8.10 | 1788.2 | 2890.9 | -0.972 |
+| tt_ring_80c | tt | 80 | 14.74 | 3.35 | 3.82 | 8.37 | 1468.1 | 3227.2 | -0.798 |
+
+- With its own current the main ring starts on a tail of about 1900 ppm at tt. The step of 14.74 uA settles to
+  1 mV in 7.9 us, not in the 3.35 us that the 50 uA step takes and that the energy model uses for t_s. VREG
+  first dips by 240 mV and then overshoots by 8 mV about 5 us after the step.
+- That tail reads about 1.0 °C low at tt with a single calibration count, four to five times R33's estimate.
+- A calibration that sums normal conversions with the same sequence carries the same tail, and only its change
+  over temperature is left, -0.039 °C at worst, at 50 °C. The tail falls by 7.6 ppm/K, and a linear change of
+  the main count alone is absorbed by the calibration's own main counts. Tests hold that a constant tail in
+  every main count cancels and that the error doubles with the tail's slope and changes sign with it.
+
+### Run time
+
+The ngspice logs of this part's runs add up to 7.8 CPU-hours against an aim of 4.
+
+| runs | CPU-hours | source |
+|---|---|---|
+| LDO draws, 187 draws at 13 temperatures | 0.36 | the shell's timer, as the LDO's logs hold no timing |
+| supply runs of the 15-stage main ring and the pair | 0.87 | logs |
+| supply runs on the wrong main ring, run twice and thrown away | 1.71 | logs, without two killed sessions |
+| codes found at T0, 979 runs of 103 dies and 55 corner runs | 4.71 | logs |
+| second route | 0.06 | logs, with one run on the wrong main ring |
+| settling tail, 9 load steps and 3 of a first call | 0.08 | the run folders' file times |
+
+The supply runs first took the chosen 21-stage ring at L 1.2 um, and the ring ran too slowly for its windows.
+The second call took the schematic's 21 stages at attempt 2's sizes, and it was stopped when the second route
+showed the main ring 27 % slow. The files that `calibration-draws` and `second-route` write now name the main
+ring on their first line. The found codes took about 14 s a run, with ten runs a die.
+
+### Misses of the fourth part
+
+- At 70/80 °C the best column of each nominal group leaves 0.87 to 1.88 °C at 3 sigma, against 0.74 °C with
+  VREG held, and the resistor corners and pairings reach 3.30 °C through attempt 2's rule (ff_high). No rule
+  of this part meets the row.
+- The rule at found codes is fitted and judged at 70/80 °C only and at nominal passives only.
+- The rules are fitted on the schematic with attempt 2's 15-stage main ring, not on the extracted core with
+  the chosen ring, as R32 asks.
+- A die takes its corner's supply gains. The second route holds them within 1.4 % on one die.
+- fs_seed397's LDO draw landed on a false DC solution at 75 °C, and its die counts as failed.
+  `test_the_sweep_at_75_c_finds_the_regulating_solution` stays in as a listed miss.
+- With the ring's own current, VREG settles to 1 mV in 7.9 us at tt, not in the 3.35 us of t_s. A single main
+  count over T_cal leaves about 1.0 °C in every reading, and the energy model's t_s is short.
+- The runs took 7.8 CPU-hours against the aim of 4, 1.7 of them on the wrong main ring.
