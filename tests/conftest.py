@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from embers import calibrate
+from embers import auxiliary, calibrate, sizing
 from embers.studies import curvature_rule
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,3 +15,9 @@ def held():
                                ROOT / "design" / "matching")
     rule = calibrate.read_rule(ROOT / "design" / "matched_calibration" / "rule.toml")
     return curvature_rule.training_dies(data)[0], rule
+
+
+@pytest.fixture(scope="session")
+def ldo_netlist(tmp_path_factory):
+    """ember_ldo netlisted from the schematic at the committed sizes, since the tests run before make netlists."""
+    return auxiliary.netlist(sizing.read(ROOT / "design" / "sizing.toml"), tmp_path_factory.mktemp("ldo"), "ember_ldo")

@@ -12,7 +12,6 @@ from embers.studies.settling_tail import STEP_AT, Case, Reading, Row, SettlingEr
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTLING = ROOT / "design" / "ldo" / "settling.csv"
-NETLIST = ROOT / "build" / "netlist" / "ember_ldo.spice"
 
 
 def exponential(e0, tau, stop=60e-6, step=10e-9, offset=0.0):
@@ -183,9 +182,9 @@ def test_worst_takes_the_largest_size_in_either_order(first, second):
 
 
 # NGSPICE
-def test_tt_ring_case_repeats_the_committed_row(tmp_path):
+def test_tt_ring_case_repeats_the_committed_row(tmp_path, ldo_netlist):
     case = Case("tt", "ring", 27)
-    text, place = settling_tail.run({case.name: settling_tail.deck(case, NETLIST)}, tmp_path, 1)[case.name]
+    text, place = settling_tail.run({case.name: settling_tail.deck(case, ldo_netlist)}, tmp_path, 1)[case.name]
     fresh = settling_tail.measured(case, text, place)
     committed = {r.case: r for r in settling_tail.read(SETTLING)}[case]
     assert fresh.final == pytest.approx(committed.final, abs=1e-8)

@@ -1,11 +1,8 @@
-from pathlib import Path
-
 import pytest
 
 from embers.studies import die_tables, vreg_draws
 from embers.studies.vreg_draws import Draw, VregError
 
-NETLIST = Path(__file__).resolve().parents[1] / "build" / "netlist" / "ember_ldo.spice"
 DRAWS = (Draw("tt", "nominal", 501, "seed201"), Draw("ss", "high", 741, "ss_seed321"),
               Draw("fs", "nominal", 0, ""))
 
@@ -72,9 +69,10 @@ def test_no_seed_repeats_across_kinds():
 
 
 # FALSE SOLUTION
-@pytest.mark.xfail(strict=True, reason="listed miss: the 10 mV VIN sweep of ldo_temp's method lands fs_seed697 on a "
-                                       "false DC solution at 75 C, VREG 3.296 V with two reference nodes near -2.6e7 V")
-def test_the_sweep_at_75_c_finds_the_regulating_solution(tmp_path):
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the 10 mV VIN sweep of ldo_temp's method lands fs_seed697 on a false DC "
+                          "solution at 75 C, VREG 3.296 V with two reference nodes near -2.6e7 V")
+def test_the_sweep_at_75_c_finds_the_regulating_solution(tmp_path, ldo_netlist):
     draw = Draw("fs", "nominal", 697, "fs_seed397")
-    found = vreg_draws.run({draw.name: vreg_draws.deck(draw, NETLIST, (75,))}, tmp_path, 1)
+    found = vreg_draws.run({draw.name: vreg_draws.deck(draw, ldo_netlist, (75,))}, tmp_path, 1)
     assert die_tables.off_band(found[draw.name]) is None

@@ -1261,10 +1261,10 @@ Through the rule refitted at fixed codes at T1/T2 60/80 °C.
 | ff_high | +0.33 +- 4.33 | +0.43 +- 0.00 | +0.25 +- 1.52 | -0.17 +- 0.00 | +0.84 +- 3.46 |
 
 - VREG's value is the largest line, 1.0 to 3.6 °C at 3 sigma through attempt 2's rule. Attempt 2 gives 1.1e-4
-  °C per ppm of VREG off nominal at ff, and ff's 17.7 mV sigma is 9800 ppm, so by hand its 3 sigma is 3.2 °C
-  against the 3.56 °C printed.
-- The process slope gives -0.44 °C at ss and +0.43 °C at ff. By hand, ff's +19.4 ppm/K through the 0.0238 °C
-  per ppm/K that the settling section prints for attempt 2's rule at tt gives +0.46 °C.
+  °C per ppm of VREG off nominal at ff, and ff's 17.7 mV sigma is 9800 ppm, so a hand calculation gives 3.2 °C
+  at 3 sigma against the 3.56 °C printed.
+- The process slope gives -0.44 °C at ss and +0.43 °C at ff. As a hand calculation, ff's +19.4 ppm/K through
+  the 0.0238 °C per ppm/K that the settling section prints for attempt 2's rule at tt gives +0.46 °C.
 - The mismatch slope gives 0.7 to 1.8 °C at 3 sigma, the most at fs.
 - The resistor corners give -0.16 °C with the passives high and +0.06 °C low, R31's lines.
 - A die's value and mismatch slope come from the same LDO draw, so the lines do not add as independent causes.
