@@ -193,21 +193,20 @@ stands.
 
 | step | budget, minutes | measured, minutes |
 |---|---|---|
-| installs | 2 | 0.5 |
+| installs | 2 | 0.4 |
 | netlists, layouts, LEF | 4 | 0.1, no LEF yet |
-| tests, including short ngspice runs on schematic netlists | 5 | 4.8, with ngspice runs of single devices and a divider, one ring transient, a mismatch draw of the main ring at two temperatures, the LDO's operating point, held-gate AC, pass device and loop gain at tt, the main ring and the baseline at 20, 50 and 80 °C, a grid ring at ss at seven temperatures, and eight study commands on the committed data |
+| tests, including short ngspice runs on schematic netlists | 5 | 4.2, with ngspice runs of single devices and a divider, one ring transient, a mismatch draw of the main ring at two temperatures, the LDO's operating point, held-gate AC, pass device and loop gain at tt, the LDO's load step with the main ring's current and one LDO draw at 75 °C, the main ring and the baseline at 20, 50 and 80 °C, a grid ring at ss at seven temperatures, and nine study commands on the committed data |
 | drc, lvs, pex | 6 | 0.1 |
-| spec check, `ring_freq` at 3 corners at 20 and 80 °C and the LDO's `ldo_dc`, `ldo_iq`, `ldo_ac` and `ldo_step` | 3 for the LDO, none for `ring_freq` | 7.0 |
-| `ring_baseline`, the main ring beside the baseline at tt, 20 and 80 °C | none | 3.9 |
-| `make ldo-benches` | in the LDO's 3 | 1.2 |
+| spec check, `ring_freq` at 3 corners at 20 and 80 °C and the LDO's `ldo_dc`, `ldo_iq`, `ldo_ac` and `ldo_step` | 3 for the LDO, none for `ring_freq` | 6.6 |
+| `ring_baseline`, the main ring beside the baseline at tt, 20 and 80 °C | none | 3.0 |
+| `make ldo-benches` | in the LDO's 3 | 1.0 |
 | `sensor_energy` at three corners | 8 | not built |
 | `sensor_cal` at three corners and three samples | 12 | not built |
 | two faults | 10 | not built |
-| whole `.ci/run` | 50 | 17.5 |
+| whole `.ci/run` | 50 | 15.2 |
 
 These minutes come from `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with taskset, on
-2026-12-25, with the venv from Python 3.11.7, after the product and the studies were set apart. The signoff
-steps are the seconds that signoff's `report.json` gives for each check. Signoff does not time each bench
-of the spec check. Its benches and `ring_baseline` ran about a quarter slower than in the run before, when
-the main ring search landed, with the same decks, which we put down to the machine. The study
-commands add about 40 seconds to the tests.
+2026-12-25, with the venv from Python 3.11.7, after the first part of attempt 3. A second clean clone ran at
+the same time on two other cores with Python 3.13.5 and also took 15.2 minutes. The signoff steps are the
+seconds that signoff's `report.json` gives for each check. Signoff does not time each bench of the spec
+check.
