@@ -1301,15 +1301,16 @@ the tail, so a normal reading carries it through the main count alone.
 
 ### Run time
 
-The ngspice logs of this part's runs add up to 7.8 CPU-hours against an aim of 4.
+This part's runs took 7.8 CPU-hours against an aim of 4, from the ngspice logs where they hold timing. The
+probes of fs_seed697 and of the settling deck's tolerances are not counted, as their logs hold none.
 
 | runs | CPU-hours | source |
 |---|---|---|
 | LDO draws, 187 draws at 13 temperatures | 0.36 | the shell's timer, as the LDO's logs hold no timing |
 | supply runs of the 15-stage main ring and the pair | 0.87 | logs |
 | supply runs on the wrong main ring, run twice and thrown away | 1.71 | logs, without two killed sessions |
-| codes found at T0, 979 runs of 103 dies and 55 corner runs | 4.71 | logs |
-| second route | 0.06 | logs, with one run on the wrong main ring |
+| codes found at T0, 979 runs of 103 dies and 131 corner runs | 4.71 | logs |
+| second route | 0.06 | logs, with a first call on the wrong main ring |
 | settling tail, 9 load steps and 3 of a first call | 0.08 | the run folders' file times |
 
 The supply runs first took the chosen 21-stage ring at L 1.2 um, and the ring ran too slowly for its windows.
