@@ -599,34 +599,49 @@ def temperature_deck(netlist, temp, corner="tt", vin=3.3):
     ])
 
 
-def run_printed(jobs, folder, threads=None):
-    """Run named decks side by side with one ngspice thread each, and return the one number each prints."""
+def run_decks(jobs, folder, read, threads=None, seconds=RUN_SECONDS, stale=()):
+    """Run named decks side by side in folders of their own, one ngspice thread each, and return
+    {name: read(log text, folder)}. The stale files go before a run, so that none is read twice."""
     folder = Path(folder)
 
     def run(name):
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
+        for stale_file in stale:
+            (place / stale_file).unlink(missing_ok=True)
         (place / "run.sp").write_text(jobs[name])
         (place / ".spiceinit").write_text(SPICEINIT)
         try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True,
-                                  stdin=subprocess.DEVNULL, timeout=RUN_SECONDS,
+            done = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=place, capture_output=True,
+                                  text=True, stdin=subprocess.DEVNULL, timeout=seconds,
                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
         except FileNotFoundError:
             raise LdoError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
-            raise LdoError(f"ngspice ran past {RUN_SECONDS} s in {place}") from None
-        values = re.findall(r"^\S+\s*=\s*(\S+)\s*$", done.stdout, re.M)
-        if done.returncode or re.search(r"^\s*(error|fatal)", done.stdout + done.stderr, re.I | re.M) or len(values) != 1:
-            raise LdoError(f"ngspice failed in {place}\n{(done.stdout + done.stderr)[-600:]}")
-        try:
-            return float(values[0])
-        except ValueError:
-            raise LdoError(f"ngspice printed {values[0]!r} in {place}") from None
+            raise LdoError(f"ngspice ran past {seconds} s in {place}") from None
+        text = (place / "run.log").read_text(errors="replace") if (place / "run.log").is_file() else ""
+        if done.returncode or re.search(r"^\s*(error|fatal)", text + done.stderr, re.I | re.M):
+            raise LdoError(f"ngspice failed in {place}\n{(text + done.stderr)[-600:]}")
+        return read(text, place)
 
     with ThreadPoolExecutor(max_workers=threads or spice.workers()) as pool:
         futures = {name: pool.submit(run, name) for name in jobs}
         return {name: future.result() for name, future in futures.items()}
+
+
+def run_printed(jobs, folder, threads=None):
+    """Run named decks side by side with one ngspice thread each, and return the one number each prints."""
+    return run_decks(jobs, folder, printed_number, threads)
+
+
+def printed_number(text, place):
+    values = re.findall(r"^\S+\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise LdoError(f"ngspice printed {len(values)} numbers in {place}, not one\n{text[-600:]}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise LdoError(f"ngspice printed {values[0]!r} in {place}") from None
 
 
 def drift(temps, volts):

@@ -249,3 +249,29 @@ def test_unity_gain_within_half_and_double_of_ngspice(netlist, design, tmp_path,
     simulated = loop.bench()
     assert 1 / 1.5 < design.loops[0.0].unity / simulated.ugf_hz < 1.5
     assert simulated.pm_deg > 45
+
+
+# DECK RUNNER
+def test_printed_number_reads_the_one_value():
+    assert ldo.printed_number("Circuit: ldo\nvreg = 1.80125\n", "here") == pytest.approx(1.80125)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Circuit: ldo\n", "printed 0 numbers"),
+    ("vreg = 1.8\nvref = 1.2\n", "printed 2 numbers"),
+    ("vreg = 1.8V?\n", "printed '1.8V\\?'"),
+])
+def test_printed_number_refuses_none_two_or_garbled(text, message):
+    with pytest.raises(ldo.LdoError, match=message):
+        ldo.printed_number(text, "here")
+
+
+def test_deck_runner_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ldo.LdoError, match="not on PATH"):
+        ldo.run_decks({"one": "* empty\n.end\n"}, tmp_path, ldo.printed_number, threads=1)
+
+
+def test_deck_runner_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(ldo.LdoError, match="ngspice failed"):
+        ldo.run_decks({"one": "* bad\nX1 a b nosuchcell\n.end\n"}, tmp_path, ldo.printed_number, threads=1)

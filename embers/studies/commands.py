@@ -253,6 +253,12 @@ def calibration_draws(args):
         ring_data.write_records(folder / "extracted_halved.csv", halved, f"{generator}, at half the time step")
 
 
+# JOINT DIES
+JOINT_FILES = {"draws": "vreg_draws.csv", "found": "found.csv", "grid": "found_grid.csv",
+               "grid supply": "found_supply.csv", "second route": "second_route.csv", "fixed rule": "fixed_rule.toml",
+               "found rule": "found_rule.toml"}
+
+
 def attempt_two_worst(args):
     """The corner that sets attempt 2's PTAT line at its least T1, which took twenty unseen draws."""
     folder = Path(args.matched_calibration)
@@ -271,20 +277,15 @@ def vreg_draw_data(args):
               for c, s in curvature_rule.UNSEEN_SEEDS.items()}
     found = vreg_draws.draws(curvature_rule.TRAINING_SEEDS, unseen) + vreg_draws.typical()
     rows = vreg_draws.characterise(found, netlist, work, args.jobs)
-    path = Path(args.joint) / "vreg_draws.csv"
+    path = Path(args.joint) / JOINT_FILES["draws"]
     vreg_draws.write(path, rows)
     print(f"{len(found)} LDO draws at {len(vreg_draws.TEMPS)} temperatures written to {path}")
 
 
-# JOINT DIES
-JOINT_FILES = {"draws": "vreg_draws.csv", "found": "found.csv", "grid": "found_grid.csv",
-               "grid supply": "found_supply.csv", "second route": "second_route.csv", "fixed rule": "fixed_rule.toml",
-               "found rule": "found_rule.toml"}
-
-
-def joint_inputs(args, found_runs=True):
+def joint_inputs(args, found_runs=True, worst=None):
     """The joint dies at fixed codes by group, the LDO draws by kind, the gains and the ring records.
-    Without found_runs the found-code files may be absent."""
+    Without found_runs the found-code files may be absent. worst is attempt 2's worst corner where a
+    caller already has it, since finding it refits attempt 2's rule."""
     folder = Path(args.joint)
     data = curvature_rule.load(args.matched_calibration, args.calibration, args.matching)
     extra = {}
@@ -296,7 +297,7 @@ def joint_inputs(args, found_runs=True):
     gain = {c: die_tables.gain_function(gains, c) for c in devices.CORNERS}
     draws = vreg_draws.read(folder / JOINT_FILES["draws"])
     groups = vreg_draws.split(draws)
-    worst = attempt_two_worst(args)
+    worst = worst or attempt_two_worst(args)
     training = curvature_rule.dies_of(data.training + extra["found"], curvature_rule.training_variants())
     unseen = curvature_rule.dies_of(data.unseen + extra["found"], curvature_rule.unseen_variants(worst))
     rings = {"training": {d.name: d for d in training}, "unseen": {d.name: d for d in unseen}}
@@ -362,7 +363,7 @@ def found_code_data(args):
     # the one below, so the runs go round until every found code is confirmed.
     records = earlier["found"]
     for round_number in range(joint_dies.FOUND_ROUNDS):
-        inputs = joint_inputs(args, found_runs=False)
+        inputs = joint_inputs(args, found_runs=False, worst=inputs.worst)
         dies = inputs.joint["training"] + inputs.joint["unseen"]
         points = []
         for die in dies:

@@ -2,16 +2,12 @@ import copy
 import dataclasses
 import itertools
 import math
-import os
-import re
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from embers import auxiliary, calibrate, devices, ldo, ring_data, sizing, spice
+from embers import auxiliary, calibrate, devices, ldo, ring_data, sizing
 from embers.calibrate import CalibrationError
 from embers.devices import CORNERS, KELVIN
 from embers.starver_choice import FINGER_WIDTH, MIN_WIDTH
@@ -612,36 +608,6 @@ def model_lines(corner, passives, seed):
     if seed:
         lines.append(f".options seed={seed}")
     return lines
-
-
-def run_decks(jobs, folder, read, threads, seconds, stale=()):
-    """Run named decks side by side in folders of their own, one ngspice thread each, and return
-    {name: read(log text, folder)}. The stale files go before a run, so that none is read twice."""
-    folder = Path(folder)
-
-    def one(name):
-        place = folder / name
-        place.mkdir(parents=True, exist_ok=True)
-        for stale_file in stale:
-            (place / stale_file).unlink(missing_ok=True)
-        (place / "run.sp").write_text(jobs[name])
-        (place / ".spiceinit").write_text(ldo.SPICEINIT)
-        try:
-            done = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=place, capture_output=True,
-                                  text=True, stdin=subprocess.DEVNULL, timeout=seconds,
-                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except FileNotFoundError:
-            raise DieError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise DieError(f"ngspice ran past {seconds} s in {place}") from None
-        text = (place / "run.log").read_text(errors="replace") if (place / "run.log").is_file() else ""
-        if done.returncode or re.search(r"^\s*(error|fatal)", text + done.stderr, re.I | re.M):
-            raise DieError(f"ngspice failed in {place}\n{(text + done.stderr)[-600:]}")
-        return read(text, place)
-
-    with ThreadPoolExecutor(max_workers=threads or spice.workers()) as pool:
-        futures = {name: pool.submit(one, name) for name in jobs}
-        return {name: future.result() for name, future in futures.items()}
 
 
 def off_band(volts):

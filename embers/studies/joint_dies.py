@@ -475,10 +475,10 @@ def report(inputs, held_rule, fixed, found_runs=None, second=None):
     line, found_runs the target of the found codes with the same for their rule, and second the die, its
     VREG and the runs of the second route. Without found_runs or second their sections are left out."""
     fixed_rule, _, left_out, line = fixed
-    order = list(unseen_groups(inputs))
+    groups = unseen_groups(inputs)
+    order = list(groups)
     ldo = ldo_names(inputs)
     failed = failed_by_group(inputs)
-    groups = unseen_groups(inputs)
     training = len(inputs.joint["training"])
     out = [f"Joint dies: {training} training and {sum(len(g) for g in groups.values())} judged, attempt 2's "
            f"worst corner {inputs.worst}.", ""]

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from embers import auxiliary, energy, ldo
-from embers.studies.die_tables import T2, DieError, judge, markdown, model_lines, run_decks
+from embers.studies.die_tables import T2, DieError, judge, markdown, model_lines
 
 GENERATOR = "embers characterise settling from ngspice runs of ember_ldo"
 COLUMNS = ["case", "corner", "process", "passives", "vin_v", "temp_c", "step_ua", "settle_us", "window_us",
@@ -178,8 +178,8 @@ def measured(case, text, place):
 def run(jobs, folder, threads=None):
     """Run named decks side by side, one ngspice thread each, and return {name: (log, folder)}."""
     try:
-        return run_decks(jobs, folder, lambda text, place: (text, place), threads, RUN_SECONDS, ("tail.txt",))
-    except DieError as error:
+        return ldo.run_decks(jobs, folder, lambda text, place: (text, place), threads, RUN_SECONDS, ("tail.txt",))
+    except ldo.LdoError as error:
         raise SettlingError(str(error)) from None
 
 

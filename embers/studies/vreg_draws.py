@@ -2,9 +2,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from embers import auxiliary
+from embers import auxiliary, ldo
 from embers.devices import CORNERS
-from embers.studies.die_tables import PASSIVES, DieError, model_lines, run_decks
+from embers.studies.die_tables import PASSIVES, DieError, model_lines
 
 TEMPS = tuple(range(20, 81, 5))
 VIN = 3.3
@@ -122,8 +122,8 @@ def deck(draw, netlist, temps=TEMPS, vin=VIN):
 def run(jobs, folder, threads=None):
     """Run named decks side by side, one ngspice thread each, and return {name: {temp: VREG}}."""
     try:
-        return run_decks(jobs, folder, lambda text, place: printed(text, place), threads, RUN_SECONDS)
-    except DieError as error:
+        return ldo.run_decks(jobs, folder, printed, threads, RUN_SECONDS)
+    except ldo.LdoError as error:
         raise VregError(str(error)) from None
 
 
