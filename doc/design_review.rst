@@ -3,7 +3,7 @@ Design review table
 
 This table follows the findings of the architecture's design review (R1 to R11), the cases of a second
 review of the architecture that held when we worked them (R12 to R14), and the findings of the later
-reviews of the self-calibration (R15 to R28) and of the plan for attempt 3 (R29, R31 and R33 so far). For each
+reviews of the self-calibration (R15 to R28) and of the plan for attempt 3 (R29 to R31 and R33 so far). For each
 we give the case that fails, how
 badly, what the design does about it and what covers it now. Where nothing covers a finding yet, the last
 column names the part of the design that will carry it, and the matching row of ``signoff/pending`` stays
@@ -321,6 +321,19 @@ keeps some margin.
        ``test_readings_with_a_wrong_found_code_are_refused``
        and ``test_the_first_order_transfer_against_the_runs_at_the_dies_own_vreg`` cover the engine and the
        transfer. ``embers:bound:vreg_value`` stays open.
+   * - R30
+     - The LDO's amplifier alone breaks the noise bound, and no core of listed area fits.
+     - blocks cal_error, or area if met by gate area
+     - The noise is carried through the engine by source, and the remedies and reference cores are weighed
+       against the whole LDO's requirement.
+     - Measured, not fixed. ``embers noise-study`` puts 1.73 to 2.99 °C at 3 sigma in the calibration and
+       0.52 to 0.83 °C in a normal reading, nearly all from the reference's pnp. The amplifier's pair adds
+       0.10 °C or less, so chopping it or enlarging it helps little, and two auxiliary rings counting the pair
+       side by side halve the calibration's figure. The LDO's requirement asks 29.2 uV over a T_cal mean, and
+       the nearest core tried (``embers reference-cores-study``) gives 43 uV alone but misses VREG's value
+       by 5.8 times. ``test_propagation_matches_a_transient_with_1_over_f_noise``,
+       ``test_two_interleaved_counts_of_white_noise_add_their_variances`` and
+       ``test_the_sensitivity_at_twice_the_shift_agrees`` cover the method. ``embers:bound:noise`` stays open.
    * - R31
      - The resistor corners move VREG's slope where the rule cannot see.
      - blocks cal_error at ss_cold, ff_hot and the crossings

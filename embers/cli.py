@@ -170,6 +170,8 @@ def main(argv=None, studies=None):
     run.add_argument("--joint", default="design/joint_calibration",
                      help="folder of the calibration data with the LDO's own VREG")
     run.add_argument("--ldo-netlist", default="build/netlist/ember_ldo.spice", help="ember_ldo netlist")
+    run.add_argument("--noise", default="design/count_noise", help="folder of the noise runs")
+    run.add_argument("--cores", default="design/reference_cores", help="folder of the reference cores' runs")
     run.add_argument("--main-netlist", help="ember_ring_main netlist of the calibration draws and the second route, "
                                             "by default the schematic's")
     run.add_argument("--label", default="landed", help="name of the ring in the draw files")

@@ -14,6 +14,8 @@ STUDIES = [
     (["optimise"], "## Capacitance fit"),
     (["main-ring-study"], "## Bend over mismatch draws"),
     (["joint-calibration-study"], "## VREG's causes"),
+    (["noise-study"], "## The reference cores against the requirement"),
+    (["reference-cores-study"], "### Dynamic element matching of the PTAT mirror"),
 ]
 
 

@@ -13,9 +13,11 @@ set num_threads=1
 
 * OPERATING POINT
 * Newton's method from a guess can land on states that only the kit's poly resistor model allows, with a
-* node at kilovolts. So the operating point comes from a transient of 1 ms from all nodes at 0 V, with
-* the sources held.
-optran 0 0 0 1u 1m 0
+* node at kilovolts. So the operating point comes from a transient from all nodes at 0 V, with the
+* sources held. The noise follows the pnp core's operating point closely, and at the default tolerances
+* the mean over T_cal came out about nine times too high, so the transient runs 1 s at reltol 1e-8.
+option reltol=1e-8 vntol=1e-12 abstol=1e-18
+optran 0 0 0 1m 1 0
 
 * SPECTRUM
 noise v(vreg) vin dec 50 0.1 100meg

@@ -1,12 +1,16 @@
 import re
 from pathlib import Path
 
-from embers import aux_search, auxiliary, calibrate, devices, ldo, ring_data, ring_model, ring_search, sizing
-from embers.studies import (aux_matching, correction_rule, curvature_rule, die_tables, engine_errors, joint_dies,
-                            regulator, ring_checks, settling_tail, starver_flatness, vreg_draws)
+import numpy as np
+
+from embers import aux_search, auxiliary, calibrate, devices, ldo, ring_data, ring_model, ring_search, sizing, tdc
+from embers.studies import (aux_matching, correction_rule, count_noise, curvature_rule, die_tables, engine_errors,
+                            joint_dies, reference_cores, regulator, ring_checks, settling_tail, starver_flatness,
+                            vreg_draws)
 
 ERRORS = (die_tables.DieError, engine_errors.StudyError, correction_rule.RuleError, curvature_rule.DrawError,
-          joint_dies.JointError, vreg_draws.VregError, settling_tail.SettlingError)
+          joint_dies.JointError, vreg_draws.VregError, settling_tail.SettlingError, count_noise.NoiseError,
+          reference_cores.CoreError)
 
 
 # STARVER AND RING RUNS
@@ -419,11 +423,34 @@ def settling_data(args):
     print(f"{len(rows)} load steps of ember_ldo written to {path}")
 
 
+# NOISE THROUGH THE ENGINE
+def noise_netlists(args):
+    return {"aux": args.netlist or "build/netlist/ember_ring_aux.spice", "main": "build/netlist/ember_ring_main.spice"}
+
+
+def count_noise_data(args):
+    sizes = sizing.read(args.sizing)
+    biases = sizing.aux_biases(sizes)
+    rule = calibrate.read_rule(Path(args.matched_calibration) / "rule.toml")
+    period = aux_search.nominal_period(curvature_rule.nominal_records(args.calibration, args.matching))
+    main = count_noise.main_periods(Path(args.main_ring) / "chosen_schematic.csv", sizes["main"]["stages"])
+    count_noise.characterise(noise_netlists(args), args.ldo_netlist, rule.pair, rule.feature_codes, biases, period,
+                             main, Path(args.work) / "count_noise", args.noise, args.jobs)
+    print(f"shift runs, gate noise and LDO noise written to {args.noise}")
+
+
+def reference_core_data(args):
+    found = reference_cores.characterise(args.ldo_netlist, Path(args.work) / "reference_cores", args.jobs,
+                                         design=Path(args.cores))
+    print(f"reference cores written to {args.cores}, {sum(d for d, _ in found)} decks")
+
+
 RUNS = {"ring": aux_ring_data, "split": split_data, "slips": slip_data, "calibration": calibration_data,
         "supply": supply_data, "midpoints": midpoint_data, "unseen": pair_data, "searched": pair_data,
         "starvers": starver_data, "slipped": slipped_data, "matched": matched_data,
         "calibration-draws": calibration_draws, "main-ring": main_ring_data, "vreg-draws": vreg_draw_data,
-        "found-codes": found_code_data, "second-route": second_route_data, "settling": settling_data}
+        "found-codes": found_code_data, "second-route": second_route_data, "settling": settling_data,
+        "count-noise": count_noise_data, "reference-cores": reference_core_data}
 
 
 # STUDIES
@@ -539,6 +566,106 @@ def compare(args):
     print(starver_flatness.compare(args.sizing, args.devices, args.rings))
 
 
+# LINE REGULATION AND AREA
+# ldo_line on the schematic at 50 uA, worst at ss_cold, and the auxiliary ring's layout area in um2 from
+# signoff run. No committed data file holds either.
+LOADED_LINE_MV = 1.80
+AUX_RING_AREA = 739
+
+
+def ldo_figures(draws):
+    """The present LDO's value and slope over the unseen draws at tt at 3 sigma, and its slope at the resistor
+    corners, from the LDO draws."""
+    groups = vreg_draws.split(draws)
+    unseen = [volts for draw, volts in groups["unseen"].values() if draw.corner == "tt"]
+    temps = list(vreg_draws.TEMPS)
+    values = [volts[die_tables.T0] * 1e3 for volts in unseen]
+    slopes = [ldo.drift(temps, [volts[t] for t in temps])[0] for volts in unseen]
+    typical = vreg_draws.typical_volts(draws)
+    resistor = [abs(ldo.drift(temps, [typical[level][t] for t in temps])[0]) for level in vreg_draws.RESISTOR_CORNERS]
+    return {"value": 3 * float(np.std(values, ddof=1)), "mismatch slope": 3 * float(np.std(slopes, ddof=1)),
+            "resistor slope": max(resistor), "line": LOADED_LINE_MV}
+
+
+def noise_inputs(args):
+    folder = Path(args.noise)
+    sizes = sizing.read(args.sizing)
+    rule = calibrate.read_rule(Path(args.matched_calibration) / "rule.toml")
+    data = curvature_rule.load(args.matched_calibration, args.calibration, args.matching)
+    shifts = count_noise.read_sensitivity(folder / count_noise.FILES["sensitivity"])
+    gates = count_noise.read_devices(folder / count_noise.FILES["devices"])
+    vreg = count_noise.read_vreg_noise(folder / count_noise.FILES["vreg"])
+    dies = {d.name: d for d in curvature_rule.nominal_dies(data.nominal)}
+    gains = {c: curvature_rule.supply_gain(data, c) for c in devices.CORNERS}
+    noise = {c: count_noise.Noise.of(c, shifts, gates, vreg) for c in devices.CORNERS}
+    runs = ring_model.read_runs(Path(args.main_ring) / "chosen_schematic.csv")
+    t_w, main_hz = count_noise.window(runs, sizes["main"]["stages"])
+
+    training = curvature_rule.training_dies(data)
+    _, _, left_out, line = die_tables.fit_rule(training, rule.pair)
+    t1 = die_tables.lowest_t1(rule)
+    worst = die_tables.worst_corner(line, t1)
+    unseen = curvature_rule.unseen_dies(data, worst)
+    _, judged = curvature_rule.judged_lines(unseen, rule, worst)
+    found = curvature_rule.budget_figures(training + unseen, left_out, judged, t1)
+    allocation = dict(curvature_rule.BUDGET)
+    kept = {"main code's curvature": found["main code's curvature, period"][0],
+            "PTAT quantity after the rule": found["PTAT quantity after the rule"][0],
+            "VIN movement and temperature drift during a step":
+                allocation["bias noise, VIN movement and temperature drift during a reading"],
+            "quantisation of the calibration readings": allocation["quantisation of the calibration readings"],
+            "quantisation of M in a reading": allocation["quantisation of M in a reading"],
+            "margin": allocation["margin"]}
+
+    per_ppm = 1e-3 / ldo.VREG * 1e6
+    sensitivity = {c: curvature_rule.vreg_figures(dies[c], rule, count_noise.T1, gains[c]) for c in devices.CORNERS}
+    per_unit = {"value": max(abs(f["vreg offset"]) for f in sensitivity.values()) * per_ppm,
+                "mismatch slope": max(abs(f["vreg slope"]) for f in sensitivity.values()),
+                "resistor slope": max(abs(f["vreg slope"]) for f in sensitivity.values()),
+                "line": max(abs(f["vreg step"]) for f in sensitivity.values()) * per_ppm}
+    present = ldo_figures(vreg_draws.read(Path(args.joint) / JOINT_FILES["draws"]))
+    aux_ua = max(r["ua"] for r in shifts if r["ring"] == "aux" and r["corner"] == "tt" and r["temp_c"] == die_tables.T2)
+    return count_noise.Inputs(noise, dies, rule, gains, tdc.T_CAL, t_w, main_hz, kept, per_unit, present), aux_ua
+
+
+def noise_report(args, committed=None):
+    inputs, aux_ua = noise_inputs(args)
+    ldo_text = Path(args.ldo_netlist).read_text()
+    drawn = {c: count_noise.figures(n, inputs.dies[c], inputs.rule, inputs.gains[c], inputs.t_cal, inputs.t_w,
+                                    inputs.main_hz) for c, n in inputs.noise.items()}
+    remedies = count_noise.remedy_figures(inputs)
+    out = count_noise.noise_lines(inputs, drawn) + [""] + count_noise.remedy_lines(inputs, remedies)
+    out += [""] + count_noise.cost_lines(ldo_text, AUX_RING_AREA, aux_ua)
+    lines, found = count_noise.requirement_lines(inputs, drawn, committed)
+    out += [""] + lines
+    if found is not None:
+        cores = reference_cores.requirement_figures(Path(args.cores) / "cores.csv")
+        rest = {chop: max(count_noise.rest_noise(n, inputs.t_cal, chop) for n in inputs.noise.values())
+                for chop in (False, True)}
+        out += [""] + count_noise.choice_lines(found[0], count_noise.candidates(cores, rest, LOADED_LINE_MV))
+    return out, found
+
+
+def study_noise(args):
+    committed = count_noise.read_requirement(Path(args.noise) / count_noise.FILES["requirement"])
+    lines, _ = noise_report(args, committed)
+    print("\n".join(lines))
+
+
+def fit_ldo_requirement(args):
+    lines, found = noise_report(args)
+    if found is None:
+        raise count_noise.NoiseError("the kept lines leave no room for the LDO, so no requirement is written")
+    limits, per_unit, each = found
+    path = Path(args.noise) / count_noise.FILES["requirement"]
+    count_noise.write_requirement(path, limits, per_unit, each, "embers fit-ldo-requirement from the noise study")
+    print(f"the LDO's requirement written to {path}")
+
+
+def study_reference_cores(args):
+    print(reference_cores.report(Path(args.cores) / "cores.csv"))
+
+
 def ldo_report(args):
     print(regulator.report(ldo.committed_design(args.ldo, sizing.read(args.sizing))))
 
@@ -599,6 +726,26 @@ def add(commands, common):
 
     table = commands.add_parser("compare", parents=[common], help="Embers' flat points beside ngspice's")
     table.set_defaults(run=compare)
+
+    for name, helping, run_it in (("noise-study", "noise through the engine, the remedies and the LDO's requirement",
+                                   study_noise),
+                                  ("fit-ldo-requirement", "write the LDO's requirement that closes the budget",
+                                   fit_ldo_requirement)):
+        command = commands.add_parser(name, parents=[common], help=helping)
+        command.add_argument("--calibration", default="design/calibration", help="folder of attempt 1's data set")
+        command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
+        command.add_argument("--matched-calibration", default="design/matched_calibration",
+                             help="folder of the matched ring's calibration data")
+        command.add_argument("--joint", default="design/joint_calibration",
+                             help="folder of the calibration data with the LDO's own VREG")
+        command.add_argument("--noise", default="design/count_noise", help="folder of the noise runs")
+        command.add_argument("--cores", default="design/reference_cores", help="folder of the reference cores' runs")
+        command.add_argument("--ldo-netlist", default="build/netlist/ember_ldo.spice", help="ember_ldo netlist")
+        command.set_defaults(run=run_it)
+
+    cores = commands.add_parser("reference-cores-study", help="the reference cores tried on the kit's models")
+    cores.add_argument("--cores", default="design/reference_cores", help="folder of the reference cores' runs")
+    cores.set_defaults(run=study_reference_cores)
 
     regulator_report = commands.add_parser("ldo", parents=[common], help="the LDO's sizes, poles, zeros and quiescent budget")
     regulator_report.set_defaults(run=ldo_report)

@@ -516,12 +516,17 @@ BUDGET = (("main code's curvature, period", 0.3), ("PTAT quantity after the rule
           ("margin", 0.1))
 
 
-def budget_lines(dies, left_out, judged, t1):
+def budget_figures(dies, left_out, judged, t1):
+    """The main code's and the PTAT line's figures in C, each with its text. The other lines keep their allocation."""
     worst_main = max(((main_only(d, t1), d.name) for d in dies), key=lambda x: (abs(x[0][0]), x[1]))
     (main_error, main_temp), main_die = worst_main
     ptat, corner = ptat_figure(left_out, judged, t1)
-    figures = {BUDGET[0][0]: (abs(main_error), f"{main_error:+.2f} at {main_temp:g} C on {main_die}"),
-               BUDGET[1][0]: (ptat, f"{ptat:.2f} at {corner}")}
+    return {BUDGET[0][0]: (abs(main_error), f"{main_error:+.2f} at {main_temp:g} C on {main_die}"),
+            BUDGET[1][0]: (ptat, f"{ptat:.2f} at {corner}")}
+
+
+def budget_lines(dies, left_out, judged, t1):
+    figures = budget_figures(dies, left_out, judged, t1)
     rows, total = [], 0.0
     for name, allocation in BUDGET:
         value, text = figures.get(name, (allocation, "allocation"))

@@ -52,7 +52,10 @@ high in it. Attempt 3 starts with the LDO in the loop. `embers joint-calibration
 the VREG of its own draw of `ember_ldo`, and the readings spread to 2.7 °C at 3 sigma at fs with attempt 2's
 rule and to 1.9 °C with codes found at T0 from the die's own counts. A calibration with the `found_rule.toml`
 of `design/joint_calibration` takes the readings of the found codes and of the code below them.
-`doc/calibration_study.md` gives the figures.
+`embers noise-study` carries the noise of the rings and of `ember_ldo` through the engine. The flicker of the
+reference's pnp alone spreads the calibration by up to 3.0 °C at 3 sigma, and the study states what the
+whole LDO must hold for the budget to close. `embers reference-cores-study` tries four reference cores
+against it, and none meets it. `doc/calibration_study.md` gives the figures.
 
 | row | limit | measured |
 |---|---|---|
@@ -138,6 +141,8 @@ Nine tests are expected failures that we keep as listed misses, and pytest print
 | `design/main_ring/` | ngspice drive sweeps and the grid of candidate rings behind the ring search, written by `embers characterise ring-drive` and `ring-grid`, and the chosen ring's corner, draw and supply runs, schematic and extracted, written by `embers characterise main-ring` |
 | `design/matched_calibration/` | the matched ring's training, unseen, extracted, supply and slip runs, written by `embers characterise calibration-draws`, and the rule with curvature from `embers fit-matched-rule` |
 | `design/joint_calibration/` | VREG of the LDO draws, the runs at codes found at T0 and at one die's own VREG, written by `embers characterise vreg-draws`, `found-codes` and `second-route`, and the rules refitted on the joint dies from `embers fit-joint-rules` |
+| `design/count_noise/` | the rings' runs with a shifted gate, the devices' gate noise and `ember_ldo`'s noise by group, written by `embers characterise count-noise`, and the LDO's requirement from `embers fit-ldo-requirement` |
+| `design/reference_cores/` | the reference cores' runs over temperature, corners, passive levels and draws, their noise and areas, written by `embers characterise reference-cores` |
 | `embers/` | the tool: the sizing file, the device fits, equation (3), the searches that size both rings, the calibration engine, the ring, TDC, energy and LDO models, the ngspice runners and the command line |
 | `embers/studies/` | the studies that chose the design, and the commands that run them |
 | `xschem/` | schematics and symbols, one cell each |
@@ -182,6 +187,8 @@ tool's command line to the studies' commands, so every command runs as `embers .
 | `studies/vreg_draws` | the LDO draws with mismatch at the corners and passive levels, their decks and file |
 | `studies/joint_dies` | attempt 3's joint dies, the codes found at T0 and `embers joint-calibration-study` |
 | `studies/settling_tail` | VREG's tail after the load step and the reading error it leaves |
+| `studies/count_noise` | noise through the engine, the remedies for flicker and the LDO's requirement, `embers noise-study` and `fit-ldo-requirement` |
+| `studies/reference_cores` | the reference cores tried on the kit's models, `embers reference-cores-study` |
 | `studies/ring_checks` | the main ring search's report and the chosen ring's checks, `embers optimise` and `main-ring-study` |
 | `studies/regulator` | the LDO model's tables, `embers ldo` |
 | `studies/commands` | the study commands and their characterisation runs |

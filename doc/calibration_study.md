@@ -1332,3 +1332,201 @@ ring on their first line. The found codes took about 14 s a run, with ten runs a
 - With the ring's own current, VREG settles to 1 mV in 7.9 us at tt, not in the 3.35 us of t_s. A single main
   count over T_cal leaves about 1.0 °C in every reading, and the energy model's t_s is short.
 - The runs took 7.8 CPU-hours against the aim of 4, 1.7 of them on the wrong main ring.
+
+## Fourth part, second half: noise, the LDO's requirement and the reference cores
+
+The first half measured the calibration with each die's own VREG but without noise. This half carries the
+noise of the rings and of `ember_ldo` through the engine, weighs three remedies for flicker, states what the
+whole LDO must hold for the budget to close, and tries four reference cores. Every figure is printed by
+`embers noise-study` from `design/count_noise` and `design/reference_cores`, or by `embers
+reference-cores-study` from the second, unless a section names another run. The runs were made on
+2026-12-25 with ngspice 45 and the sky130A models, one ngspice thread a run.
+
+### Noise through the engine
+
+Each count's relative frequency noise has two kinds of source.
+
+- The ring's own devices. `embers characterise count-noise` puts a source of ±2 mV in series with the gate of
+  one device of every stage and measures the ring's frequency at both signs. Half the difference of the
+  logarithms over the shift, divided by the stages, is the frequency's sensitivity to one device's gate. The
+  auxiliary ring runs at the pair's codes at 25, 70 and 80 °C and at the feature codes at 25 °C, the chosen
+  21-stage main ring at the same temperatures, all at the five corners. Each device's gate noise comes from a
+  `.noise` run of the kit's model at its operating point. A starver of the auxiliary ring sits at its bias
+  with its drain at half VREG. Every other device only switches, and it is taken diode-connected at the
+  ring's mean current.
+- VREG. The whole `ember_ldo` on its schematic runs a `.noise` analysis at each corner and step
+  temperature, and its generators are summed in seven groups (the core's pnp, resistors and MOS, the
+  amplifier's pair and the rest of it, the divider and the output stage), flicker apart. VREG's relative noise
+  reaches a count through the count's supply gain from attempt 2's supply runs.
+
+The engine's sensitivity of the reading at 80 °C to each count, at T1/T2 70/80 °C on the nominal dies with
+attempt 2's rule, weighs each count's mean of its noise. A step counts the pair as low, high, high, low, then
+the feature codes at T0, then the main ring, each over T_cal. Within a step every source is summed with the
+phases of its windows, so noise slower than a step is common to its counts and cancels where their weights
+do. We take the steps as 10 minutes apart, so each step's noise runs from 1.67 mHz and the steps are
+independent. Slower movement of VREG is drift, which the VREG lines of the budget hold. A normal reading is
+the main count over T_w, 3.59 us at 80 °C, through the engine's sensitivity to it. The band ends at half the
+main ring's frequency.
+
+| source | calibration, 3 sigma | normal reading, 3 sigma |
+|---|---|---|
+| VREG, the core's pnp | 1.67 (fs) to 2.96 °C (sf) | 0.36 to 0.71 °C |
+| VREG, the core's MOS | 0.37 to 0.44 °C | 0.35 to 0.41 °C |
+| VREG, the amplifier's pair | 0.08 to 0.10 °C | 0.05 to 0.06 °C |
+| VREG, every other group | 0.05 °C or less | 0.06 °C or less |
+| auxiliary ring's devices | 0.12 °C or less, most from the NMOS starver and inverter | none |
+| main ring's devices | 0.11 to 0.12 °C, most from the NMOS inverter | 0.10 to 0.11 °C |
+| all | 1.73 (fs) to 2.99 °C (sf) | 0.52 to 0.83 °C |
+
+The flicker of the core's single-unit pnp sets both figures. VREG's mean over T_cal from 1.67 mHz carries 301
+to 616 uV rms, 388 at tt and 80 °C, and the amplifier's pair 12 to 14 uV of it. Both the calibration
+and a normal reading see it, because a single main count has nothing to cancel it against.
+
+Three checks hold the method, in `tests/test_count_noise.py`.
+
+- White noise of known density through one mean over T gives S / 2T, and through two interleaved counts of
+  opposite sign S / T, within 1 %.
+- An ngspice transient of 10 s with a 1/f source from `trnoise` gives a record whose density we fit. The
+  propagated variance of five windows weighed as a step agrees with the same windows taken on the record
+  within 20 % in rms. On the first run it agreed within 1 %.
+- The sensitivities of the auxiliary ring's two starvers and of the main ring's NMOS inverter at tt and 80 °C,
+  run again at ±4 mV (`shift_check.csv`), agree with those at ±2 mV within 0.13 %. The test holds them within
+  5 %.
+
+The LDO's noise follows its operating point closely. At ngspice's default tolerances after a 1 ms
+transient, as `ldo_noise` ran it, the mean over T_cal at tt came out 2968 uV from 0.1 Hz. Settled for 1 s at
+reltol 1e-8 it is 330 uV. The noise runs of this study settle that way and agree within 5 % with runs at reltol
+1e-7. The `ldo_noise` bench now settles the same way, and it gives 315 to 330 uV over the three sign-off
+corners (`signoff sim signoff/ember_monitor.toml ldo_noise --schematic`). The figures the project quoted
+before, 1270 to 2970 uV, were several times too high, but still far past the bound.
+
+### Flicker removed by design
+
+| remedy | calibration, 3 sigma | calibration and reading, 3 sigma |
+|---|---|---|
+| as drawn | 2.99 °C (sf) | 3.10 °C |
+| the amplifier chopped | 2.99 °C | 3.10 °C |
+| the amplifier and the core's MOS chopped | 2.98 °C | 3.09 °C |
+| the amplifier's pair at 16 times the area | 2.99 °C | 3.10 °C |
+| the core's MOS and the amplifier's pair at 16 times the area | 2.98 °C | 3.09 °C |
+| two auxiliary rings, the amplifier as drawn | 1.59 °C | 1.79 °C |
+| two auxiliary rings, the amplifier and the core's MOS chopped | 1.59 °C | 1.79 °C |
+
+- Chopping at 100 kHz from the SoC's clock, 551 periods in each T_cal, leaves the chopped devices' flicker
+  density at 100 kHz as a floor. It removes the amplifier's share, but that share is small beside the pnp's,
+  which a chopper of the core's MOS loop cannot reach.
+- Larger gates divide the group's flicker by their area and help as little, for the same reason.
+- Counting the pair's codes side by side on two auxiliary rings, swapped between the halves of the step, makes
+  VREG's noise common to both counts of each ratio, and it halves the calibration's error. The normal reading
+  keeps its 0.83 °C.
+
+| remedy | area | quiescent current | energy | ports |
+|---|---|---|---|---|
+| chopping the amplifier | 8 switches, 1.7 um² of gate | 1.6 nA of switch drive while calibrating | none in a normal reading | a chopping clock input |
+| chopping the amplifier and the core's MOS | 16 switches, 3.4 um² of gate | 3.2 nA while calibrating | none in a normal reading | a chopping clock input |
+| the amplifier's pair at 16 times | 4800 um² of gate | none | none | none |
+| the core's MOS and the pair at 16 times | 102394 um² of gate | none | none | none |
+| two auxiliary rings | a second ring of 739 um² and a 19-bit counter with its latches | 9.4 uA more while calibrating | none in a normal reading | a second 19-bit count or a multiplexer |
+
+Gate areas are W × L from the schematic, without wells and wiring. The switch drive charges each switch's gate
+to 3.3 V once a chopping period.
+
+### The LDO's requirement
+
+Attempt 2's lines that do not depend on the LDO keep their figures: the main code's curvature 0.14 °C, the
+PTAT line 0.66 °C, VIN and temperature during a step 0.20 °C, the two quantisations 0.15 and 0.10 °C and the
+margin 0.10 °C. All are systematic. The PTAT line holds a residual of the rule beside its 3 sigma part, so we
+add it linearly. The ring's own noise, 0.20 °C at 3 sigma for calibration and reading together, is random.
+Each of the LDO's five lines then takes an equal share, 0.157 °C, so that the systematic lines added and the
+random ones in quadrature sum to 2.0 °C.
+
+| line | kind | C per unit | limit | ember_ldo |
+|---|---|---|---|---|
+| VREG's value over mismatch, 3 sigma | random | 0.0622 °C/mV | 2.52 mV | 34.6 mV |
+| VREG's slope over mismatch, 3 sigma | random | 0.0376 °C per ppm/K | 4.16 ppm/K | 35.4 ppm/K |
+| VREG's slope at the resistor corners | systematic | 0.0376 °C per ppm/K | 4.16 ppm/K | 6.55 ppm/K |
+| VREG's mean over T_cal from 1.67 mHz, rms | random | 0.00537 °C/uV | 29.2 uV | 576 uV |
+| loaded line regulation, VIN 3.0 to 3.6 V at 50 uA | systematic | 0.329 °C/mV | 0.476 mV | 1.80 mV |
+
+The units per °C are attempt 2's sensitivities at the worst nominal corner (`embers
+matched-calibration-study`), and for the noise the engine's figure above over VREG's rms at sf. The present
+LDO's value and slope are 3 sigma over the 20 unseen draws at tt of the first half, its resistor slope the
+larger at tt with the passives high and low, and its line regulation the `ldo_line` bench on the schematic.
+`embers fit-ldo-requirement` writes the limits to `design/count_noise/requirement.toml`, `embers noise-study`
+refuses a committed file that differs, and a figure past any limit is a miss. `ember_ldo` misses every line,
+by 14 times on its value, 8.5 on its slope over mismatch, 1.6 at the resistor corners, 20 on its noise and
+3.8 on its line regulation.
+
+### Reference cores tried
+
+Each core runs alone from 3.3 V with its own start-up, and VREG is VREF times a divider gain of 1.8 V over
+the core's VREF at tt. Slopes are chords over 20 to 80 °C. The 30 draws at tt take seeds 1001 to 1030, which
+nothing else used, and no core was sized or chosen on them.
+
+| core | noise over T_cal, uV | slope at the corners, ppm/K | change at the passive levels, ppm/K | slope over draws, 3 sigma, ppm/K | value, 3 sigma, mV | Iq at tt, nA | gate, um² |
+|---|---|---|---|---|---|---|---|
+| present | 419 | -24.8 (ss) to +13.2 (ff) | -6.8 and +2.8 | 51.2 | 49.5 | 444 | 6513 |
+| pnp, two stacked base-emitter differences, one resistor type | 203 | -0.8 to +1.1 | -0.7 and +0.5 | 40.6 | 40.9 | 647 | 9081 |
+| resistorless, MOS self-cascodes on one pnp | 43 | -10.0 (sf) to +9.5 (fs) | +9.8 and -11.6 | 8.6 | 14.6 | 274 | 4088 |
+| present with the PTAT mirror rotated | 419 | as the present core | as the present core | 48.0 | 23.3 | 444 | 6513 |
+
+- Of the pnp cores with one resistor type, two stacked base-emitter differences gave the least noise (203 uV
+  against 407 with four times the units and 317 with twice the current), and it was run at every case.
+- The resistorless core still moves with the passive level, since the kit's passive corners also scale the
+  pnp's saturation current. One resistor type alone does not remove R31.
+- Rotating the mirror halves the value's spread, because the mirror sets it, but it leaves the slope's spread,
+  which the resistors set in both pnp cores (12.1 of 17.1 ppm/K in the present core with the resistors'
+  mismatch alone). We checked that a rotation keeps each device's drawn offset with the device. The mean of the
+  static rotations says nothing of the mirror's flicker under switching.
+- The core decks settle for 1 s at reltol 1e-8 for the noise and run the temperatures at reltol 1e-5. At the
+  default tolerances one draw settled at 20 °C on a false state with VREF at 4.53 V.
+
+### The choice
+
+With the requirement's limits, and the whole LDO's noise as the core's and the rest of `ember_ldo`'s in
+quadrature, no core meets the requirement with the amplifier as drawn or chopped.
+
+| core | value | slope over draws | resistor slope | noise | line | within 0.4 uA and 4000 um² |
+|---|---|---|---|---|---|---|
+| present | 19.7 | 12.3 | 1.6 | 14.4 | 3.8 | no |
+| pnp, stacked | 16.2 | 9.8 | 0.2 | 7.0 | 3.8 | no |
+| resistorless | 5.8 | 2.1 | 2.8 | 1.6 | 3.8 | no, 88 um² over |
+| present, mirror rotated | 9.3 | 11.5 | 1.6 | 14.4 | 3.8 | no |
+
+Each figure is a multiple of its limit. The nearest is the resistorless core, 5.8 times over on VREG's value
+and 3.8 times on the line regulation, which is the amplifier's and the pass device's and no core changes. Two
+auxiliary rings would halve the noise line's share of the calibration, but the value's spread is the largest
+miss, and only codes found at T0 address it (the first half). We choose no core here. The resistorless core
+with two auxiliary rings comes nearest, with VREG's value left to codes found at T0, and it is where the
+reference that replaces the present one should start.
+
+### Run time of the second half
+
+| runs | CPU-hours | source |
+|---|---|---|
+| shift runs, 660 transients, and the gate noise, 330 `.noise` runs | 2.78 | the shell's timer of the characterisation process, with a few LDO noise runs at the default tolerances that it began before it was stopped |
+| LDO noise, 30 runs, and the shift check, 6 transients | 0.10 | the shell's timer |
+| reference cores, the committed run and the superseded ones | 1.34 | the decks' CPU time as logged, and about 4 minutes estimated for the sizing trials |
+| probes of the deck timing and tolerance | about 0.05 | the shell's timer |
+
+The second half took about 4.3 CPU-hours against the aim of 4. The shift runs took coarser steps than the
+calibration's runs, 3000 a period, and many of the auxiliary ring's runs at 25 °C were run again with a
+longer window, which doubled their time.
+
+### Misses of the second half
+
+- No reference core with any remedy meets the LDO's requirement. The nearest misses by 5.8 times on VREG's
+  value.
+- The calibration's noise reaches 1.73 to 2.99 °C at 3 sigma and a normal reading's 0.52 to 0.83 °C, against
+  the budget's 0.45 °C for both noise lines, and `embers:bound:noise` stays open.
+- The lower edge of 1.67 mHz assumes steps 10 minutes apart. Flicker below it is counted as drift, which no
+  bench measures over the part's life.
+- The switching devices' gate noise is taken at the ring's mean current, an approximation of a device that
+  conducts only while it switches. The auxiliary ring's and main ring's device lines are 0.12 °C or less,
+  so a factor of two in them moves the total little.
+- The DAC's resistor string adds noise to the bias taps beyond VREG's, which is not modelled.
+- The main ring's supply gain is attempt 2's 15-stage ring's, applied to the chosen 21-stage ring's devices.
+- Chopping is modelled as a floor at the chopping frequency, not as a switched simulation, and the chopper's
+  residual ripple and charge injection are not assessed.
+- The present LDO's line regulation comes from the `ldo_line` bench's figure, which no committed data file
+  holds.

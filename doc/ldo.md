@@ -192,8 +192,8 @@ The calibration method's bounds come from `embers matched-calibration-study` (th
 | VREG curvature, ppm/K² | -0.0018 | -0.0109 | 0.0053 | 0.073 | ldo_temp |
 | VREG bow from the chord, uV | 33 | 35 | 38 | | ldo_temp |
 | VREG change for VIN 3.0 to 3.6 V at 50 uA, mV | 1.09 | 1.80 | 0.72 | 0.61 | ldo_line |
-| VREG noise averaged over T_cal = 5.51 ms, uV rms | 2968 | 2175 | 1267 | | ldo_noise |
-| VREG noise averaged over T_w = 1 us, uV rms | 4024 | 2937 | 1789 | | ldo_noise |
+| VREG noise averaged over T_cal = 5.51 ms, uV rms | 330 | 322 | 315 | | ldo_noise |
+| VREG noise averaged over T_w = 1 us, uV rms | 586 | 561 | 623 | | ldo_noise |
 
 - The curvature holds at every corner. The slope holds at tt, where the trim chose it, and misses at
   ss_cold and ff_hot by nine times the bound. The untrimmed bandgap's VBE moves with process, as the
@@ -204,16 +204,13 @@ The calibration method's bounds come from `embers matched-calibration-study` (th
 - The slope of `ldo_line` sets the datasheet's VIN limits during a calibration step. At its worst,
   1674 ppm/V at ss_cold with 50 uA, the 3 ppm band of VREG within one step allows 1.8 mV of VIN, and the
   95 ppm ramp allows 57 mV of ramp.
-- The noise is the kit's flicker noise of the pnp core. A per-device breakdown of a `.noise` run at tt
-  like `ldo_noise`'s, from 1 to 10 Hz, puts 99.8 % of the noise power in the single-unit pnp, whose noise
-  the output resistors multiply. Each count of a calibration reading moves with the mean of VREG over
-  T_cal, and the bound allows 2.8e-6 of relative error at three sigma on each count. At 2968 uV, 1650 ppm
-  of VREG, the bound holds only for a count that moves less than 5.6e-4 for a unit relative change of
-  VREG. The rings run from VREG and the bias taps divide it, so their counts move by a factor of order
-  one, and the bound is missed by about three orders of magnitude.
-- The noise band runs from 0.1 Hz to 100 MHz. Because the noise is 1/f, the T_cal figure at tt is
-  2.39 mV from 1 Hz and 3.45 mV from 0.01 Hz. The interleaved counts of a calibration step cancel a linear
-  drift, which removes part of the lowest band, and this note does not yet quantify how much.
+- The noise is the kit's flicker noise of the pnp core, whose noise the output resistors multiply. The
+  noise band runs from 0.1 Hz to 100 MHz. The bench's operating point comes from a transient of 1 s at
+  reltol 1e-8, because the noise follows the core's operating point closely. From the 1 ms transient at
+  the default tolerances that it used before, it read 2968, 2175 and 1267 uV over T_cal, several times too
+  high.
+- The fourth part of `doc/calibration_study.md` carries this noise through the calibration engine by
+  group, and from it states the whole LDO's requirement, 29.2 uV over a T_cal mean from 1.67 mHz.
 - The kit's poly resistors carry no thermal noise in ngspice, so the figures leave out the divider and
   the reference resistors. By hand, the divider's 1.99 Mohm at the tap gives 270 nV/√Hz at VREG inside the
   loop, about 2.6 uV over T_cal and 50 uV over 1 us, small beside the flicker noise.
