@@ -671,6 +671,16 @@ def ldo_report(args):
 
 
 # COMMANDS
+def data_folders(command, joint=False):
+    command.add_argument("--calibration", default="design/calibration", help="folder of attempt 1's data set")
+    command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
+    command.add_argument("--matched-calibration", default="design/matched_calibration",
+                         help="folder of the matched ring's calibration data")
+    if joint:
+        command.add_argument("--joint", default="design/joint_calibration",
+                             help="folder of the calibration data with the LDO's own VREG")
+
+
 def add(commands, common):
     cal_study = commands.add_parser("calibration-study", parents=[common],
                                     help="both engines and their sensitivities on the calibration data set")
@@ -697,10 +707,7 @@ def add(commands, common):
                                   ("matched-calibration-study", "the rule with curvature on the matched ring's draws",
                                    study_matched_calibration)):
         command = commands.add_parser(name, help=helping)
-        command.add_argument("--calibration", default="design/calibration", help="folder of attempt 1's data set")
-        command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
-        command.add_argument("--matched-calibration", default="design/matched_calibration",
-                             help="folder of the matched ring's calibration data")
+        data_folders(command)
         command.set_defaults(run=run_it)
 
     for name, helping, run_it in (("fit-joint-rules",
@@ -708,12 +715,7 @@ def add(commands, common):
                                   ("joint-calibration-study", "the calibration with the LDO draws' own VREG",
                                    study_joint_calibration)):
         command = commands.add_parser(name, parents=[common], help=helping)
-        command.add_argument("--calibration", default="design/calibration", help="folder of attempt 1's data set")
-        command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
-        command.add_argument("--matched-calibration", default="design/matched_calibration",
-                             help="folder of the matched ring's calibration data")
-        command.add_argument("--joint", default="design/joint_calibration",
-                             help="folder of the calibration data with the LDO's own VREG")
+        data_folders(command, joint=True)
         command.set_defaults(run=run_it)
 
     search = commands.add_parser("optimise", parents=[common], help="the main ring search on the ring model")
@@ -732,12 +734,7 @@ def add(commands, common):
                                   ("fit-ldo-requirement", "write the LDO's requirement that closes the budget",
                                    fit_ldo_requirement)):
         command = commands.add_parser(name, parents=[common], help=helping)
-        command.add_argument("--calibration", default="design/calibration", help="folder of attempt 1's data set")
-        command.add_argument("--matching", default="design/matching", help="folder of the matched ring's corner runs")
-        command.add_argument("--matched-calibration", default="design/matched_calibration",
-                             help="folder of the matched ring's calibration data")
-        command.add_argument("--joint", default="design/joint_calibration",
-                             help="folder of the calibration data with the LDO's own VREG")
+        data_folders(command, joint=True)
         command.add_argument("--noise", default="design/count_noise", help="folder of the noise runs")
         command.add_argument("--cores", default="design/reference_cores", help="folder of the reference cores' runs")
         command.add_argument("--ldo-netlist", default="build/netlist/ember_ldo.spice", help="ember_ldo netlist")
