@@ -14,7 +14,6 @@ STUDIES = [
     (["optimise"], "## Capacitance fit"),
     (["main-ring-study"], "## Bend over mismatch draws"),
     (["joint-calibration-study"], "## VREG's causes"),
-    (["noise-study"], "## The reference cores against the requirement"),
     (["reference-cores-study"], "### Dynamic element matching of the PTAT mirror"),
 ]
 
@@ -25,6 +24,18 @@ def test_study_command_prints_its_tables(capsys, argv, heading):
     out = capsys.readouterr().out
     assert heading in out
     assert "|---|" in out
+
+
+def test_noise_study_prints_its_tables(capsys, ldo_netlist):
+    assert main(["noise-study", "--ldo-netlist", str(ldo_netlist)]) == 0
+    out = capsys.readouterr().out
+    assert "## The reference cores against the requirement" in out
+    assert "|---|" in out
+
+
+def test_noise_study_without_the_ldo_netlist_fails(capsys, tmp_path):
+    assert main(["noise-study", "--ldo-netlist", str(tmp_path / "ember_ldo.spice")]) == 1
+    assert capsys.readouterr().err.startswith("embers: cannot read")
 
 
 def test_study_command_on_a_missing_folder_fails(capsys, tmp_path):

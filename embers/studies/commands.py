@@ -629,8 +629,11 @@ def noise_inputs(args):
 
 
 def noise_report(args, committed=None):
+    try:
+        ldo_text = Path(args.ldo_netlist).read_text()
+    except OSError as error:
+        raise count_noise.NoiseError(f"cannot read {args.ldo_netlist}: {error.strerror}") from None
     inputs, aux_ua = noise_inputs(args)
-    ldo_text = Path(args.ldo_netlist).read_text()
     drawn = {c: count_noise.figures(n, inputs.dies[c], inputs.rule, inputs.gains[c], inputs.t_cal, inputs.t_w,
                                     inputs.main_hz) for c, n in inputs.noise.items()}
     remedies = count_noise.remedy_figures(inputs)
