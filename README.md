@@ -200,20 +200,23 @@ stands.
 
 | step | budget, minutes | measured, minutes |
 |---|---|---|
-| installs | 2 | 0.4 |
+| installs | 2 | 0.6 |
 | netlists, layouts, LEF | 4 | 0.1, no LEF yet |
-| tests, including short ngspice runs on schematic netlists | 5 | 4.2, with ngspice runs of single devices and a divider, one ring transient, a mismatch draw of the main ring at two temperatures, the LDO's operating point, held-gate AC, pass device and loop gain at tt, the LDO's load step with the main ring's current and one LDO draw at 75 °C, the main ring and the baseline at 20, 50 and 80 °C, a grid ring at ss at seven temperatures, and nine study commands on the committed data |
-| drc, lvs, pex | 6 | 0.1 |
-| spec check, `ring_freq` at 3 corners at 20 and 80 °C and the LDO's `ldo_dc`, `ldo_iq`, `ldo_ac` and `ldo_step` | 3 for the LDO, none for `ring_freq` | 6.6 |
-| `ring_baseline`, the main ring beside the baseline at tt, 20 and 80 °C | none | 3.0 |
-| `make ldo-benches` | in the LDO's 3 | 1.0 |
+| tests, including short ngspice runs on schematic netlists | 5 | 8.4, with ngspice runs of single devices and a divider, one ring transient, a mismatch draw of the main ring at two temperatures, the LDO's operating point, held-gate AC, pass device and loop gain at tt, the LDO's load step with the main ring's current and one LDO draw at 75 °C, the main ring and the baseline at 20, 50 and 80 °C, a grid ring at ss at seven temperatures, a 10 s record of 1/f noise, and eleven study commands on the committed data |
+| drc, lvs, pex | 6 | 0.2 |
+| spec check, `ring_freq` at 3 corners at 20 and 80 °C and the LDO's `ldo_dc`, `ldo_iq`, `ldo_ac` and `ldo_step` | 3 for the LDO, none for `ring_freq` | 11.9 |
+| `ring_baseline`, the main ring beside the baseline at tt, 20 and 80 °C | none | 5.6 |
+| `make ldo-benches` | in the LDO's 3 | 1.7 |
 | `sensor_energy` at three corners | 8 | not built |
 | `sensor_cal` at three corners and three samples | 12 | not built |
 | two faults | 10 | not built |
-| whole `.ci/run` | 50 | 15.2 |
+| whole `.ci/run` | 50 | 27.5 |
 
 These minutes come from `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with taskset, on
-2026-12-25, with the venv from Python 3.11.7, after the first part of attempt 3. A second clean clone ran at
-the same time on two other cores with Python 3.13.5 and also took 15.2 minutes. The signoff steps are the
+2026-12-25, with the venv from Python 3.11.7, after the second part of attempt 3. A second clean clone ran at
+the same time on two other cores with Python 3.13.5 and took 28.0 minutes. The first part's tree took 15.2
+minutes in the same way on an earlier run. The unchanged benches ran about 1.8 times slower this time, so
+most of the rise is the machine. The tests are past their budget, and `embers noise-study` takes about 50 s
+of them. The signoff steps are the
 seconds that signoff's `report.json` gives for each check. Signoff does not time each bench of the spec
 check.
