@@ -1388,7 +1388,7 @@ Three checks hold the method, in `tests/test_count_noise.py`.
   opposite sign S / T, within 1 %.
 - An ngspice transient of 10 s with a 1/f source from `trnoise` gives a record whose density we fit. The
   propagated variance of five windows weighed as a step agrees with the same windows taken on the record
-  within 20 % in rms. On the first run it agreed within 1 %.
+  within 20 % in rms, and within 1.2 % on the test's record.
 - The sensitivities of the auxiliary ring's two starvers and of the main ring's NMOS inverter at tt and 80 °C,
   run again at ±4 mV (`shift_check.csv`), agree with those at ±2 mV within 0.13 %. The test holds them within
   5 %.
