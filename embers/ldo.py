@@ -649,10 +649,17 @@ def drift(temps, volts):
     temps, volts = np.asarray(temps, dtype=float), np.asarray(volts, dtype=float)
     if temps.size < 3 or temps.size != volts.size or not np.all(np.isfinite(volts)) or np.any(volts <= 0):
         raise LdoError("a temperature run needs three or more finite, positive points")
-    middle = float(np.interp(50, temps, volts))
-    slope = (volts[-1] - volts[0]) / (temps[-1] - temps[0]) / middle * 1e6
+    slope, middle = chord_slope(temps, volts, 50)
     curvature = np.polyfit(temps - 50, volts / middle, 2)[0] * 1e6
-    return float(slope), float(curvature), middle
+    return slope, float(curvature), middle
+
+
+def chord_slope(temps, volts, at):
+    """The chord from the first to the last temperature in ppm/K of the value at temperature at, taken
+    linearly between the temperatures run, with that value."""
+    temps, volts = np.asarray(temps, dtype=float), np.asarray(volts, dtype=float)
+    middle = float(np.interp(at, temps, volts))
+    return float((volts[-1] - volts[0]) / (temps[-1] - temps[0]) / middle * 1e6), middle
 
 
 def trim(sizes, netlister, folder, threads=None):

@@ -1,3 +1,5 @@
+import statistics
+
 import pytest
 
 from embers.studies import die_tables, vreg_draws
@@ -76,3 +78,35 @@ def test_the_sweep_at_75_c_finds_the_regulating_solution(tmp_path, ldo_netlist):
     draw = Draw("fs", "nominal", 697, "fs_seed397")
     found = vreg_draws.run({draw.name: vreg_draws.deck(draw, ldo_netlist, (75,))}, tmp_path, 1)
     assert die_tables.off_band(found[draw.name]) is None
+
+
+# SPREADS
+def linear(volts, ppm_per_k):
+    return {t: volts * (1 + ppm_per_k * 1e-6 * (t - 50)) for t in vreg_draws.TEMPS}
+
+
+def spread_draws(high_ppm, low_ppm):
+    found = {}
+    for seed, (volts, slope) in zip((601, 602, 603), ((1.79, -10.0), (1.80, 0.0), (1.81, 10.0))):
+        draw = Draw("tt", "nominal", seed, f"seed{seed}")
+        found[draw.name] = (draw, linear(volts, slope))
+    for level, slope in (("high", high_ppm), ("low", low_ppm)):
+        draw = Draw("tt", level, 0, "")
+        found[draw.name] = (draw, linear(1.8, slope))
+    return found
+
+
+@pytest.mark.parametrize("high, low", [(-6.6, 2.3), (2.3, -6.6)])
+def test_spreads_by_hand_with_the_larger_resistor_slope_in_either_order(high, low):
+    found = vreg_draws.spreads(spread_draws(high, low))
+    assert found["value"] == pytest.approx(3 * statistics.stdev([1790.4475, 1800.0, 1809.5475]))
+    assert found["mismatch slope"] == pytest.approx(30.0, rel=0.01)
+    assert found["resistor slope"] == pytest.approx(6.6, rel=1e-6)
+
+
+def test_spreads_need_two_unseen_draws_and_both_resistor_corners():
+    found = spread_draws(-6.6, 2.3)
+    with pytest.raises(VregError, match="give no spread"):
+        vreg_draws.spreads({k: v for k, v in found.items() if k not in ("tt_seed601", "tt_seed602")})
+    with pytest.raises(VregError, match="no draw without mismatch at tt with low passives"):
+        vreg_draws.spreads({k: v for k, v in found.items() if k != "tt_low_typical"})

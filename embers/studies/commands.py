@@ -1,8 +1,6 @@
 import re
 from pathlib import Path
 
-import numpy as np
-
 from embers import aux_search, auxiliary, calibrate, devices, ldo, ring_data, ring_model, ring_search, sizing, tdc
 from embers.studies import (aux_matching, correction_rule, count_noise, curvature_rule, die_tables, engine_errors,
                             joint_dies, reference_cores, regulator, ring_checks, settling_tail, starver_flatness,
@@ -573,20 +571,6 @@ LOADED_LINE_MV = 1.80
 AUX_RING_AREA = 739
 
 
-def ldo_figures(draws):
-    """The present LDO's value and slope over the unseen draws at tt at 3 sigma, and its slope at the resistor
-    corners, from the LDO draws."""
-    groups = vreg_draws.split(draws)
-    unseen = [volts for draw, volts in groups["unseen"].values() if draw.corner == "tt"]
-    temps = list(vreg_draws.TEMPS)
-    values = [volts[die_tables.T0] * 1e3 for volts in unseen]
-    slopes = [ldo.drift(temps, [volts[t] for t in temps])[0] for volts in unseen]
-    typical = vreg_draws.typical_volts(draws)
-    resistor = [abs(ldo.drift(temps, [typical[level][t] for t in temps])[0]) for level in vreg_draws.RESISTOR_CORNERS]
-    return {"value": 3 * float(np.std(values, ddof=1)), "mismatch slope": 3 * float(np.std(slopes, ddof=1)),
-            "resistor slope": max(resistor), "line": LOADED_LINE_MV}
-
-
 def noise_inputs(args):
     folder = Path(args.noise)
     sizes = sizing.read(args.sizing)
@@ -623,7 +607,7 @@ def noise_inputs(args):
                 "mismatch slope": max(abs(f["vreg slope"]) for f in sensitivity.values()),
                 "resistor slope": max(abs(f["vreg slope"]) for f in sensitivity.values()),
                 "line": max(abs(f["vreg step"]) for f in sensitivity.values()) * per_ppm}
-    present = ldo_figures(vreg_draws.read(Path(args.joint) / JOINT_FILES["draws"]))
+    present = {**vreg_draws.spreads(vreg_draws.read(Path(args.joint) / JOINT_FILES["draws"])), "line": LOADED_LINE_MV}
     aux_ua = max(r["ua"] for r in shifts if r["ring"] == "aux" and r["corner"] == "tt" and r["temp_c"] == die_tables.T2)
     return count_noise.Inputs(noise, dies, rule, gains, tdc.T_CAL, t_w, main_hz, kept, per_unit, present), aux_ua
 
@@ -634,9 +618,8 @@ def noise_report(args, committed=None):
     except OSError as error:
         raise count_noise.NoiseError(f"cannot read {args.ldo_netlist}: {error.strerror}") from None
     inputs, aux_ua = noise_inputs(args)
-    drawn = {c: count_noise.figures(n, inputs.dies[c], inputs.rule, inputs.gains[c], inputs.t_cal, inputs.t_w,
-                                    inputs.main_hz) for c, n in inputs.noise.items()}
     remedies = count_noise.remedy_figures(inputs)
+    drawn = remedies[("as drawn", False)]
     out = count_noise.noise_lines(inputs, drawn) + [""] + count_noise.remedy_lines(inputs, remedies)
     out += [""] + count_noise.cost_lines(ldo_text, AUX_RING_AREA, aux_ua)
     lines, found = count_noise.requirement_lines(inputs, drawn, committed)

@@ -584,11 +584,15 @@ def variance(counts, amplitude, lowest, highest):
     logs = np.logspace(math.log10(lowest), math.log10(min(knee, 1 / span)), 400)
     linear = np.arange(logs[-1], knee, 1 / (20 * span))
     frequency = np.unique(np.concatenate([logs, linear, [knee]]))
-    summed = response(counts, [amplitude(c, frequency) for c in counts], frequency)
+
+    # A count of another ring or step weighs nothing, and its windows need not be summed.
+    weighed = [c for c in counts if c.gain]
+    summed = response(weighed, [amplitude(c, frequency) for c in weighed], frequency)
     found = np.trapezoid(np.abs(summed) ** 2, frequency)
     if knee < highest:
         upper = np.logspace(math.log10(knee), math.log10(highest), 400)
-        power = sum((c.gain * amplitude(c, upper)) ** 2 / (2 * (np.pi * upper * c.length) ** 2) for c in counts)
+        power = sum(((c.gain * amplitude(c, upper)) ** 2 / (2 * (np.pi * upper * c.length) ** 2) for c in weighed),
+                    np.zeros_like(upper))
         found += np.trapezoid(power, upper)
     return float(found)
 
@@ -853,7 +857,8 @@ REMEDIES = {
 
 
 def remedy_figures(inputs):
-    """{(remedy, simultaneous): {corner: figures}} over the remedies, with and without two auxiliary rings."""
+    """{(remedy, simultaneous): {corner: figures}} over the remedies, with and without two auxiliary rings.
+    The design as drawn is ("as drawn", False)."""
     found = {}
     for name, change in REMEDIES.items():
         for simultaneous in (False, True):

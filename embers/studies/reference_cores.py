@@ -373,11 +373,10 @@ def slope(volts, span=SPAN):
     low, high = span
     if low not in volts or high not in volts:
         raise CoreError(f"a slope needs VREF at {low} and {high} C")
-    temps = sorted(volts)
-    middle = float(np.interp((low + high) / 2, temps, [volts[t] for t in temps]))
-    if not middle > 0:
+    temps = [t for t in sorted(volts) if low <= t <= high]
+    if not all(volts[t] > 0 for t in temps):
         raise CoreError("a slope needs a positive VREF")
-    return (volts[high] - volts[low]) / (high - low) / middle * 1e6
+    return ldo.chord_slope(temps, [volts[t] for t in temps], (low + high) / 2)[0]
 
 
 def bow(volts, span=SPAN):

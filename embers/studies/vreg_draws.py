@@ -2,9 +2,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from embers import auxiliary, ldo
 from embers.devices import CORNERS
-from embers.studies.die_tables import PASSIVES, DieError, model_lines
+from embers.studies.die_tables import PASSIVES, T0, DieError, model_lines
 
 TEMPS = tuple(range(20, 81, 5))
 VIN = 3.3
@@ -98,6 +100,27 @@ def split(found):
 def typical_volts(found):
     """VREG by temperature of the draws without mismatch, by (corner, passives)."""
     return {(d.corner, d.passives): volts for d, volts in split(found).get("typical", {}).values()}
+
+
+def spreads(found, corner="tt", at=T0):
+    """VREG's value in mV and chord slope in ppm/K over the unseen draws of a corner at 3 sigma, and the larger
+    slope of the draws without mismatch at the resistor corners."""
+    groups = split(found)
+    unseen = [volts for draw, volts in groups.get("unseen", {}).values() if draw.corner == corner]
+    if len(unseen) < 2:
+        raise VregError(f"{len(unseen)} unseen draws at {corner} give no spread")
+    typical = typical_volts(found)
+    missing = [level for level in RESISTOR_CORNERS if level not in typical]
+    if missing:
+        raise VregError(f"no draw without mismatch at {missing[0][0]} with {missing[0][1]} passives")
+    try:
+        slopes = [ldo.drift(TEMPS, [volts[t] for t in TEMPS])[0] for volts in unseen]
+        resistor = [abs(ldo.drift(TEMPS, [typical[level][t] for t in TEMPS])[0]) for level in RESISTOR_CORNERS]
+    except ldo.LdoError as error:
+        raise VregError(str(error)) from None
+    values = [volts[at] * 1e3 for volts in unseen]
+    return {"value": 3 * float(np.std(values, ddof=1)), "mismatch slope": 3 * float(np.std(slopes, ddof=1)),
+            "resistor slope": max(resistor)}
 
 
 # DECKS

@@ -184,7 +184,7 @@ tool's command line to the studies' commands, so every command runs as `embers .
 | `studies/correction_rule` | attempt 1, the corrected ratio and its rule, `embers correction-study` and `fit-rule` |
 | `studies/aux_matching` | attempt 2's mismatch contributions and matched ring, `embers matching-study` |
 | `studies/curvature_rule` | attempt 2's rule with curvature, `embers matched-calibration-study` and `fit-matched-rule` |
-| `studies/vreg_draws` | the LDO draws with mismatch at the corners and passive levels, their decks and file |
+| `studies/vreg_draws` | the LDO draws with mismatch at the corners and passive levels, their decks, file and spreads |
 | `studies/joint_dies` | attempt 3's joint dies, the codes found at T0 and `embers joint-calibration-study` |
 | `studies/settling_tail` | VREG's tail after the load step and the reading error it leaves |
 | `studies/count_noise` | noise through the engine, the remedies for flicker and the LDO's requirement, `embers noise-study` and `fit-ldo-requirement` |
@@ -216,7 +216,7 @@ These minutes come from `.ci/run` on a clean clone with an empty HOME, limited t
 2026-12-25, with the venv from Python 3.11.7, after the second part of attempt 3. A second clean clone ran at
 the same time on two other cores with Python 3.13.5 and took 28.0 minutes. The first part's tree took 15.2
 minutes in the same way on an earlier run. The unchanged benches ran about 1.8 times slower this time, so
-most of the rise is the machine. The tests are past their budget, and `embers noise-study` takes about 50 s
-of them. The signoff steps are the
+most of the rise is the machine. The tests are past their budget, and `embers noise-study` took about 50 s
+of them, about 25 s since. The signoff steps are the
 seconds that signoff's `report.json` gives for each check. Signoff does not time each bench of the spec
 check.
