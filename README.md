@@ -39,7 +39,9 @@ baseline and the prototype rings in ngspice, over the corners and mismatch draws
 `embers calibrate READINGS.csv` runs the self-calibration on one die's readings with one of three engines,
 the printed check of section II.C, the two-code ratio, or the ratio corrected by a rule on the die's own T0
 counts. The corrected engine takes the matched ring's rule in `design/matched_calibration` unless `--rule`
-names another, and refuses calibration temperatures closer than that rule's separations.
+names another, and refuses calibration temperatures closer than that rule's separations. It judges the
+separations on its own T_A1 and T_M2. With the chosen main ring, whose bend pulls T_M2 low, it refuses dies
+at ss calibrated at 25/70/80 °C even when T_A1 is close to true.
 `design/calibration` holds ngspice runs of both rings at five corners, on mismatch samples and
 after extraction. `embers calibration-study` measures the first two engines there, and neither comes near
 the 2.0 °C row. `embers correction-study` fits the rule on the corners and eight samples and judges it on

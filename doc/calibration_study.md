@@ -821,8 +821,9 @@ of T1/T2 70/80 °C, 45 K for T1 and 10 K for T2, and we state them as a miss.
 
 - The engine sees only T_A1 and T_M2. Its own least separations therefore sit below the true ones by the
   largest error of those on the training draws at 70/80 °C, and are 44.5 K for T_A1 and 9.8 K for
-  T_M2 - T_A1. The rule file carries them, and `embers calibrate` uses them. No unseen draw calibrated at
-  70/80 °C is refused.
+  T_M2 - T_A1. The rule file carries them, and `embers calibrate` uses them. No unseen draw of the
+  15-stage main ring of attempt 2 calibrated at 70/80 °C is refused. With the chosen main ring, whose bend
+  pulls T_M2 low, the engine refuses dies at ss calibrated at 25/70/80 °C even when T_A1 is close to true.
 - T2 enters only the engine's residual, not the reading, so the row for T2 = 75 °C equals the row for
   T2 = 80 °C at T1 = 50 °C.
 - At fs, 3 sigma of the draws alone is 0.69 °C at T1 = 70 °C. The table below gives the spread of the

@@ -1,7 +1,11 @@
 # The capless LDO
 
 `ember_ldo` takes VIN from 3.0 to 3.6 V and gives the sensor 1.8 V on VREG, with no capacitor outside the
-macro. It is drawn in xschem from pfet_g5v0d10v5 and nfet_g5v0d10v5 devices, sky130_fd_pr__pnp_05v5
+macro. VREG holds its window for a steady VIN. The loop does not attenuate VIN steps or ripple near or
+above its unity gain, so a VIN step within the range takes VREG outside the window until the loop
+recovers, and VIN must be steady during a conversion.
+
+The LDO is drawn in xschem from pfet_g5v0d10v5 and nfet_g5v0d10v5 devices, sky130_fd_pr__pnp_05v5
 bipolars, high-resistance poly, MIM capacitors and nfet_01v8 decoupling. This note records the circuit,
 how Embers sizes it, and what the schematic does at the three corners of the specification. The layout,
 its extraction and the halved pass-device fault come later, so every figure here is of the schematic.
@@ -32,9 +36,11 @@ Every figure comes from one of these runs, made on 2026-12-25 with ngspice 45 an
   branch biases the amplifier. Each branch runs at about 100 nA.
 - **Start-up.** A pfet from VIN injects current into the core while the mirror's gate sits at VIN. A
   pfet gated by the mirror pulls the start node high once the core runs, against a native nfet that
-  pulls it low at 0 V of gate drive. The start node also holds the pass gate at VIN until the reference
-  runs. Without that hold the pass device followed a 1 us VIN ramp, and VREG rose to 3.6 V at ff and
-  125 °C. The start-up draws no static current.
+  pulls it low at 0 V of gate drive. From a discharged start, the start node also holds the pass gate at
+  VIN until the reference runs. Without that hold the pass device followed a 1 us VIN ramp, and VREG rose
+  to 3.6 V at ff and 125 °C. A restart after a short VIN interruption overshoots further than a first
+  start, because the reference's emitters have not discharged, the native nfet stays off and the start
+  node does not then hold the pass gate. The start-up draws no static current.
 - **Error amplifier.** An NMOS pair of W 20, L 8 um with a PMOS mirror load. Its tail holds a fixed 40 nA
   and an adaptive part: a copy of the pass device at 5 % of its W/L feeds a diode whose mirror adds to the
   tail, so the loop speeds up under load.
@@ -101,9 +107,9 @@ with ngspice's HSPICE compatibility as signoff sets it.
 | settling to 1 mV, us | ldo_step | 3.35 | 7.76 | 7.27 | |
 | VREG, 3.0 to 3.6 V, no load, mV | ldo_line | 0.47 | 0.51 | 0.43 | |
 | VREG, 3.0 to 3.6 V, 50 uA, mV | ldo_line | 1.09 | 1.80 | 0.72 | |
-| VREG after a 1 us ramp, V | ldo_start | 1.7957 | 1.7873 | 1.8052 | |
-| overshoot after a 1 us ramp, mV | ldo_start | 0 | 0.2 | 200 | |
-| overshoot after a 1 ms ramp, mV | ldo_start | 27.4 | 30.4 | 22.5 | |
+| VREG after a 1 us ramp from 0 V, V | ldo_start | 1.7957 | 1.7873 | 1.8052 | |
+| overshoot after a 1 us ramp from 0 V, mV | ldo_start | 0 | 0.2 | 200 | |
+| overshoot after a 1 ms ramp from 0 V, mV | ldo_start | 27.4 | 30.4 | 22.5 | |
 
 The VREG rows of `ldo_dc` come from the same bench at each corner's own temperature and VIN
 (`--samples 0 --corner C --at temp=T --at vdd=V --at iload=0,50u`), because its specification rows run
@@ -113,13 +119,14 @@ only at the mismatch samples and at -40 and 125 °C.
   (stretch row `ldo_vout_wide`).
 - The reference started at every corner on both ramps, with VREF within 6 mV of its operating point. A
   deck of our own at nominal passives also started it at tt, ss, ff, sf and fs at -40, 27 and 125 °C on
-  both ramps, with VREG peaking at 2.12 V after the 1 us ramp at ff and 125 °C.
+  both ramps from 0 V, with VREG peaking at 2.12 V after the 1 us ramp at ff and 125 °C.
 - The quiescent current misses the 1 uA goal at every corner.
 - The droop is about the gate swing the pass device needs between no load and 50 uA, because the Miller
   capacitor carries VREG's drop straight to the follower. The 54 mV stretch row is out of reach for a pass
   device sized with a 25 % margin. A larger device would swing less, but the halved device would then
   still carry the load and the pass-device fault would go unseen.
-- The 1 us ramp still overshoots by 200 mV at ff_hot, to about 2.0 V on the sensor's 1.8 V devices.
+- The 1 us ramp from 0 V still overshoots by 200 mV at ff_hot, to about 2.0 V on the sensor's 1.8 V
+  devices.
 
 ### Mismatch
 
